@@ -1,0 +1,26 @@
+# Prescaler benches and checks
+
+SIGNOFF ?= signoff
+CONFIG := signoff/prescaler.toml
+CORNER ?= tt
+
+BENCHES := divide sensitivity swing ripple
+
+.PHONY: test signoff $(BENCHES) sim clean
+
+# Run the whole check that CI runs
+test: signoff
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+# Run one bench at one corner while designing (make swing CORNER=ss_hot)
+$(BENCHES):
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# Run any bench of the configuration (make sim BENCH=core45_tt CORNER=tt)
+sim:
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

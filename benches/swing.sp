@@ -1,0 +1,169 @@
+* Static latch swing of the 4/5 core after trim
+.param b4=0 b3=0 b2=0 b1=0 b0=0
+.param cal=1 calrun=1 mrun=0 ckdelay=1
+
+* supply through 0.5 ohm
+Vsup VSUP 0 {vdd}
+Rsup VSUP VDD 0.5
+
+* references, VREF taken from the VDD pin
+Iref IREF 0 20u
+Rref IREF 0 1meg
+Vref VDD VREF 0.4
+
+* calibration controls through 1 kohm
+Vcal CALS 0 {vdd*cal}
+Rcal CALS CAL 1k
+Vclk CLKS 0 pulse(0 {vdd*calrun} 5n 100p 100p 9.9n 20n)
+Rclk CLKS CAL_CLK 1k
+
+* trim code through 1 kohm
+Vc4 C4S 0 {vdd*b4}
+Vc3 C3S 0 {vdd*b3}
+Vc2 C2S 0 {vdd*b2}
+Vc1 C1S 0 {vdd*b1}
+Vc0 C0S 0 {vdd*b0}
+Rc4 C4S CODE4 1k
+Rc3 C3S CODE3 1k
+Rc2 C2S CODE2 1k
+Rc1 C1S CODE1 1k
+Rc0 C0S CODE0 1k
+
+* bias and comparator
+XBIAS IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL VBN VMID VREP VDD 0 bias
+XCMP VREP VREF CAL_CLK CAL CMP VDD 0 strongarm
+XCMPLOAD CAL_CLK CMP 0 0 VDD VDD CMPQ sky130_fd_sc_hd__dfxtp_1
+
+* slow core clock, 2 ns a phase, at the clock levels through 100 ohm a side
+Vckp CKPS 0 pulse({vdd-0.95} {vdd-0.55} {ckdelay} 100p 100p 1.9n 4n)
+Vckn CKNS 0 pulse({vdd-0.55} {vdd-0.95} {ckdelay} 100p 100p 1.9n 4n)
+Rckp CKPS CKP 100
+Rckn CKNS CKN 100
+
+* mode control, high for the second half of the swing run
+Vm MS 0 pulse(0 {vdd*mrun} 22n 100p 100p 1 2)
+Vmn MNS 0 pulse({vdd} {vdd*(1-mrun)} 22n 100p 100p 1 2)
+Rm MS M 1k
+Rmn MNS MN 1k
+
+* core with its next stage
+.include cells/core45.spice
+.include cells/toggle.spice
+XCORE CKP CKN M MN Q2P Q2N VMID VBN VDD 0 core45
+XTOG Q2P Q2N B0P B0N VBN VDD 0 toggle
+XCONV B0P B0N B0 VBN VDD 0 cml2cmos
+
+.save v(VDD) v(VREP) v(VREF) v(CMP) v(VBN)
++ v(xcore.m1p) v(xcore.m1n) v(xcore.q1p) v(xcore.q1n) v(xcore.m2p) v(xcore.m2n)
++ v(Q2P) v(Q2N) v(xcore.m3p) v(xcore.m3n) v(xcore.q3p) v(xcore.q3n) v(xcore.mb) v(CKP) v(CKN)
+
+.control
+* search the trim through the comparator with CAL high
+set code = 0
+set bit = 16
+repeat 5
+  let trial = $code + $bit
+  let on4 = floor(trial/16)
+  let on3 = floor(trial/8) - 2*floor(trial/16)
+  let on2 = floor(trial/4) - 2*floor(trial/8)
+  let on1 = floor(trial/2) - 2*floor(trial/4)
+  let on0 = trial - 2*floor(trial/2)
+  alterparam b4 = $&on4
+  alterparam b3 = $&on3
+  alterparam b2 = $&on2
+  alterparam b1 = $&on1
+  alterparam b0 = $&on0
+  reset
+  tran 20p 24n
+  meas tran cmp_at FIND v(CMP) AT=23n
+  meas tran vdd_at FIND v(VDD) AT=23n
+  * keep the bit while the replica swing is below 400 mV
+  if cmp_at > vdd_at/2
+    set code = "$&trial"
+  end
+  let half = $bit/2
+  set bit = "$&half"
+end
+echo "trim_code = $code"
+
+* apply the code, stop calibrating and run the slow clock
+let code = $code
+let on4 = floor(code/16)
+let on3 = floor(code/8) - 2*floor(code/16)
+let on2 = floor(code/4) - 2*floor(code/8)
+let on1 = floor(code/2) - 2*floor(code/4)
+let on0 = code - 2*floor(code/2)
+alterparam b4 = $&on4
+alterparam b3 = $&on3
+alterparam b2 = $&on2
+alterparam b1 = $&on1
+alterparam b0 = $&on0
+alterparam cal = 0
+alterparam calrun = 0
+alterparam mrun = 1
+alterparam ckdelay = 2n
+reset
+tran 20p 42n
+
+* read each holding latch at the end of every clock phase
+let smin = 10
+let smax = 0
+let ormin = 10
+let phase = 0
+while phase < 20
+  let tread = 2n + phase*2n + 1.8n
+  meas tran ckp_r FIND v(CKP) AT=$&tread
+  meas tran ckn_r FIND v(CKN) AT=$&tread
+  meas tran vdd_r FIND v(VDD) AT=$&tread
+  meas tran mb_r FIND v(xcore.mb) AT=$&tread
+  meas tran m1 FIND v(xcore.m1p,xcore.m1n) AT=$&tread
+  meas tran m2 FIND v(xcore.m2p,xcore.m2n) AT=$&tread
+  meas tran m3 FIND v(xcore.m3p,xcore.m3n) AT=$&tread
+  meas tran s1 FIND v(xcore.q1p,xcore.q1n) AT=$&tread
+  meas tran s2 FIND v(Q2P,Q2N) AT=$&tread
+  meas tran s3 FIND v(xcore.q3p,xcore.q3n) AT=$&tread
+  let held = vector(3)
+  * masters hold while CKP is high, slaves while CKN is high
+  if ckp_r > ckn_r
+    let held[0] = abs(m1)
+    let held[1] = abs(m2)
+    let held[2] = abs(m3)
+  else
+    let held[0] = abs(s1)
+    let held[1] = abs(s2)
+    let held[2] = abs(s3)
+    * OR masters that track with both inputs low
+    if s2 < 0
+      if s3 < 0
+        if abs(m1) < ormin
+          let ormin = abs(m1)
+        end
+      end
+    end
+    if s2 > 0
+      if mb_r < vdd_r - 0.2
+        if abs(m3) < ormin
+          let ormin = abs(m3)
+        end
+      end
+    end
+  end
+  if vecmin(held) < smin
+    let smin = vecmin(held)
+  end
+  if vecmax(held) > smax
+    let smax = vecmax(held)
+  end
+  let phase = phase + 1
+end
+let min_mv = smin*1000
+let max_mv = smax*1000
+echo "min_mv = $&min_mv"
+echo "max_mv = $&max_mv"
+* the tracking figure stays unprinted when no phase had both OR inputs low
+if ormin < 1
+  let or_track_mv = ormin*1000
+  echo "or_track_mv = $&or_track_mv"
+end
+.endc
+.end
