@@ -5,17 +5,19 @@
 XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * clock pair
-* lvt so the tail keeps 0.15 V at a 0.87 V clock common mode; 8 um steers 0.4 mA on 0.3 V differential
-XMCT TRACK CKP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCH HOLD CKN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* lvt so the tail keeps about 0.2 V at a 0.87 V clock common mode, 16 um so 0.15 V per side steers 97% of the tail
+XMCT TRACK CKP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCH HOLD CKN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * data pair
-XMDP QN DP TRACK VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDN QP DN TRACK VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 6 um steers the tail on a 0.4 V input and keeps the driving node light
+XMDP QN DP TRACK VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMDN QP DN TRACK VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * hold pair
-XMHP QN QP HOLD VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMHN QP QN HOLD VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 8 um puts the off device 0.2 V below threshold despite its body effect, so holding restores the full swing
+XMHP QN QP HOLD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMHN QP QN HOLD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * loads
 XLP VDD MIDP QP VSS cml_load
@@ -27,4 +29,6 @@ Cw_qn QN VSS 4f
 Cw_track TRACK VSS 2f
 Cw_hold HOLD VSS 2f
 Cw_tail TAIL VSS 3f
+Cw_midp MIDP VSS 1f
+Cw_midn MIDN VSS 1f
 .ends cml_latch
