@@ -1,0 +1,34 @@
+* OR latch steering while tracking
+.param ckamp=0.15 va=0 vb=0
+
+* supply and bias
+Vdd VDDP 0 {vdd}
+Rdd VDDP VDD 0.5
+Iref VDD VBN 0.5m
+XMB VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Vmid VMID 0 {vdd-0.2}
+
+* clock held in the track phase
+Vckp CKP 0 {vdd-0.75+ckamp}
+Vckn CKN 0 {vdd-0.75-ckamp}
+
+* inputs, 1 for high
+Va AS 0 {vdd-0.4+0.4*va}
+Vb BS 0 {vdd-0.4+0.4*vb}
+Ra AS A 1k
+Rb BS B 1k
+
+XL A B VMID CKP CKN QP QN VBN VDD 0 cml_latch_or
+.save v(QP) v(QN) v(VDD)
+.op
+
+.control
+run
+let dp = v(VDD)-v(QP)
+let dn = v(VDD)-v(QN)
+let steer = 100*dp/(dp+dn)
+let swing = 1000*(v(QP)-v(QN))
+echo "ref_share_pct = $&steer"
+echo "track_swing_mv = $&swing"
+.endc
+.end

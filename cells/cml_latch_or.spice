@@ -1,0 +1,36 @@
+* CML OR latch
+.subckt cml_latch_or A B VMID CKP CKN QP QN VBN VDD VSS
+
+* tail, 0.4 mA from VBN
+XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* clock pair
+* lvt and sized as in cml_latch
+XMCT TRACK CKP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCH HOLD CKN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* OR inputs against VMID
+* 8 um inputs against a 12 um reference steer 89% of the tail to the reference with both inputs low
+* and 84% to the inputs with one high, at tt and at ss 85 C
+XMA QN A TRACK VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB QN B TRACK VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMR QP VMID TRACK VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* hold pair
+* 8 um as in cml_latch, so holding restores the full swing
+XMHP QN QP HOLD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMHN QP QN HOLD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* loads
+XLP VDD MIDP QP VSS cml_load
+XLN VDD MIDN QN VSS cml_load
+
+* estimated wire loads until the block is drawn
+Cw_qp QP VSS 4f
+Cw_qn QN VSS 4f
+Cw_track TRACK VSS 3f
+Cw_hold HOLD VSS 2f
+Cw_tail TAIL VSS 3f
+Cw_midp MIDP VSS 1f
+Cw_midn MIDN VSS 1f
+.ends cml_latch_or
