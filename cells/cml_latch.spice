@@ -5,9 +5,10 @@
 XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * clock pair
-* lvt so the tail keeps about 0.2 V at a 0.87 V clock common mode, 16 um so 0.15 V per side steers 97% of the tail
-XMCT TRACK CKP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMCH HOLD CKN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* lvt so the tail keeps about 0.18 V at a 0.87 V clock common mode
+* 12 um steers about 95% of the tail at 0.15 V a side and keeps six pairs a light load on inbuf
+XMCT TRACK CKP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMCH HOLD CKN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * data pair
 * 6 um steers the tail on a 0.4 V input and keeps the driving node light

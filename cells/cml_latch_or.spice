@@ -6,8 +6,8 @@ XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58
 
 * clock pair
 * lvt and sized as in cml_latch
-XMCT TRACK CKP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMCH HOLD CKN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCT TRACK CKP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMCH HOLD CKN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * OR inputs against VMID
 * 8 um inputs against a 12 um reference steer 89% of the tail to the reference with both inputs low

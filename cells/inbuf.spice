@@ -1,0 +1,57 @@
+* AC-coupled input buffer
+.subckt inbuf INP INN CKP CKN VBN VDD VSS
+
+* gate bias divider
+* 0.6 VDD leaves the tail 0.35 V at tt for about 40 uA
+XRBT VDD VBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=16
+XRBB VBIAS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=24
+XCB VBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* coupling and gate resistors
+* 1.8 pF against about 0.2 pF of gate keeps 87% of the input at 2.5 GHz
+XCCP INP GP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCCN INN GN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XRGP VBIAS GP VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XRGN VBIAS GN VSS sky130_fd_pr__res_high_po w=0.35 l=20
+
+* tail, 2.2 mA from VBN in four 0.55 mA sections
+XMT1 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58
+XMT2 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58
+XMT3 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58
+XMT4 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58
+
+* input pair
+* lvt at 64 um gives 15 mS a side, and wider only adds gate and drain capacitance
+XMP CKN GP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 ad=18.56 as=18.56 pd=128.6 ps=128.6
+XMN CKP GN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 ad=18.56 as=18.56 pd=128.6 ps=128.6
+
+* loads, one unit beside two in series a side
+* 667 ohm drops 0.73 V at 1.1 mA, and more resistance puts the pole of the six clock pairs below 2.5 GHz
+XLP1 TOP MIDP1 CKP VSS cml_load
+XLP2 TOP MIDP2 SERP VSS cml_load
+XLP3 SERP MIDP3 CKP VSS cml_load
+XLN1 TOP MIDN1 CKN VSS cml_load
+XLN2 TOP MIDN2 SERN VSS cml_load
+XLN3 SERN MIDN3 CKN VSS cml_load
+
+* common-mode drop
+* 28 ohm, so the clock common mode sits at VDD - 0.75 V
+XRCM VDD TOP VSS sky130_fd_pr__res_high_po w=20 l=0.5
+
+* estimated wire loads until the block is drawn
+Cw_gp GP VSS 3f
+Cw_gn GN VSS 3f
+Cw_tail TAIL VSS 5f
+Cw_top TOP VSS 5f
+Cw_ckp CKP VSS 10f
+Cw_ckn CKN VSS 10f
+Cw_serp SERP VSS 1f
+Cw_sern SERN VSS 1f
+Cw_vbias VBIAS VSS 2f
+Cw_midp1 MIDP1 VSS 1f
+Cw_midp2 MIDP2 VSS 1f
+Cw_midp3 MIDP3 VSS 1f
+Cw_midn1 MIDN1 VSS 1f
+Cw_midn2 MIDN2 VSS 1f
+Cw_midn3 MIDN3 VSS 1f
+.ends inbuf

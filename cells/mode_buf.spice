@@ -1,0 +1,23 @@
+* Mode control buffer
+.subckt mode_buf M MN MB VBN VDD VSS
+
+* tail, 0.2 mA from VBN
+XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* switch pair
+* M and MN swing rail to rail, so small devices steer the whole tail
+XMM MB M TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMN VDD MN TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* load
+* two load units in series carry half the latch current for the same 0.4 V drop, since MB sits on a 1.45 ns path
+XLA VDD MIDA MBTOP VSS cml_load
+XLB MBTOP MIDB MB VSS cml_load
+
+* estimated wire loads until the block is drawn
+Cw_mb MB VSS 5f
+Cw_mbtop MBTOP VSS 1f
+Cw_tail TAIL VSS 2f
+Cw_mida MIDA VSS 1f
+Cw_midb MIDB VSS 1f
+.ends mode_buf
