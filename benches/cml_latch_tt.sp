@@ -30,7 +30,6 @@ let thr = vddc-0.2
 meas tran tper TRIG v(QP) VAL=$&thr RISE=3 TARG v(QP) VAL=$&thr RISE=7
 let ratio = tper/4*finc
 echo "toggle_ratio = $&ratio"
-wrdata /tmp/core_latch.txt v(QP) v(QN) v(MP) v(CKP) v(CKN)
 meas tran qmax MAX v(QP) from=4n to=8n
 meas tran qmin MIN v(QP) from=4n to=8n
 let swing = (qmax-qmin)*1000

@@ -1,5 +1,5 @@
 * 4/5 core with input buffer
-.param fin=2.5e9 vin_pp=0.5
+.param fin=2.5e9 vin_pp=0.5 ibias=0.5m
 .param tper={1/fin}
 
 * supply, with ammeters for each block
@@ -9,7 +9,7 @@ Vicore VDD VDDC 0
 Viin VDD VDDI 0
 
 * VBN from a bench current into the diode
-Iref VDD VBN 0.5m
+Iref VDD VBN {ibias}
 XMB VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCB1 VBN 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCB2 VBN 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -3,8 +3,8 @@
 
 * gate bias divider
 * 0.6 VDD leaves the tail 0.35 V at tt for about 40 uA
-XRBT VDD VBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=16
-XRBB VBIAS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=24
+XRBT VDD VBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=14
+XRBB VBIAS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=26
 XCB VBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * coupling and gate resistors
@@ -36,7 +36,7 @@ XLN3 SERN MIDN3 CKN VSS cml_load
 
 * common-mode drop
 * 28 ohm, so the clock common mode sits at VDD - 0.75 V
-XRCM VDD TOP VSS sky130_fd_pr__res_high_po w=20 l=0.5
+XRCM VDD TOP VSS sky130_fd_pr__res_high_po w=40 l=0.5
 
 * estimated wire loads until the block is drawn
 Cw_gp GP VSS 3f
