@@ -24,6 +24,8 @@ XL DP DN CKP CKN QP QN VBN VDD 0 cml_latch
 
 .control
 run
+
+* read the held outputs and the stack voltages
 meas tran qp FIND v(QP) AT=3n
 meas tran qn FIND v(QN) AT=3n
 let swing = (qp-qn)*1000

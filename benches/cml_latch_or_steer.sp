@@ -24,6 +24,8 @@ XL A B VMID CKP CKN QP QN VBN VDD 0 cml_latch_or
 
 .control
 run
+
+* split the tail between the two loads
 let dp = v(VDD)-v(QP)
 let dn = v(VDD)-v(QN)
 let steer = 100*dp/(dp+dn)

@@ -26,6 +26,8 @@ XS MP MN CKN CKP QP QN VBN VDD 0 cml_latch
 
 .control
 run
+
+* measure the toggle period, swing, headroom and current
 let thr = vddc-0.2
 meas tran tper TRIG v(QP) VAL=$&thr RISE=3 TARG v(QP) VAL=$&thr RISE=7
 let ratio = tper/4*finc

@@ -9,6 +9,7 @@ Vicore VDD VDDC 0
 Viin VDD VDDI 0
 
 * VBN from a bench current into the diode
+* Set ibias per corner to stand in for the trim code, since this bench has no calibration.
 Iref VDD VBN {ibias}
 XMB VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCB1 VBN 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -59,7 +60,7 @@ Cq2n Q2N 0 20f
 run
 let q2d = v(Q2P)-v(Q2N)
 
-* divide ratio with M low, then high
+* measure Q2's period with M low, then high
 let td1 = 6*tpc
 let td2 = 30*tpc
 meas tran tl1 WHEN q2d=0 RISE=1 TD=$&td1
@@ -71,7 +72,7 @@ let ratio_m_high = (th2-th1)/3*finc
 echo "ratio_m_low = $&ratio_m_low"
 echo "ratio_m_high = $&ratio_m_high"
 
-* supply current over M low and M high
+* average each block's supply current
 let tw2 = 52*tpc
 meas tran icore AVG i(Vicore) FROM=$&td1 TO=$&tw2
 meas tran iinbuf AVG i(Viin) FROM=$&td1 TO=$&tw2
@@ -80,7 +81,7 @@ let inbuf_ma = iinbuf*1000
 echo "core_idd_ma = $&core_ma"
 echo "inbuf_idd_ma = $&inbuf_ma"
 
-* clock level and amplitude
+* read the clock level and amplitude
 let ckcm = (v(CKP)+v(CKN))/2
 meas tran ckcmavg AVG ckcm FROM=$&td1 TO=$&tw2
 meas tran ckpmax MAX v(CKP) FROM=$&td1 TO=$&tw2
@@ -90,12 +91,12 @@ let ck_amp = (ckpmax-ckpmin)/2
 echo "clock_cm_below_vdd_v = $&ck_cm_drop"
 echo "clock_amp_v = $&ck_amp"
 
-* mode level while M is high
+* read the mode level while M is high
 meas tran mblow AVG v(xcore.mb) FROM=$&td2 TO=$&tw2
 let mb_drop = vddc-mblow
 echo "mode_low_below_vdd_v = $&mb_drop"
 
-* lowest tail voltage of the six latches
+* find the lowest tail voltage of the six latches
 meas tran t1m MIN v(xcore.xf1m.tail) FROM=$&td1 TO=$&tw2
 meas tran t1s MIN v(xcore.xf1s.tail) FROM=$&td1 TO=$&tw2
 meas tran t2m MIN v(xcore.xf2m.tail) FROM=$&td1 TO=$&tw2
@@ -112,7 +113,7 @@ let tails[5] = t3s
 let tail_min = vecmin(tails)
 echo "tail_min_v = $&tail_min"
 
-* held swing of every latch, an eighth of a period before the crossing that ends its hold
+* sample every latch's held swing an eighth of a period before the crossing that ends its hold
 let ckd = v(CKP)-v(CKN)
 let ds1 = abs(v(xcore.q1p)-v(xcore.q1n))
 let ds2 = abs(v(Q2P)-v(Q2N))

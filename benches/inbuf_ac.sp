@@ -24,10 +24,15 @@ Cq2p Q2P 0 20f
 Cq2n Q2N 0 20f
 
 .csparam finc={fin}
+.csparam vddc={vdd}
 .control
+* read the operating point
 op
-let cm = (v(CKP)+v(CKN))/2
-print cm v(xin.tail) v(xin.vbias) @m.xin.xmp.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xin.xmp.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xin.xmp.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cm_drop = vddc-(v(CKP)+v(CKN))/2
+let tail_v = v(xin.tail)
+echo "clock_cm_below_vdd_v = $&cm_drop"
+echo "tail_v = $&tail_v"
+* read the gain at the input frequency and well below it
 let f1 = finc
 let f2 = 2*finc
 ac lin 3 $&f1 $&f2
