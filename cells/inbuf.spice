@@ -2,7 +2,7 @@
 .subckt inbuf INP INN CKP CKN VBN VDD VSS
 
 * gate bias divider
-* 0.6 VDD leaves the tail 0.35 V at tt for about 40 uA
+* 0.65 VDD leaves the tail 0.42 V at tt and 0.25 V at ss_cold, for about 50 uA
 XRBT VDD VBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=14
 XRBB VBIAS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=26
 XCB VBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -26,7 +26,7 @@ XMP CKN GP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 ad=18.56 as=18.56 pd
 XMN CKP GN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 ad=18.56 as=18.56 pd=128.6 ps=128.6
 
 * loads, one unit beside two in series a side
-* 667 ohm drops 0.73 V at 1.1 mA, and more resistance puts the pole of the six clock pairs below 2.5 GHz
+* 667 ohm drops 0.7 V at 1.05 mA, and more resistance puts the pole of the six clock pairs below 2.5 GHz
 XLP1 TOP MIDP1 CKP VSS cml_load
 XLP2 TOP MIDP2 SERP VSS cml_load
 XLP3 SERP MIDP3 CKP VSS cml_load
@@ -35,7 +35,7 @@ XLN2 TOP MIDN2 SERN VSS cml_load
 XLN3 SERN MIDN3 CKN VSS cml_load
 
 * common-mode drop
-* 28 ohm, so the clock common mode sits at VDD - 0.75 V
+* 14 ohm puts the clock common mode at VDD - 0.73 V, a little above the centre for the tails' headroom
 XRCM VDD TOP VSS sky130_fd_pr__res_high_po w=40 l=0.5
 
 * estimated wire loads until the block is drawn
