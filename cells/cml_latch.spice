@@ -16,7 +16,7 @@ XMDP QN DP TRACK VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58
 XMDN QP DN TRACK VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * hold pair
-* 8 um puts the off device 0.2 V below threshold despite its body effect, so holding restores the full swing
+* 8 um keeps the overdrive low, so the off device stays below threshold despite its body effect and holding restores the full swing
 XMHP QN QP HOLD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMHN QP QN HOLD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
