@@ -1,0 +1,35 @@
+* CML D latch
+.subckt cml_latch DP DN CKP CKN QP QN VBN VDD VSS
+
+* tail, 0.4 mA from VBN
+XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* clock pair
+* lvt so the tail keeps about 0.18 V at a 0.87 V clock common mode
+* 12 um steers about 95% of the tail at 0.15 V a side and keeps six pairs a light load on inbuf
+XMCT TRACK CKP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMCH HOLD CKN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* data pair
+* 6 um steers the tail on a 0.4 V input and keeps the driving node light
+XMDP QN DP TRACK VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMDN QP DN TRACK VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* hold pair
+* 8 um keeps the overdrive low, so the off device stays below threshold despite its body effect and holding restores the full swing
+XMHP QN QP HOLD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMHN QP QN HOLD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* loads
+XLP VDD MIDP QP VSS cml_load
+XLN VDD MIDN QN VSS cml_load
+
+* estimated wire loads until the block is drawn
+Cw_qp QP VSS 4f
+Cw_qn QN VSS 4f
+Cw_track TRACK VSS 2f
+Cw_hold HOLD VSS 2f
+Cw_tail TAIL VSS 3f
+Cw_midp MIDP VSS 1f
+Cw_midn MIDN VSS 1f
+.ends cml_latch
