@@ -104,6 +104,12 @@ alterparam mrun = 1
 alterparam ckdelay = 2n
 reset
 tran 20p 42n
+let d_m1 = v(xcore.m1p) - v(xcore.m1n)
+let d_m2 = v(xcore.m2p) - v(xcore.m2n)
+let d_m3 = v(xcore.m3p) - v(xcore.m3n)
+let d_s1 = v(xcore.q1p) - v(xcore.q1n)
+let d_s2 = v(Q2P) - v(Q2N)
+let d_s3 = v(xcore.q3p) - v(xcore.q3n)
 
 * read each holding latch at the end of every clock phase
 let smin = 10
@@ -116,12 +122,12 @@ while phase < 20
   meas tran ckn_r FIND v(CKN) AT=$&tread
   meas tran vdd_r FIND v(VDD) AT=$&tread
   meas tran mb_r FIND v(xcore.mb) AT=$&tread
-  meas tran m1 FIND v(xcore.m1p,xcore.m1n) AT=$&tread
-  meas tran m2 FIND v(xcore.m2p,xcore.m2n) AT=$&tread
-  meas tran m3 FIND v(xcore.m3p,xcore.m3n) AT=$&tread
-  meas tran s1 FIND v(xcore.q1p,xcore.q1n) AT=$&tread
-  meas tran s2 FIND v(Q2P,Q2N) AT=$&tread
-  meas tran s3 FIND v(xcore.q3p,xcore.q3n) AT=$&tread
+  meas tran m1 FIND d_m1 AT=$&tread
+  meas tran m2 FIND d_m2 AT=$&tread
+  meas tran m3 FIND d_m3 AT=$&tread
+  meas tran s1 FIND d_s1 AT=$&tread
+  meas tran s2 FIND d_s2 AT=$&tread
+  meas tran s3 FIND d_s3 AT=$&tread
   let held = vector(3)
   * masters hold while CKP is high, slaves while CKN is high
   if ckp_r > ckn_r
