@@ -48,8 +48,8 @@ Vtails TAILS TAIL_DRAIN 1.4
 XMtails TAIL_DRAIN VBN 0 0 sky130_fd_pr__nfet_01v8 w=584 l=0.5 ad=169.36 as=169.36 pd=1168.58 ps=1168.58
 
 * comparator input filter and OR latch gates
-XRfilter VREP VREP_FILTERED 0 sky130_fd_pr__res_high_po w=1 l=14
-XCfilter VREP_FILTERED 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XRfilter VREP VREP_FILTERED 0 sky130_fd_pr__res_high_po w=1 l=7
+XCfilter VREP_FILTERED 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Cvmid VMID 0 40f
 
 .control

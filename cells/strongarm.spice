@@ -1,26 +1,28 @@
 * StrongARM comparator with input filters
 .subckt strongarm INP INN CLK EN OUT VDD VSS
 
-* input filters, 5 kohm and 0.4 pF each
-* The 2 ns time constant settles a code step well inside a 20 ns SAR cycle. The caps are 12 times
-* the input gates, so the clock edge kicks the filtered nodes by a few mV, equally on both sides.
-XRFP INP INP_FILTERED VSS sky130_fd_pr__res_high_po w=1 l=14
-XCFP INP_FILTERED VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XRFN INN INN_FILTERED VSS sky130_fd_pr__res_high_po w=1 l=14
-XCFN INN_FILTERED VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* input filters, 2.5 kohm and 0.8 pF each
+* The 2 ns time constant settles a code step well inside a 20 ns SAR cycle. The kick still moves
+* the filtered nodes by 0.1 V in common mode, so a source impedance on one input only (VREP's
+* 1 kohm against a stiff VREF) shifts the trip point by about 1.7 mV.
+XRFP INP INP_FILTERED VSS sky130_fd_pr__res_high_po w=1 l=7
+XCFP INP_FILTERED VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XRFN INN INN_FILTERED VSS sky130_fd_pr__res_high_po w=1 l=7
+XCFN INN_FILTERED VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * clock gate
 XGATE CLK EN VSS VSS VDD VDD CLOCK_GATED sky130_fd_sc_hd__and2_1
 
 * tail and input pair
-* 4 um2 per input device holds the pair's offset sigma near 3 mV
+* 8 um2 per input device; 4 um2 gave an offset sigma of 4.6 mV in 12 mismatch samples
 XMTAIL TAIL CLOCK_GATED VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMINP DRAIN_P INP_FILTERED TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMINN DRAIN_N INN_FILTERED TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMINP DRAIN_P INP_FILTERED TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMINN DRAIN_N INN_FILTERED TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * cross-coupled inverters
-XMLNP LATCH_N LATCH_P DRAIN_P VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLNN LATCH_P LATCH_N DRAIN_N VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1.2 um2 nfets, which set the first regeneration and add to the offset
+XMLNP LATCH_N LATCH_P DRAIN_P VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLNN LATCH_P LATCH_N DRAIN_N VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLPP LATCH_N LATCH_P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLPN LATCH_P LATCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
