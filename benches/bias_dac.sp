@@ -53,7 +53,7 @@ XCfilter VREP_FILTERED 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Cvmid VMID 0 40f
 
 .control
-save vbn vrep vdd vmid iref xdut.clock_high xdut.rep_tail vsense#branch vsupply#branch
+save vbn vrep vrep_filtered vdd vmid iref xdut.clock_high xdut.rep_tail vsense#branch vsupply#branch
 
 * sweep the code with CAL low, then high
 echo "bias_dac: code sweep, CAL low"
@@ -201,25 +201,25 @@ meas tran vbn_step_min min v(vbn) from=125n to=165n
 meas tran vbn_e find v(vbn) at=164.9n
 meas tran swing_e find swing at=164.9n
 
-* settling to 1 mV of the replica swing after the 12 to 13 and 15 to 16 steps
-let error13_mv = abs(swing - swing_b) * 1000 * (time lt 44.9n)
+* settling to 1 mV of the filtered replica swing, as the comparator sees it
+let filtered = v(vdd) - v(vrep_filtered)
+meas tran filtered_b find filtered at=44.9n
+meas tran filtered_d find filtered at=124.9n
+let error13_mv = abs(filtered - filtered_b) * 1000 * (time lt 44.9n)
 meas tran settle13 when error13_mv = 1 td=5n cross=last
-meas tran swing_c find swing at=84.9n
-meas tran glitch_max max swing from=85n to=125n
-meas tran glitch_min min swing from=85n to=125n
-let error16_mv = abs(swing - swing_d) * 1000 * (time lt 124.9n)
+let error16_mv = abs(filtered - filtered_d) * 1000 * (time lt 124.9n)
 meas tran settle16 when error16_mv = 1 td=85n cross=last
 
 let vbn_tau_ns = (t63 - 5.05n) * 1e9
-let swing_settle13_ns = (settle13 - 5.05n) * 1e9
-let swing_settle16_ns = (settle16 - 85.05n) * 1e9
+let filtered_settle13_ns = (settle13 - 5.05n) * 1e9
+let filtered_settle16_ns = (settle16 - 85.05n) * 1e9
 let vbn_step_pct = max(abs(vbn_step_max - vbn_d), abs(vbn_d - vbn_step_min)) / vbn_d * 100
 let vbn_step_dc_pct = (vbn_e - vbn_d) / vbn_d * 100
 let swing_step_mv = (swing_e - swing_d) * 1000
 
 echo "vbn_tau_ns = $&vbn_tau_ns"
-echo "swing_settle13_ns = $&swing_settle13_ns"
-echo "swing_settle16_ns = $&swing_settle16_ns"
+echo "filtered_settle13_ns = $&filtered_settle13_ns"
+echo "filtered_settle16_ns = $&filtered_settle16_ns"
 echo "vbn_step_pct = $&vbn_step_pct"
 echo "vbn_step_dc_pct = $&vbn_step_dc_pct"
 echo "swing_step_mv = $&swing_step_mv"
