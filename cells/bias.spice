@@ -79,7 +79,7 @@ XMCLK CLOCK_HIGH VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 p
 
 * replica latch, devices as in cml_latch
 XMREPT REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMREPC REP_SOURCE CLOCK_HIGH REP_TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMREPC REP_SOURCE CLOCK_HIGH REP_TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMREPD VREP VDD REP_SOURCE VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * off side, its gate at the low level as in a latch that holds
 XMREPO REP_HIGH VREP REP_SOURCE VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -88,7 +88,7 @@ XLREPO VDD REP_HIGH_MID REP_HIGH VSS cml_load
 
 * VMID leg, same stack, unloaded
 XMMIDT MID_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMMIDC MID_SOURCE CLOCK_HIGH MID_TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMMIDC MID_SOURCE CLOCK_HIGH MID_TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMMIDD MID_BOTTOM VDD MID_SOURCE VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XLMID VDD VMID MID_BOTTOM VSS cml_load
 

@@ -35,15 +35,18 @@ Half LSB injected into the replica was wrong
    replica, carries half an LSB less, which is harmless because the SAR drops CAL before the
    prescaler is used.
 
-Replica swing folds at high codes
-   The replica's clock level is VDD minus a VBN mirror current through poly, so it falls as
-   the code rises. At high codes the tail is pushed into triode and the swing falls again. At
-   ss_hot the swing peaks at 411 mV (code 17) and crosses 400 mV at code 13. At ss_cold the peak
-   is 450 mV at code 23. The SAR still ends on the right code because its first trial (code 16)
-   lies above 400 mV at both corners, but the margin is small. The sweep's closest code is taken
-   on the rising side only. This is open. It needs more headroom in the core stack (a wider
-   clock pair, or a higher clock level), and the replica's clock level must follow whatever the
-   input buffer does.
+Replica swing folds at high codes and misses 400 mV at ss_hot
+   The replica's clock level is VDD minus a VBN mirror current through poly, as the input
+   buffer's common mode is, so it falls as the code rises. At high codes the tail is pushed into
+   triode and the swing falls again. With the core's present 12 um lvt clock pair and the clock
+   at VDD - 0.55 V, the replica peaks at 385 mV (code 15) at ss_hot, so calibration cannot reach
+   400 mV and the SAR runs to code 31. It also peaks below 400 mV at two crossings (396 mV with
+   slow transistors, low passives and -40 C, 384 mV with fast transistors at 1.62 V and 85 C).
+   With a 20 um clock pair the ss_hot peak was 411 mV at code 17, with a 40 um pair 440 mV, and a
+   clock level 0.1 V higher (VDD - 0.48 V) gives 443 mV at code 22. The sweep's closest code is
+   taken on the rising side only. This is open: the core stack needs more headroom (a wider
+   clock pair or a higher clock level), and the replica's clock level must be the one at which
+   the core's swing is judged.
 
 Comparator decided against its input
    The first trip runs gave a 10 mV wrong-polarity band and alternating decisions. The default
@@ -75,7 +78,8 @@ Supply current over budget
 Measured figures
 ~~~~~~~~~~~~~~~~
 
-Schematic with estimated wire loads, nominal devices.
+Schematic with estimated wire loads and nominal devices, the replica carrying the core latch's
+12 um lvt clock device.
 
 .. list-table:: ``bias_dac``
    :header-rows: 1
@@ -96,45 +100,57 @@ Schematic with estimated wire loads, nominal devices.
      - 11.08, 0.007
      - 11.60, 0.010
    * - replica swing at code 13 (mV)
-     - 381.6
-     - 401.4
-     - 398.8
-     - 344.4
+     - 378.9
+     - 395.5
+     - 383.0
+     - 343.0
    * - half-LSB shift at code 13 (mV), at the closest code (LSB)
-     - 4.10, 0.50
-     - 3.66, 0.50
-     - 2.67, 0.52
-     - 3.82, 0.50
+     - 4.01, 0.50
+     - 3.32, 0.51
+     - 1.31, 0.15
+     - 3.79, 0.50
    * - closest code, SAR code on the CAL-high curve
-     - 15, 15
-     - 13, 13
-     - 13, 13
-     - 20, 20
+     - 16, 16
+     - 14, 14
+     - 15 (peak), 31
+     - 21, 21
    * - peak swing (mV) at code
-     - 508 at 31
-     - 450 at 23
-     - 411 at 17
-     - 475 at 31
+     - 495 at 31
+     - 426 at 21
+     - 385 at 15
+     - 472 at 31
+   * - replica tail drain-source at code 13 (mV)
+     - 458
+     - 245
+     - 220
+     - 728
    * - VMID - VDD at code 13 (mV)
-     - -192.4
-     - -200.9
-     - -201.1
-     - -173.1
+     - -191.1
+     - -198.0
+     - -193.5
+     - -172.4
    * - supply current at code 13 (mA)
-     - 1.51
-     - 1.46
-     - 1.42
+     - 1.50
+     - 1.45
+     - 1.40
      - 1.57
    * - VBN time constant (ns), move on a 50 mV supply step (%)
      - 2.50, 0.35
-     - 2.32, 0.36
-     - 3.13, 0.41
+     - 2.33, 0.36
+     - 3.14, 0.41
      - 1.97, 0.35
+   * - filtered swing settled to 1 mV after a 1 LSB step (ns)
+     - 10.1
+     - 10.2
+     - 7.2
+     - 8.0
 
 The code-13 current moves by 1.8% from 1.62 to 1.98 V, of which 1.74% is the bench's 1 Mohm on
-IREF. At the crossings the closest code is 28 (slow transistors, low-resistance passives,
--40 C), 27 (fast transistors at 1.62 V and 85 C with low passives) and 8 (fast transistors,
-high passives, 1.98 V, -40 C).
+IREF. A 50 mV supply step moves the replica swing by 5 mV at tt and 26 mV at ss_hot, where
+the tail is near triode. At the crossings the replica peaks below 400 mV with slow
+transistors, low passives and -40 C (396 mV at code 31) and with fast transistors at 1.62 V,
+85 C and low passives (384 mV at code 29). With fast transistors, high passives, 1.98 V and
+-40 C the closest code is 8.
 
 .. list-table:: ``strongarm_trip``
    :header-rows: 1
