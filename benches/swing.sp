@@ -34,9 +34,9 @@ XBIAS IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL VBN VMID VREP VDD 0 bias
 XCMP VREP VREF CAL_CLK CAL CMP VDD 0 strongarm
 XCMPLOAD CAL_CLK CMP 0 0 VDD VDD CMPQ sky130_fd_sc_hd__dfxtp_1
 
-* slow core clock, 2 ns a phase, at the clock levels through 100 ohm a side
-Vckp CKPS 0 pulse({vdd-0.95} {vdd-0.55} {ckdelay} 100p 100p 1.9n 4n)
-Vckn CKNS 0 pulse({vdd-0.55} {vdd-0.95} {ckdelay} 100p 100p 1.9n 4n)
+* slow core clock, 2 ns a phase, 0.3 V a side about VDD - 0.75 V, through 100 ohm a side
+Vckp CKPS 0 pulse({vdd-1.05} {vdd-0.45} {ckdelay} 100p 100p 1.9n 4n)
+Vckn CKNS 0 pulse({vdd-0.45} {vdd-1.05} {ckdelay} 100p 100p 1.9n 4n)
 Rckp CKPS CKP 100
 Rckn CKNS CKN 100
 
@@ -74,7 +74,7 @@ repeat 5
   alterparam b1 = $&on1
   alterparam b0 = $&on0
   reset
-  tran 20p 24n
+  tran 20p 24n 0 20p
   meas tran cmp_at FIND v(CMP) AT=23n
   meas tran vdd_at FIND v(VDD) AT=23n
   * keep the bit while the replica swing is below 400 mV
@@ -103,7 +103,7 @@ alterparam calrun = 0
 alterparam mrun = 1
 alterparam ckdelay = 2n
 reset
-tran 20p 42n
+tran 20p 42n 0 20p
 let d_m1 = v(xcore.m1p) - v(xcore.m1n)
 let d_m2 = v(xcore.m2p) - v(xcore.m2n)
 let d_m3 = v(xcore.m3p) - v(xcore.m3n)

@@ -71,10 +71,12 @@ XCVBN2 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVBN3 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVBN4 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* clock high level, VDD - 0.55 V at a 400 mV swing
+* clock high level, VDD - 0.45 V at a 400 mV swing
+* The level is the core clock's high side at 0.3 V a side about VDD - 0.75 V, the least that a
+* 0.5 Vpp input gives at any corner.
 * A VBN mirror into poly from VDD makes the level follow VDD and I x R, as the input buffer's
 * output common mode does, so the replica's tail sits at a core tail's drain voltage.
-XRCLK VDD CLOCK_HIGH VSS sky130_fd_pr__res_high_po w=1 l=73
+XRCLK VDD CLOCK_HIGH VSS sky130_fd_pr__res_high_po w=1 l=60
 XMCLK CLOCK_HIGH VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * replica latch, devices as in cml_latch
