@@ -1,0 +1,39 @@
+* CML to CMOS converter
+.subckt cml2cmos INP INN OUT VBN VDD VSS
+
+* tail, 0.3 mA from VBN
+XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* input pair
+* 4 um steers about 90% of the tail on 0.4 V even when the on side drops into triode
+XMA DA INN TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB DB INP TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pmos diode loads
+* 8 um keeps the diode drop small enough for the pair drains to stay above the tail node
+XMLA DA DA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLB DB DB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* pmos mirrors, 1.5 x the pair current
+XMUA X DA VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMUB DC DB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* nmos mirror, 2 x
+* The pull-down path has one mirror more than the pull-up, so it gets twice the
+* current to even out the two edges and their supply sensitivity.
+XMDC DC DC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDX X DC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* output inverter
+* sized for about 40 ps into one flip-flop clock and one gate input
+XMON OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMOP OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* estimated wire loads until the block is drawn
+Cw_tail TAIL VSS 2f
+Cw_da DA VSS 2f
+Cw_db DB VSS 2f
+Cw_dc DC VSS 2f
+Cw_x X VSS 2f
+Cw_out OUT VSS 3f
+.ends cml2cmos
