@@ -22,9 +22,11 @@ Cinn INN 0 5f
 * converter
 XDUT INP INN OUT VBN VDD 0 cml2cmos
 
-* next stage load: clock inverter and decode gate
+* next stage load: the counter's clock inverter and decode gates
 XLOAD1 OUT 0 0 VDD VDD LOADA sky130_fd_sc_hd__inv_1
-XLOAD2 OUT VDD 0 0 VDD VDD LOADB sky130_fd_sc_hd__nand2_1
+XLOAD2 OUT VDD 0 0 VDD VDD LOADB sky130_fd_sc_hd__nand2_4
+XLOAD3 OUT VDD 0 0 VDD VDD LOADC sky130_fd_sc_hd__nand2_1
+Cw_b0 OUT 0 3f
 
 .csparam vddc={vdd}
 .csparam ripplec={ripple}
