@@ -1,0 +1,34 @@
+* CML toggle stage
+.subckt toggle CP CN B0P B0N VBN VDD VSS
+
+* level shift buffer
+* 0.3 mA tail from VBN
+XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMP KN CP TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN KP CN TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLP TOP MIDP KP VSS cml_load
+XLN TOP MIDN KN VSS cml_load
+* two load units carry the whole tail, so 0.3 mA x 2 kohm puts the clock high at
+* VDD - 0.6 V and its common mode at VDD - 0.75 V
+XCM1 VDD MIDC1 TOPC VSS cml_load
+XCM2 TOPC MIDC2 TOP VSS cml_load
+
+* divide by two, the slave opens while CP is low
+XMASTER B0N B0P KP KN MP MN VBN VDD VSS cml_latch
+XSLAVE MP MN KN KP B0P B0N VBN VDD VSS cml_latch
+
+* estimated wire loads until the block is drawn
+Cw_tail TAIL VSS 2f
+Cw_kp KP VSS 5f
+Cw_kn KN VSS 5f
+Cw_top TOP VSS 2f
+Cw_topc TOPC VSS 1f
+Cw_midp MIDP VSS 1f
+Cw_midn MIDN VSS 1f
+Cw_midc1 MIDC1 VSS 1f
+Cw_midc2 MIDC2 VSS 1f
+Cw_mp MP VSS 3f
+Cw_mn MN VSS 3f
+Cw_b0p B0P VSS 4f
+Cw_b0n B0N VSS 4f
+.ends toggle
