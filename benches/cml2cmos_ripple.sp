@@ -1,5 +1,5 @@
 * CML to CMOS converter supply ripple test
-.param fin=312.5e6 ripple=0.05
+.param fin=312.5e6 ripple=0.05 ibias=0.5m
 
 * supply with series ripple source
 Vdd VDDS 0 {vdd}
@@ -7,7 +7,7 @@ Vripple VDDP VDDS pulse(0 0 2n 0.5n 0.5n 4.5n 10n)
 Rdd VDDP VDD 0.5
 
 * bias
-Iref VDD VBN 0.5m
+Iref VDD VBN {ibias}
 XMB VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCB VBN 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
@@ -30,6 +30,7 @@ Cw_b0 OUT 0 3f
 
 .csparam vddc={vdd}
 .csparam ripplec={ripple}
+.csparam ibiasc={ibias}
 .save v(OUT) v(VDD) v(INP) v(INN) i(Vdd)
 .tran 2p 46n
 
@@ -47,7 +48,7 @@ meas tran delay_fall trig vdiff val=0 fall=2 targ v(out) val=$&thr fall=2
 let delay_rise_ps = delay_rise*1e12
 let delay_fall_ps = delay_fall*1e12
 meas tran iavg avg i(vdd) from=4n to=42.4n
-let idd_ma = -iavg*1000-0.5
+let idd_ma = -iavg*1000-ibiasc*1000
 echo "delay_rise_ps = $&delay_rise_ps"
 echo "delay_fall_ps = $&delay_fall_ps"
 echo "idd_ma = $&idd_ma"
