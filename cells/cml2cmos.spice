@@ -20,7 +20,7 @@ XMUB DC DB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 
 
 * nmos mirror, 2 x
 * The pull-down path has one mirror more than the pull-up, so it gets twice the
-* current, which shortens the rising OUT edge and halves its supply sensitivity.
+* current, which shortens the rising OUT edge and cuts its supply sensitivity by a fifth.
 XMDC DC DC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDX X DC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
