@@ -11,6 +11,7 @@ XFF3 B2N B3N VSS VSS VDD VDD B3 B3N sky130_fd_sc_hd__dfxbp_1
 XFF4 B3N B4N VSS VSS VDD VDD B4 B4N sky130_fd_sc_hd__dfxbp_1
 
 * output buffer
+* buf_2 drives the output wire and a flip-flop clock pin
 XOUT B4 VSS VSS VDD VDD OUT sky130_fd_sc_hd__buf_2
 
 * swallow decode

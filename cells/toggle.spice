@@ -2,8 +2,9 @@
 .subckt toggle CP CN B0P B0N VBN VDD VSS
 
 * level shift buffer
-* 0.3 mA tail from VBN
+* 0.3 mA tail from VBN, a 0.3 V swing a side is enough for the lvt clock pairs
 XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 4 um steers the whole tail on the 0.4 V Q2 swing
 XMP KN CP TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN KP CN TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLP TOP MIDP KP VSS cml_load
