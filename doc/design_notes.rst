@@ -28,7 +28,7 @@ B1 to B4 through a nand4 and MC through a nor2, and combines the result with B0
 last, on the fast input of the final NAND gates. B1 to B4 and MC only move
 while B0 is low, so M cannot glitch while they ripple. MN comes from a nand2_1
 in one stage and M from a nand2_4 and an inv_2 in two, which keeps the pair
-within about 40 ps of each other. B0 is loaded by an inv_1, a nand2_4 and a
+within 50 ps of each other at every corner (37 ps at ss_hot). B0 is loaded by an inv_1, a nand2_4 and a
 nand2_1.
 
 Results
@@ -119,7 +119,7 @@ M and MN skew
    M through an inv_2 and MN through a buf_2 from one NAND had MN 83 ps late at
    tt (118 ps at ss_hot). MN from its own nand2_1 with M behind a nand2_1 and an
    inv_2 had MN 91 ps early. A nand2_4 ahead of M's inverter balances the two
-   to within about 40 ps.
+   to within 50 ps at every corner.
 
 Kit cells simulated from the schematic
    With async16 listed under [library], the kit flip-flops were simulated from
