@@ -28,8 +28,8 @@ B1 to B4 through a nand4 and MC through a nor2, and combines the result with B0
 last, on the fast input of the final NAND gates. B1 to B4 and MC only move
 while B0 is low, so M cannot glitch while they ripple. MN comes from a nand2_1
 in one stage and M from a nand2_4 and an inv_2 in two, which keeps the pair
-within 50 ps of each other at every corner (37 ps at ss_hot). B0 is loaded by an inv_1, a nand2_4 and a
-nand2_1.
+within 50 ps of each other at every corner (37 ps at ss_hot). B0 is loaded by
+an inv_1, a nand2_4 and a nand2_1.
 
 Results
 ~~~~~~~
