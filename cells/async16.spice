@@ -15,8 +15,8 @@ XFF4 B3N B4N VSS VSS VDD VDD B4 B4N sky130_fd_sc_hd__dfxbp_1
 XOUT B4 VSS VSS VDD VDD OUT sky130_fd_sc_hd__buf_2
 
 * swallow decode
-* B1 to B4 and MC settle while B0 is low, and B0 enters the last gate on its
-* fast input, so only B0 moves M in or out of the all-ones state.
+* B1 to B4 settle while B0 is low, and B0 enters the last gate on its fast
+* input, so only B0 moves M in or out of the all-ones state.
 XALL B1 B2 B3 B4 VSS VSS VDD VDD ALLN sky130_fd_sc_hd__nand4_1
 XARM ALLN MC VSS VSS VDD VDD ARM sky130_fd_sc_hd__nor2_1
 XSW B0 ARM VSS VSS VDD VDD SWN sky130_fd_sc_hd__nand2_4

@@ -25,8 +25,9 @@ async16 clocks its first sky130_fd_sc_hd__dfxbp_1 from an inverter on B0 and
 each later one from the previous Q_N, with D tied to Q_N, so B1 to B4 count up
 and B1 toggles when B0 falls. OUT is B4 through a buf_2. The decode takes
 B1 to B4 through a nand4 and MC through a nor2, and combines the result with B0
-last, on the fast input of the final NAND gates. B1 to B4 and MC only move
-while B0 is low, so M cannot glitch while they ripple. MN comes from a nand2_1
+last, on the fast input of the final NAND gates. B1 to B4 only move while
+B0 is low, and MC only counts when B1 to B4 are all ones, so M cannot glitch
+while the bits ripple. MN comes from a nand2_1
 in one stage and M from a nand2_4 and an inv_2 in two, which keeps the pair
 within 50 ps of each other at every corner (37 ps at ss_hot). B0 is loaded by
 an inv_1, a nand2_4 and a nand2_1.
