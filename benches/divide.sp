@@ -1,8 +1,11 @@
 * Whole prescaler, 128 then 129
 .param fin=2.5e9 vin_pp=0.5
-.param b4=0 b3=0 b2=0 b1=0 b0=0
 .param tper={1/fin}
 .param tmc={8n + 128*tper + 10n}
+.param tstop={8n + 257*tper + 5n}
+.csparam fin_c={fin}
+.csparam vdd_c={vdd}
+.csparam tstop_c={tstop}
 
 * supply through 0.5 ohm
 Vsup VSUP 0 {vdd}
@@ -16,11 +19,11 @@ Vref VDD VREF 0.4
 * calibration idle, code from the sweep
 Rcal CAL 0 1k
 Rclk CAL_CLK 0 1k
-Vc4 C4S 0 {vdd*b4}
-Vc3 C3S 0 {vdd*b3}
-Vc2 C2S 0 {vdd*b2}
-Vc1 C1S 0 {vdd*b1}
-Vc0 C0S 0 {vdd*b0}
+Vc4 C4S 0 0
+Vc3 C3S 0 0
+Vc2 C2S 0 0
+Vc1 C1S 0 0
+Vc0 C0S 0 0
 Rc4 C4S CODE4 1k
 Rc3 C3S CODE3 1k
 Rc2 C2S CODE2 1k
@@ -47,34 +50,76 @@ XDUT INP INN MC OUT IREF VREF CAL_CLK CAL CMP CODE4 CODE3 CODE2 CODE1 CODE0 VDD 
 XLOAD OUT LOADD 0 0 VDD VDD LOADQ sky130_fd_sc_hd__dfxtp_1
 Rloadd LOADD 0 1k
 
-IC_LINES
+* start the core in state 000, the toggle at B0 = 0 and the counter at 01110,
+* so that OUT rises two core cycles in
+.ic v(xdut.xcore.q1p)={vdd-0.4} v(xdut.xcore.q1n)={vdd} v(xdut.q2p)={vdd-0.4} v(xdut.q2n)={vdd}
++ v(xdut.xcore.q3p)={vdd-0.4} v(xdut.xcore.q3n)={vdd}
++ v(xdut.xcore.m1p)={vdd} v(xdut.xcore.m1n)={vdd-0.4} v(xdut.xcore.m2p)={vdd-0.4} v(xdut.xcore.m2n)={vdd}
++ v(xdut.xcore.m3p)={vdd-0.4} v(xdut.xcore.m3n)={vdd}
+.ic v(xdut.b0p)={vdd-0.4} v(xdut.b0n)={vdd} v(xdut.xtog.mp)={vdd-0.4} v(xdut.xtog.mn)={vdd} v(xdut.b0)=0
+.ic v(xdut.xcnt.b1)={vdd} v(xdut.xcnt.b1n)=0 v(xdut.xcnt.xff1.a_891_413)={vdd} v(xdut.xcnt.xff1.a_1490_369)={vdd}
++ v(xdut.xcnt.xff1.a_1059_315)=0 v(xdut.xcnt.xff1.a_634_159)={vdd} v(xdut.xcnt.xff1.a_466_413)=0
+.ic v(xdut.xcnt.b2)={vdd} v(xdut.xcnt.b2n)=0 v(xdut.xcnt.xff2.a_891_413)={vdd} v(xdut.xcnt.xff2.a_1490_369)={vdd}
++ v(xdut.xcnt.xff2.a_1059_315)=0 v(xdut.xcnt.xff2.a_634_159)=0 v(xdut.xcnt.xff2.a_466_413)={vdd}
+.ic v(xdut.xcnt.b3)={vdd} v(xdut.xcnt.b3n)=0 v(xdut.xcnt.xff3.a_891_413)={vdd} v(xdut.xcnt.xff3.a_1490_369)={vdd}
++ v(xdut.xcnt.xff3.a_1059_315)=0 v(xdut.xcnt.xff3.a_634_159)=0 v(xdut.xcnt.xff3.a_466_413)={vdd}
+.ic v(xdut.xcnt.b4)=0 v(xdut.xcnt.b4n)={vdd} v(xdut.xcnt.xff4.a_891_413)=0 v(xdut.xcnt.xff4.a_1490_369)=0
++ v(xdut.xcnt.xff4.a_1059_315)={vdd} v(xdut.xcnt.xff4.a_634_159)={vdd} v(xdut.xcnt.xff4.a_466_413)=0
 
 .save v(VDD) v(OUT) v(xdut.vrep) i(Vsup)
 
 .control
 * sweep the code for the replica swing nearest 400 mV
-let best = 0
-let besterr = 1
-let code = 0
-while code < 32
-  let on4 = floor(code/16)
-  let on3 = floor(code/8) - 2*floor(code/16)
-  let on2 = floor(code/4) - 2*floor(code/8)
-  let on1 = floor(code/2) - 2*floor(code/4)
-  let on0 = code - 2*floor(code/2)
-  alterparam b4 = $&on4
-  alterparam b3 = $&on3
-  alterparam b2 = $&on2
-  alterparam b1 = $&on1
-  alterparam b0 = $&on0
-  reset
+set best = 0
+set besterr = 1
+set code = 0
+repeat 32
+  let code = $code
+  let on4 = floor(code/16)*vdd_c
+  let on3 = (floor(code/8) - 2*floor(code/16))*vdd_c
+  let on2 = (floor(code/4) - 2*floor(code/8))*vdd_c
+  let on1 = (floor(code/2) - 2*floor(code/4))*vdd_c
+  let on0 = (code - 2*floor(code/2))*vdd_c
+  alter vc4 dc = $&on4
+  alter vc3 dc = $&on3
+  alter vc2 dc = $&on2
+  alter vc1 dc = $&on1
+  alter vc0 dc = $&on0
   op
   let err = abs(v(VDD) - v(xdut.vrep) - 0.4)
-  if err < besterr
-    let besterr = err
-    let best = code
+  if err < $besterr
+    set besterr = "$&err"
+    set best = "$&code"
   end
-  destroy all
-  let code = code + 1
+  let next = code + 1
+  set code = "$&next"
 end
-echo "trim_code = $&best"
+echo "trim_code = $best"
+
+* apply the code and run two output periods
+let code = $best
+let on4 = floor(code/16)*vdd_c
+let on3 = (floor(code/8) - 2*floor(code/16))*vdd_c
+let on2 = (floor(code/4) - 2*floor(code/8))*vdd_c
+let on1 = (floor(code/2) - 2*floor(code/4))*vdd_c
+let on0 = (code - 2*floor(code/2))*vdd_c
+alter vc4 dc = $&on4
+alter vc3 dc = $&on3
+alter vc2 dc = $&on2
+alter vc1 dc = $&on1
+alter vc0 dc = $&on0
+tran 2p $&tstop_c 0 5p
+let half = v(VDD)*0.5
+meas tran vdd_mid AVG half FROM=1n TO=2n
+meas tran t_r1 WHEN v(OUT)=$&vdd_mid RISE=1 TD=1n
+meas tran t_r2 WHEN v(OUT)=$&vdd_mid RISE=2 TD=1n
+meas tran t_r3 WHEN v(OUT)=$&vdd_mid RISE=3 TD=1n
+meas tran i_avg AVG i(Vsup) FROM=$&t_r1 TO=$&t_r3
+let ratio_high = (t_r2 - t_r1)*fin_c
+let ratio_low = (t_r3 - t_r2)*fin_c
+let idd_ma = -i_avg*1000
+echo "ratio_high = $&ratio_high"
+echo "ratio_low = $&ratio_low"
+echo "idd_ma = $&idd_ma"
+.endc
+.end

@@ -104,72 +104,21 @@ alterparam mrun = 1
 alterparam ckdelay = 2n
 reset
 tran 20p 42n 0 20p
-let d_m1 = v(xcore.m1p) - v(xcore.m1n)
-let d_m2 = v(xcore.m2p) - v(xcore.m2n)
-let d_m3 = v(xcore.m3p) - v(xcore.m3n)
-let d_s1 = v(xcore.q1p) - v(xcore.q1n)
-let d_s2 = v(Q2P) - v(Q2N)
-let d_s3 = v(xcore.q3p) - v(xcore.q3n)
 
-* read each holding latch at the end of every clock phase
-let smin = 10
-let smax = 0
-let ormin = 10
-let phase = 0
-while phase < 20
-  let tread = 2n + phase*2n + 1.8n
-  meas tran ckp_r FIND v(CKP) AT=$&tread
-  meas tran ckn_r FIND v(CKN) AT=$&tread
-  meas tran vdd_r FIND v(VDD) AT=$&tread
-  meas tran mb_r FIND v(xcore.mb) AT=$&tread
-  meas tran m1 FIND d_m1 AT=$&tread
-  meas tran m2 FIND d_m2 AT=$&tread
-  meas tran m3 FIND d_m3 AT=$&tread
-  meas tran s1 FIND d_s1 AT=$&tread
-  meas tran s2 FIND d_s2 AT=$&tread
-  meas tran s3 FIND d_s3 AT=$&tread
-  let held = vector(3)
-  * masters hold while CKP is high, slaves while CKN is high
-  if ckp_r > ckn_r
-    let held[0] = abs(m1)
-    let held[1] = abs(m2)
-    let held[2] = abs(m3)
-  else
-    let held[0] = abs(s1)
-    let held[1] = abs(s2)
-    let held[2] = abs(s3)
-    * OR masters that track with both inputs low
-    if s2 < 0
-      if s3 < 0
-        if abs(m1) < ormin
-          let ormin = abs(m1)
-        end
-      end
-    end
-    if s2 > 0
-      if mb_r < vdd_r - 0.2
-        if abs(m3) < ormin
-          let ormin = abs(m3)
-        end
-      end
-    end
-  end
-  if vecmin(held) < smin
-    let smin = vecmin(held)
-  end
-  if vecmax(held) > smax
-    let smax = vecmax(held)
-  end
-  let phase = phase + 1
-end
-let min_mv = smin*1000
-let max_mv = smax*1000
-echo "min_mv = $&min_mv"
-echo "max_mv = $&max_mv"
-* the tracking figure stays unprinted when no phase had both OR inputs low
-if ormin < 1
-  let or_track_mv = ormin*1000
-  echo "or_track_mv = $&or_track_mv"
-end
+* write the latch differences for the swing measurement
+let ckp = v(CKP)
+let ckn = v(CKN)
+let vdd = v(VDD)
+let mb = v(xcore.mb)
+let m1 = v(xcore.m1p) - v(xcore.m1n)
+let m2 = v(xcore.m2p) - v(xcore.m2n)
+let m3 = v(xcore.m3p) - v(xcore.m3n)
+let s1 = v(xcore.q1p) - v(xcore.q1n)
+let s2 = v(Q2P) - v(Q2N)
+let s3 = v(xcore.q3p) - v(xcore.q3n)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata swing.txt ckp ckn vdd mb m1 m2 m3 s1 s2 s3
 .endc
 .end

@@ -1,0 +1,162 @@
+"""Tests of the bench measurements"""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+
+def square(period, delay, steps=400, cycles=6, low=0.0, high=1.8, edge=50e-12):
+    # trapezoidal square wave sampled on a fine grid
+    time = [k * period * cycles / steps for k in range(steps + 1)]
+    values = []
+    for when in time:
+        phase = (when - delay) % period
+        if phase < edge:
+            values.append(low + (high - low) * phase / edge)
+        elif phase < period / 2:
+            values.append(high)
+        elif phase < period / 2 + edge:
+            values.append(high - (high - low) * (phase - period / 2) / edge)
+        else:
+            values.append(low)
+    return time, values
+
+
+def write(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# crossings and interpolation
+def test_crossings_find_both_directions():
+    time = [0.0, 1.0, 2.0, 3.0]
+    found = measure.crossings(time, [-1.0, 1.0, 1.0, -3.0])
+    assert found == [(0.5, 1), (2.25, -1)]
+
+
+def test_value_at_rejects_time_outside_record():
+    with pytest.raises(measure.MeasureError):
+        measure.value_at([0.0, 1.0], [0.0, 1.0], 2.0)
+
+
+# ripple edge deviation
+def ripple_data(shift_rise, shift_fall):
+    period = 3.2e-9
+    time, clean = square(period, 1e-9, steps=4000, cycles=8)
+    rippled = []
+    for when in time:
+        # move rising edges by shift_rise and falling edges by shift_fall
+        phase = ((when - 1e-9) % period)
+        shift = shift_rise if phase < period / 4 or phase > 3 * period / 4 else shift_fall
+        rippled.append(measure.value_at(time, clean, min(time[-1], max(time[0], when - shift))))
+    supply = [1.8] * len(time)
+    return {"time": time, "b0_clean": clean, "vdd_clean": supply, "b0_ripple": rippled, "vdd_ripple": supply}
+
+
+def test_ripple_known_shift():
+    figures = measure.ripple_figures(ripple_data(4e-12, -6e-12), 5e-9)
+    assert figures["rise_pp_ps"] == pytest.approx(0.0, abs=0.3)
+    assert figures["fall_pp_ps"] == pytest.approx(0.0, abs=0.3)
+    assert figures["edge_pp_ps"] == pytest.approx(10.0, abs=0.5)
+
+
+def test_ripple_catches_factor_of_two():
+    small = measure.ripple_figures(ripple_data(5e-12, -5e-12), 5e-9)["edge_pp_ps"]
+    large = measure.ripple_figures(ripple_data(10e-12, -10e-12), 5e-9)["edge_pp_ps"]
+    assert large == pytest.approx(2 * small, rel=0.1)
+
+
+def test_edge_deviation_worst_in_either_order():
+    clean = [(1.0e-9, 1), (2.0e-9, -1), (3.0e-9, 1), (4.0e-9, -1)]
+    first = [(1.0e-9 + 9e-12, 1), (2.0e-9, -1), (3.0e-9 + 2e-12, 1), (4.0e-9, -1)]
+    second = [(1.0e-9 + 2e-12, 1), (2.0e-9, -1), (3.0e-9 + 9e-12, 1), (4.0e-9, -1)]
+    assert measure.edge_deviation(clean, first)["rise_pp_ps"] == pytest.approx(7.0)
+    assert measure.edge_deviation(clean, second)["rise_pp_ps"] == pytest.approx(7.0)
+    assert measure.edge_deviation(clean, first)["edge_pp_ps"] == pytest.approx(9.0)
+
+
+def test_edge_deviation_rejects_swapped_edge():
+    clean = [(1.0e-9, 1), (2.0e-9, -1), (3.0e-9, 1), (4.0e-9, -1)]
+    swapped = [(1.0e-9, -1), (2.0e-9, 1), (3.0e-9, 1), (4.0e-9, -1)]
+    with pytest.raises(measure.MeasureError):
+        measure.edge_deviation(clean, swapped)
+
+
+def test_edge_deviation_rejects_missing_edge():
+    clean = [(1.0e-9, 1), (2.0e-9, -1), (3.0e-9, 1), (4.0e-9, -1), (5.0e-9, 1)]
+    with pytest.raises(measure.MeasureError):
+        measure.edge_deviation(clean, clean[:-1])
+
+
+# held swing
+def swing_data(masters, slaves, tracking=(0.35, 0.35)):
+    # two slow clock phases, CKP high then CKN high, with constant latch levels
+    time = [k * 0.1e-9 for k in range(41)]
+    ckp = [1.35 if when < 2e-9 else 0.75 for when in time]
+    ckn = [0.75 if when < 2e-9 else 1.35 for when in time]
+
+    def level(first, second):
+        return [first if when < 2e-9 else second for when in time]
+
+    return {"time": time, "ckp": ckp, "ckn": ckn, "vdd": [1.8] * len(time), "mb": [1.4] * len(time),
+            "m1": level(masters[0], tracking[0]), "m2": level(masters[1], 0.4), "m3": level(masters[2], tracking[1]),
+            "s1": level(0.4, slaves[0]), "s2": level(0.4, -slaves[1]), "s3": level(0.4, -slaves[2])}
+
+
+def test_swing_known_values():
+    figures = measure.held_swings(swing_data((0.39, -0.41, 0.40), (0.38, 0.42, 0.40)))
+    assert figures["min_mv"] == pytest.approx(380.0)
+    assert figures["max_mv"] == pytest.approx(420.0)
+    assert figures["or_track_mv"] == pytest.approx(350.0)
+
+
+def test_swing_worst_in_either_order():
+    first = measure.held_swings(swing_data((0.36, 0.40, 0.40), (0.40, 0.40, 0.44)))
+    second = measure.held_swings(swing_data((0.44, 0.40, 0.40), (0.40, 0.40, 0.36)))
+    assert first["min_mv"] == pytest.approx(360.0) and second["min_mv"] == pytest.approx(360.0)
+    assert first["max_mv"] == pytest.approx(440.0) and second["max_mv"] == pytest.approx(440.0)
+
+
+def test_swing_reads_masters_only_while_they_hold():
+    # a master tracking at 0.2 V while the slaves hold must not count
+    figures = measure.held_swings(swing_data((0.40, 0.40, 0.40), (0.40, 0.40, 0.40), tracking=(0.2, 0.2)))
+    assert figures["min_mv"] == pytest.approx(400.0)
+    assert figures["or_track_mv"] == pytest.approx(200.0)
+
+
+# files
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(str(tmp_path / "absent.txt"), measure.SWING_COLUMNS)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "swing.txt"
+    path.write_text(" ".join(measure.SWING_COLUMNS) + "\n" + "0 1 2\n" + "x " * 11 + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(str(path), measure.SWING_COLUMNS)
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "ripple.txt"
+    write(str(path), ["time", "b0_clean"], [[0.0, 1.0, 2.0], [0.0, 1.0, 0.0]])
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(str(path), measure.RIPPLE_COLUMNS)
+
+
+def test_command_fails_without_data(tmp_path):
+    assert measure.main(["measure.py", "ripple", str(tmp_path)]) == 1
+
+
+def test_command_prints_figures(tmp_path, capsys):
+    data = swing_data((0.39, 0.41, 0.40), (0.38, 0.42, 0.40))
+    write(str(tmp_path / "swing.txt"), measure.SWING_COLUMNS, [data[name] for name in measure.SWING_COLUMNS])
+    assert measure.main(["measure.py", "swing", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "min_mv = 380" in printed and "max_mv = 420" in printed
