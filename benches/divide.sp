@@ -66,6 +66,21 @@ Rloadd LOADD 0 1k
 .ic v(xdut.xcnt.b4)=0 v(xdut.xcnt.b4n)={vdd} v(xdut.xcnt.xff4.a_891_413)=0 v(xdut.xcnt.xff4.a_1490_369)=0
 + v(xdut.xcnt.xff4.a_1059_315)={vdd} v(xdut.xcnt.xff4.a_634_159)={vdd} v(xdut.xcnt.xff4.a_466_413)=0
 
+* the same state as node sets, so that the trim sweep's operating points converge
+.nodeset v(xdut.xcore.q1p)={vdd-0.4} v(xdut.xcore.q1n)={vdd} v(xdut.q2p)={vdd-0.4} v(xdut.q2n)={vdd}
++ v(xdut.xcore.q3p)={vdd-0.4} v(xdut.xcore.q3n)={vdd}
++ v(xdut.xcore.m1p)={vdd} v(xdut.xcore.m1n)={vdd-0.4} v(xdut.xcore.m2p)={vdd-0.4} v(xdut.xcore.m2n)={vdd}
++ v(xdut.xcore.m3p)={vdd-0.4} v(xdut.xcore.m3n)={vdd}
+.nodeset v(xdut.b0p)={vdd-0.4} v(xdut.b0n)={vdd} v(xdut.xtog.mp)={vdd-0.4} v(xdut.xtog.mn)={vdd} v(xdut.b0)=0
+.nodeset v(xdut.xcnt.b1)={vdd} v(xdut.xcnt.b1n)=0 v(xdut.xcnt.xff1.a_891_413)={vdd} v(xdut.xcnt.xff1.a_1490_369)={vdd}
++ v(xdut.xcnt.xff1.a_1059_315)=0 v(xdut.xcnt.xff1.a_634_159)={vdd} v(xdut.xcnt.xff1.a_466_413)=0
+.nodeset v(xdut.xcnt.b2)={vdd} v(xdut.xcnt.b2n)=0 v(xdut.xcnt.xff2.a_891_413)={vdd} v(xdut.xcnt.xff2.a_1490_369)={vdd}
++ v(xdut.xcnt.xff2.a_1059_315)=0 v(xdut.xcnt.xff2.a_634_159)=0 v(xdut.xcnt.xff2.a_466_413)={vdd}
+.nodeset v(xdut.xcnt.b3)={vdd} v(xdut.xcnt.b3n)=0 v(xdut.xcnt.xff3.a_891_413)={vdd} v(xdut.xcnt.xff3.a_1490_369)={vdd}
++ v(xdut.xcnt.xff3.a_1059_315)=0 v(xdut.xcnt.xff3.a_634_159)=0 v(xdut.xcnt.xff3.a_466_413)={vdd}
+.nodeset v(xdut.xcnt.b4)=0 v(xdut.xcnt.b4n)={vdd} v(xdut.xcnt.xff4.a_891_413)=0 v(xdut.xcnt.xff4.a_1490_369)=0
++ v(xdut.xcnt.xff4.a_1059_315)={vdd} v(xdut.xcnt.xff4.a_634_159)={vdd} v(xdut.xcnt.xff4.a_466_413)=0
+
 .save v(VDD) v(OUT) v(xdut.vrep) i(Vsup)
 
 .control

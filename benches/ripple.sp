@@ -94,6 +94,34 @@ RloaddR LOADDR 0 1k
 .ic v(xripple.xcnt.b4)=0 v(xripple.xcnt.b4n)={vdd} v(xripple.xcnt.xff4.a_891_413)=0 v(xripple.xcnt.xff4.a_1490_369)=0
 + v(xripple.xcnt.xff4.a_1059_315)={vdd} v(xripple.xcnt.xff4.a_634_159)={vdd} v(xripple.xcnt.xff4.a_466_413)=0
 
+* the same state as node sets, so that the trim sweep's operating points converge
+.nodeset v(xclean.xcore.q1p)={vdd-0.4} v(xclean.xcore.q1n)={vdd} v(xclean.q2p)={vdd-0.4} v(xclean.q2n)={vdd}
++ v(xclean.xcore.q3p)={vdd-0.4} v(xclean.xcore.q3n)={vdd}
++ v(xclean.xcore.m1p)={vdd} v(xclean.xcore.m1n)={vdd-0.4} v(xclean.xcore.m2p)={vdd-0.4} v(xclean.xcore.m2n)={vdd}
++ v(xclean.xcore.m3p)={vdd-0.4} v(xclean.xcore.m3n)={vdd}
+.nodeset v(xclean.b0p)={vdd-0.4} v(xclean.b0n)={vdd} v(xclean.xtog.mp)={vdd-0.4} v(xclean.xtog.mn)={vdd} v(xclean.b0)=0
+.nodeset v(xclean.xcnt.b1)={vdd} v(xclean.xcnt.b1n)=0 v(xclean.xcnt.xff1.a_891_413)={vdd} v(xclean.xcnt.xff1.a_1490_369)={vdd}
++ v(xclean.xcnt.xff1.a_1059_315)=0 v(xclean.xcnt.xff1.a_634_159)={vdd} v(xclean.xcnt.xff1.a_466_413)=0
+.nodeset v(xclean.xcnt.b2)={vdd} v(xclean.xcnt.b2n)=0 v(xclean.xcnt.xff2.a_891_413)={vdd} v(xclean.xcnt.xff2.a_1490_369)={vdd}
++ v(xclean.xcnt.xff2.a_1059_315)=0 v(xclean.xcnt.xff2.a_634_159)=0 v(xclean.xcnt.xff2.a_466_413)={vdd}
+.nodeset v(xclean.xcnt.b3)={vdd} v(xclean.xcnt.b3n)=0 v(xclean.xcnt.xff3.a_891_413)={vdd} v(xclean.xcnt.xff3.a_1490_369)={vdd}
++ v(xclean.xcnt.xff3.a_1059_315)=0 v(xclean.xcnt.xff3.a_634_159)=0 v(xclean.xcnt.xff3.a_466_413)={vdd}
+.nodeset v(xclean.xcnt.b4)=0 v(xclean.xcnt.b4n)={vdd} v(xclean.xcnt.xff4.a_891_413)=0 v(xclean.xcnt.xff4.a_1490_369)=0
++ v(xclean.xcnt.xff4.a_1059_315)={vdd} v(xclean.xcnt.xff4.a_634_159)={vdd} v(xclean.xcnt.xff4.a_466_413)=0
+.nodeset v(xripple.xcore.q1p)={vdd-0.4} v(xripple.xcore.q1n)={vdd} v(xripple.q2p)={vdd-0.4} v(xripple.q2n)={vdd}
++ v(xripple.xcore.q3p)={vdd-0.4} v(xripple.xcore.q3n)={vdd}
++ v(xripple.xcore.m1p)={vdd} v(xripple.xcore.m1n)={vdd-0.4} v(xripple.xcore.m2p)={vdd-0.4} v(xripple.xcore.m2n)={vdd}
++ v(xripple.xcore.m3p)={vdd-0.4} v(xripple.xcore.m3n)={vdd}
+.nodeset v(xripple.b0p)={vdd-0.4} v(xripple.b0n)={vdd} v(xripple.xtog.mp)={vdd-0.4} v(xripple.xtog.mn)={vdd} v(xripple.b0)=0
+.nodeset v(xripple.xcnt.b1)={vdd} v(xripple.xcnt.b1n)=0 v(xripple.xcnt.xff1.a_891_413)={vdd} v(xripple.xcnt.xff1.a_1490_369)={vdd}
++ v(xripple.xcnt.xff1.a_1059_315)=0 v(xripple.xcnt.xff1.a_634_159)={vdd} v(xripple.xcnt.xff1.a_466_413)=0
+.nodeset v(xripple.xcnt.b2)={vdd} v(xripple.xcnt.b2n)=0 v(xripple.xcnt.xff2.a_891_413)={vdd} v(xripple.xcnt.xff2.a_1490_369)={vdd}
++ v(xripple.xcnt.xff2.a_1059_315)=0 v(xripple.xcnt.xff2.a_634_159)=0 v(xripple.xcnt.xff2.a_466_413)={vdd}
+.nodeset v(xripple.xcnt.b3)={vdd} v(xripple.xcnt.b3n)=0 v(xripple.xcnt.xff3.a_891_413)={vdd} v(xripple.xcnt.xff3.a_1490_369)={vdd}
++ v(xripple.xcnt.xff3.a_1059_315)=0 v(xripple.xcnt.xff3.a_634_159)=0 v(xripple.xcnt.xff3.a_466_413)={vdd}
+.nodeset v(xripple.xcnt.b4)=0 v(xripple.xcnt.b4n)={vdd} v(xripple.xcnt.xff4.a_891_413)=0 v(xripple.xcnt.xff4.a_1490_369)=0
++ v(xripple.xcnt.xff4.a_1059_315)={vdd} v(xripple.xcnt.xff4.a_634_159)={vdd} v(xripple.xcnt.xff4.a_466_413)=0
+
 .csparam vdd_c={vdd}
 .csparam tstop_c={tstop}
 .save v(VDDC) v(VDDR) v(xclean.b0) v(xripple.b0) v(xclean.vrep) v(xripple.vbn)

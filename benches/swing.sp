@@ -53,7 +53,7 @@ XCORE CKP CKN M MN Q2P Q2N VMID VBN VDD 0 core45
 XTOG Q2P Q2N B0P B0N VBN VDD 0 toggle
 XCONV B0P B0N B0 VBN VDD 0 cml2cmos
 
-.save v(VDD) v(VREP) v(VREF) v(CMP) v(VBN)
+.save v(VDD) v(VREP) v(VREF) v(CMP) v(VBN) v(xcmp.inp_filtered)
 + v(xcore.m1p) v(xcore.m1n) v(xcore.q1p) v(xcore.q1n) v(xcore.m2p) v(xcore.m2n)
 + v(Q2P) v(Q2N) v(xcore.m3p) v(xcore.m3n) v(xcore.q3p) v(xcore.q3n) v(xcore.mb) v(CKP) v(CKN)
 
@@ -77,6 +77,18 @@ repeat 5
   tran 20p 24n 0 20p
   meas tran cmp_at FIND v(CMP) AT=23n
   meas tran vdd_at FIND v(VDD) AT=23n
+
+  * read the comparator's kick on VREP and behind its filter
+  meas tran vrep_before FIND v(VREP) AT=4.9n
+  meas tran vrep_low MIN v(VREP) FROM=5n TO=9n
+  meas tran vrep_high MAX v(VREP) FROM=5n TO=9n
+  meas tran filtered_before FIND v(xcmp.inp_filtered) AT=4.9n
+  meas tran filtered_low MIN v(xcmp.inp_filtered) FROM=5n TO=9n
+  meas tran filtered_high MAX v(xcmp.inp_filtered) FROM=5n TO=9n
+  let vrep_kick_mv = (vrep_high - vrep_low)*1000
+  let filtered_kick_mv = (filtered_high - filtered_low)*1000
+  echo "vrep_kick_mv = $&vrep_kick_mv"
+  echo "filtered_kick_mv = $&filtered_kick_mv"
   * keep the bit while the replica swing is below 400 mV
   if cmp_at > vdd_at/2
     set code = "$&trial"
