@@ -93,9 +93,13 @@ def held_swings(data, guard=0.2e-9):
     # swing of every latch that holds, read just before each clock crossing
     time = data["time"]
     clock = [p - n for p, n in zip(data["ckp"], data["ckn"])]
-    reads = [edge_time - guard for edge_time, _ in crossings(time, clock)]
+    edges = [edge_time for edge_time, _ in crossings(time, clock)]
+    if len(edges) < 2:
+        raise MeasureError(f"{len(edges)} clock edges in the record")
+
+    # skip the phase before the first edge, which holds only the operating point's state
+    reads = [edge_time - guard for edge_time in edges[1:]]
     reads.append(time[-1])
-    reads = [when for when in reads if when >= time[0]]
     held = []
     tracking_or = []
     for when in reads:

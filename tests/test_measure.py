@@ -95,14 +95,14 @@ def test_edge_deviation_rejects_missing_edge():
 
 
 # held swing
-def swing_data(masters, slaves, tracking=(0.35, 0.35)):
-    # two slow clock phases, CKP high then CKN high, with constant latch levels
-    time = [k * 0.1e-9 for k in range(41)]
-    ckp = [1.35 if when < 2e-9 else 0.75 for when in time]
-    ckn = [0.75 if when < 2e-9 else 1.35 for when in time]
+def swing_data(masters, slaves, tracking=(0.35, 0.35), start=0.3):
+    # an unread start phase, then CKP high and CKN high, with constant latch levels
+    time = [k * 0.1e-9 for k in range(61)]
+    ckp = [0.75 if when < 2e-9 else 1.35 if when < 4e-9 else 0.75 for when in time]
+    ckn = [1.35 if when < 2e-9 else 0.75 if when < 4e-9 else 1.35 for when in time]
 
     def level(first, second):
-        return [first if when < 2e-9 else second for when in time]
+        return [start if when < 2e-9 else first if when < 4e-9 else second for when in time]
 
     return {"time": time, "ckp": ckp, "ckn": ckn, "vdd": [1.8] * len(time), "mb": [1.4] * len(time),
             "m1": level(masters[0], tracking[0]), "m2": level(masters[1], 0.4), "m3": level(masters[2], tracking[1]),
@@ -121,6 +121,19 @@ def test_swing_worst_in_either_order():
     second = measure.held_swings(swing_data((0.44, 0.40, 0.40), (0.40, 0.40, 0.36)))
     assert first["min_mv"] == pytest.approx(360.0) and second["min_mv"] == pytest.approx(360.0)
     assert first["max_mv"] == pytest.approx(440.0) and second["max_mv"] == pytest.approx(440.0)
+
+
+def test_swing_skips_the_phase_before_the_first_edge():
+    # the operating point's state before any clock edge is not a held swing
+    figures = measure.held_swings(swing_data((0.40, 0.40, 0.40), (0.40, 0.40, 0.40), start=0.2))
+    assert figures["min_mv"] == pytest.approx(400.0)
+
+
+def test_swing_needs_clock_edges():
+    data = swing_data((0.40, 0.40, 0.40), (0.40, 0.40, 0.40))
+    data["ckp"] = [1.35] * len(data["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.held_swings(data)
 
 
 def test_swing_reads_masters_only_while_they_hold():
