@@ -26,7 +26,5 @@ clean:
 	rm -rf build
 
 # Trim at one temperature end and read the swing at the other with the code held
-DRIFT_RUNS := "tt --at temp=-40" "tt --at temp=85,hold_code=15" "ss_cold" "ss_hot --at hold_code=12" \
-	"ff_cold" "ff_cold --at temp=85,hold_code=20"
 drift:
-	for run in $(DRIFT_RUNS); do $(SIGNOFF) sim $(CONFIG) swing --samples 0 --corner $$run; done
+	bash scripts/drift.sh
