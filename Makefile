@@ -1,15 +1,19 @@
 # Prescaler benches and checks
 
 SIGNOFF ?= signoff
+PYTHON ?= /usr/bin/python3
 CONFIG := signoff/prescaler.toml
 CORNER ?= tt
 
 BENCHES := divide sensitivity swing ripple
 
-.PHONY: test signoff $(BENCHES) sim clean drift
+.PHONY: test unit signoff $(BENCHES) sim clean drift
 
 # Run the whole check that CI runs
-test: signoff
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

@@ -19,11 +19,12 @@ Vref VDD VREF 0.4
 * calibration idle, code from the sweep
 Rcal CAL 0 1k
 Rclk CAL_CLK 0 1k
-Vc4 C4S 0 0
-Vc3 C3S 0 0
-Vc2 C2S 0 0
-Vc1 C1S 0 0
-Vc0 C0S 0 0
+Vcode CODEV 0 0
+Bc4 C4S 0 V = {vdd}*(floor((V(CODEV)+0.5)/16) - 2*floor((V(CODEV)+0.5)/32))
+Bc3 C3S 0 V = {vdd}*(floor((V(CODEV)+0.5)/8) - 2*floor((V(CODEV)+0.5)/16))
+Bc2 C2S 0 V = {vdd}*(floor((V(CODEV)+0.5)/4) - 2*floor((V(CODEV)+0.5)/8))
+Bc1 C1S 0 V = {vdd}*(floor((V(CODEV)+0.5)/2) - 2*floor((V(CODEV)+0.5)/4))
+Bc0 C0S 0 V = {vdd}*(floor(V(CODEV)+0.5) - 2*floor((V(CODEV)+0.5)/2))
 Rc4 C4S CODE4 1k
 Rc3 C3S CODE3 1k
 Rc2 C2S CODE2 1k
@@ -85,44 +86,27 @@ Rloadd LOADD 0 1k
 
 .control
 * sweep the code for the replica swing nearest 400 mV
+* Each code's operating point is the start of a short transient, whose initial conditions hold the
+* latches in a defined state. A plain operating point or DC sweep of the whole circuit leaves every
+* latch at the clock's crossing and failed to converge at ss_cold.
 set best = 0
-set besterr = 1
+set besterror = 1
 set code = 0
 repeat 32
-  let code = $code
-  let on4 = floor(code/16)*vdd_c
-  let on3 = (floor(code/8) - 2*floor(code/16))*vdd_c
-  let on2 = (floor(code/4) - 2*floor(code/8))*vdd_c
-  let on1 = (floor(code/2) - 2*floor(code/4))*vdd_c
-  let on0 = (code - 2*floor(code/2))*vdd_c
-  alter vc4 dc = $&on4
-  alter vc3 dc = $&on3
-  alter vc2 dc = $&on2
-  alter vc1 dc = $&on1
-  alter vc0 dc = $&on0
-  op
-  let err = abs(v(VDD) - v(xdut.vrep) - 0.4)
-  if err < $besterr
-    set besterr = "$&err"
-    set best = "$&code"
+  alter vcode dc = $code
+  tran 1p 2p
+  let error = abs(v(VDD)[0] - v(xdut.vrep)[0] - 0.4)
+  if error < $besterror
+    set besterror = "$&error"
+    set best = "$code"
   end
-  let next = code + 1
+  let next = $code + 1
   set code = "$&next"
 end
 echo "trim_code = $best"
 
-* apply the code and run two output periods
-let code = $best
-let on4 = floor(code/16)*vdd_c
-let on3 = (floor(code/8) - 2*floor(code/16))*vdd_c
-let on2 = (floor(code/4) - 2*floor(code/8))*vdd_c
-let on1 = (floor(code/2) - 2*floor(code/4))*vdd_c
-let on0 = (code - 2*floor(code/2))*vdd_c
-alter vc4 dc = $&on4
-alter vc3 dc = $&on3
-alter vc2 dc = $&on2
-alter vc1 dc = $&on1
-alter vc0 dc = $&on0
+* apply the code and run
+alter vcode dc = $best
 tran 2p $&tstop_c 0 5p
 let half = v(VDD)*0.5
 meas tran vdd_mid AVG half FROM=1n TO=2n

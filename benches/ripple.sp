@@ -23,11 +23,12 @@ RcalC CALC 0 1k
 RclkC CLKC 0 1k
 RcalR CALR 0 1k
 RclkR CLKR 0 1k
-Vc4 C4S 0 0
-Vc3 C3S 0 0
-Vc2 C2S 0 0
-Vc1 C1S 0 0
-Vc0 C0S 0 0
+Vcode CODEV 0 0
+Bc4 C4S 0 V = {vdd}*(floor((V(CODEV)+0.5)/16) - 2*floor((V(CODEV)+0.5)/32))
+Bc3 C3S 0 V = {vdd}*(floor((V(CODEV)+0.5)/8) - 2*floor((V(CODEV)+0.5)/16))
+Bc2 C2S 0 V = {vdd}*(floor((V(CODEV)+0.5)/4) - 2*floor((V(CODEV)+0.5)/8))
+Bc1 C1S 0 V = {vdd}*(floor((V(CODEV)+0.5)/2) - 2*floor((V(CODEV)+0.5)/4))
+Bc0 C0S 0 V = {vdd}*(floor(V(CODEV)+0.5) - 2*floor((V(CODEV)+0.5)/2))
 Rc4C C4S C4C 1k
 Rc3C C3S C3C 1k
 Rc2C C2S C2C 1k
@@ -127,45 +128,28 @@ RloaddR LOADDR 0 1k
 .save v(VDDC) v(VDDR) v(xclean.b0) v(xripple.b0) v(xclean.vrep) v(xripple.vbn)
 
 .control
-* sweep the code for the replica swing nearest 400 mV, on the clean copy
+* sweep the code for the replica swing nearest 400 mV
+* Each code's operating point is the start of a short transient, whose initial conditions hold the
+* latches in a defined state. A plain operating point or DC sweep of the whole circuit leaves every
+* latch at the clock's crossing and failed to converge at ss_cold.
 set best = 0
-set besterr = 1
+set besterror = 1
 set code = 0
 repeat 32
-  let code = $code
-  let on4 = floor(code/16)*vdd_c
-  let on3 = (floor(code/8) - 2*floor(code/16))*vdd_c
-  let on2 = (floor(code/4) - 2*floor(code/8))*vdd_c
-  let on1 = (floor(code/2) - 2*floor(code/4))*vdd_c
-  let on0 = (code - 2*floor(code/2))*vdd_c
-  alter vc4 dc = $&on4
-  alter vc3 dc = $&on3
-  alter vc2 dc = $&on2
-  alter vc1 dc = $&on1
-  alter vc0 dc = $&on0
-  op
-  let err = abs(v(VDDC) - v(xclean.vrep) - 0.4)
-  if err < $besterr
-    set besterr = "$&err"
-    set best = "$&code"
+  alter vcode dc = $code
+  tran 1p 2p
+  let error = abs(v(VDDC)[0] - v(xclean.vrep)[0] - 0.4)
+  if error < $besterror
+    set besterror = "$&error"
+    set best = "$code"
   end
-  let next = code + 1
+  let next = $code + 1
   set code = "$&next"
 end
 echo "trim_code = $best"
 
-* apply the code and run both copies
-let code = $best
-let on4 = floor(code/16)*vdd_c
-let on3 = (floor(code/8) - 2*floor(code/16))*vdd_c
-let on2 = (floor(code/4) - 2*floor(code/8))*vdd_c
-let on1 = (floor(code/2) - 2*floor(code/4))*vdd_c
-let on0 = (code - 2*floor(code/2))*vdd_c
-alter vc4 dc = $&on4
-alter vc3 dc = $&on3
-alter vc2 dc = $&on2
-alter vc1 dc = $&on1
-alter vc0 dc = $&on0
+* apply the code and run
+alter vcode dc = $best
 tran 2p $&tstop_c 0 5p
 
 * read VBN's ripple after the start

@@ -12,4 +12,73 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - Failing case
      - Fix
      - Test or run, and its state
-STATE_TABLE
+   * - DR1
+     - serious
+     - A tracking OR master with both inputs low leaks part of its tail, so its swing is low, and the OR masters are the slowest latches of the loop.
+     - Each latch's swing is read while it holds, with the clock stopped in each phase in turn. The OR devices (12 um against a 20 um VMID device) steer 93% of the tail with both inputs low. Series gating was not used, because a fourth stacked device does not fit under 1.62 V.
+     - swing at tt: held swing 399.5 to 401.5 mV, tracking OR master 345.9 mV (87%). At ss_hot 402.3 to 406.1 mV and 351.7 mV. divide at ss_hot: 128 and 129 at 2.5 and 3.0 GHz (schematic).
+   * - DR2
+     - serious
+     - A SAR that keeps a bit on CMP high ends on the largest code below 400 mV, not the nearest, which uses the whole 1 LSB allowance.
+     - While CAL is high a half-LSB finger of the DAC is dumped instead of feeding VBN, so the replica carries half an LSB less than a core latch will once CAL falls, and the search rounds to the nearest code.
+     - bias_dac: the CAL shift is 0.50 to 0.52 LSB at tt, ss_cold and ff_cold. The swing bench's search through the comparator and the divide bench's sweep both give code 15 at tt and 12 at ss_hot. The calibration bench with the SAR is not built yet.
+   * - DR3
+     - serious
+     - The StrongARM's kick moves VREP, and a comparator clock left running kicks VMID during division.
+     - Equal 2.5 kohm, 0.8 pF filters sit on both comparator inputs. The comparator clock is gated by EN, tied to CAL. VMID comes from a second leg that the comparator does not load.
+     - swing at tt: VREP_KICK at the comparator's clock edge during the search, read from the waveform (vrep_kick_mv), and FILTERED_KICK behind the filter. The start-up run with CAL_CLK running is not built yet.
+   * - DR4
+     - serious
+     - A model with one latch delay misses the OR masters and the loaded FF2 slave, so its fmax is 13 to 29% high.
+     - The model takes cml_latch_or's delay apart from cml_latch's.
+     - Not built yet: the model and its bench.
+   * - DR5
+     - serious
+     - A patch to a drawn block's netlist never reaches its extracted view, so a circuit fault there has no check.
+     - core45 gets its own configuration of kind analog with the layout fault. Circuit faults go into blocks that stay schematic.
+     - Not built yet: the layout, signoff/core45.toml and the faults.
+   * - DR6
+     - serious
+     - Slow transistors with low passives at -40 C need about 1.21 Inom, and tails in triode would pin the code at 31.
+     - The headroom table applies at that crossing too, with a trim code of 2 to 29.
+     - Not run yet with the final bias. An earlier bias_dac run at that crossing, with the replica clock at VDD - 0.55 V, found the replica peaking at 396 mV. The crossings are listed as pending.
+   * - DR7
+     - serious
+     - A single-ended amplifier and two inverters move their edge about 12 ps with 50 mVpp ripple, against an 8 ps share.
+     - The converter keeps the decision differential up to one sized CMOS stage (a pair with mirrored push and pull into one inverter).
+     - cml2cmos_ripple at ss_hot: 4.9 ps. ripple at ss_hot (whole circuit): RIPPLE_STATE
+   * - DR8
+     - serious
+     - A 0.15 mA VBN diode behind heavy decoupling settles too slowly for a 20 ns SAR cycle.
+     - The VBN diode carries 0.5 mA at code 13, behind 7.2 pF.
+     - bias_dac at tt: VBN time constant 2.5 ns, a 50 mV supply step moves VBN 0.35%. ripple at ss_hot: VBN_RIPPLE
+   * - DR9
+     - serious
+     - Rounding, unequal load heads, VREF taken ahead of the supply resistance and small devices left the swing budget unclosed.
+     - Every load is cml_load, two equal 500 ohm res_high_po segments 2 um wide. VREF is taken from the VDD pin in every bench. The comparator pair is 16/0.5 um (8 um2), 2.1 mV offset sigma.
+     - swing with 20 mismatch samples: lowest 370.5 mV and highest 428.7 mV at tt, 366.4 and 427.2 mV at ss_cold, 371.7 and 432.6 mV at ss_hot, 372.5 and 428.9 mV at ff_cold (schematic).
+   * - DR10
+     - minor
+     - An arbitrary counter state puts the first OUT edge up to 51 ns late.
+     - divide and ripple set the core, toggle and counter state with .ic (count 01110), and the README lists each bench's measured CPU minutes.
+     - divide at tt: the first OUT edge comes at 5.0 ns.
+   * - DR11
+     - minor
+     - A mode_buf that compares M with VMID leaves MB about 0.35 V below VDD in one state.
+     - mode_buf is a pair on M and MN from the decode.
+     - core45_tt: MB's low level is 0.396 V below VDD at tt. divide at tt and ss_hot: 129 (schematic).
+   * - DR12
+     - minor
+     - The specification lists the input buffer first, though the calibration sets the design apart.
+     - No change. The bias block and the comparator landed with every other block.
+     - divide at tt: 128 and 129 with the sweep's code (schematic).
+   * - R2-1
+     - serious
+     - After one calibration at -40 C the chip warms to 85 C with CODE fixed. A drift of about 25 mV would exceed the 4.7 mV left in the budget.
+     - The drift run trims at the cold end and reads the swing at the hot end with the code held. The trim code came out the same at both ends, and the swing moved at most 11.5 mV (ss). The chip must recalibrate, with the synthesizer idle, after its temperature has moved 50 C from the last calibration.
+     - make drift: tt 397.0 to 405.9 mV (code 15), ss 394.5 to 406.0 mV (code 12), ff 397.2 to 399.3 mV (code 20), schematic, no mismatch.
+   * - R2-2
+     - serious
+     - A half-LSB branch that adds current during CAL shifts the trim the wrong way, and calibration_code still reads 1 LSB.
+     - CAL lowers the replica's current by half an LSB (the dumped DAC finger of DR2). The direction is written in cells/bias.spice.
+     - bias_dac: the closest code and the emulated SAR's code agree at tt, ss_cold and ff_cold. The check that the SAR's code equals the sweep's nearest code, but at a near tie, is not built yet, because the calibration bench is not.
