@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - serious
      - The StrongARM's kick moves VREP, and a comparator clock left running kicks VMID during division.
      - Equal 2.5 kohm, 0.8 pF filters sit on both comparator inputs. The comparator clock is gated by EN, tied to CAL. VMID comes from a second leg that the comparator does not load.
-     - swing at tt: VREP_KICK at the comparator's clock edge during the search, read from the waveform (vrep_kick_mv), and FILTERED_KICK behind the filter. The start-up run with CAL_CLK running is not built yet.
+     - swing at tt, read from the search's waveform: at the comparator's clock edge VREP moves 16.2 to 17.8 mV peak to peak (vrep_kick_mv) and the comparator's side of the filter 56.9 to 60.6 mV (filtered_kick_mv). The search's code still equals the sweep's (15 at tt). The start-up run with CAL_CLK running is not built yet.
    * - DR4
      - serious
      - A model with one latch delay misses the OR masters and the loaded FF2 slave, so its fmax is 13 to 29% high.
