@@ -409,3 +409,26 @@ Kit cells simulated from the schematic
 Second OUT edge past the end of the run
    At the ss corners the ripple from B1 to B4 takes about 3 ns, and a 60 ns run
    ended before the second OUT edge. conv_tt runs 64 ns.
+
+Whole circuit
+-------------
+
+The whole-circuit benches (divide, sensitivity, ripple) run the top level, cells/prescaler.spice, with the trim code from a sweep of the bias block in the same run. The swing bench runs bias, strongarm, core45 and the toggle stage, with the trim from a search through the comparator.
+
+Failures met
+~~~~~~~~~~~~
+
+Replica folding at ss_hot
+   The replica's clock device sat at VDD - 0.55 V. At ss_hot its tail went into triode as the code rose, so the replica swing peaked at 385 mV (code 15) and never reached 400 mV, and the search ran to code 31. The core clock's high side is VDD - 0.41 V or higher with a 0.5 Vpp input, so the replica's clock level went to VDD - 0.45 V (res_high_po from 73 to 60 um) and the swing bench stops the clock at 0.3 V a side about VDD - 0.75 V. The replica now reaches 400 mV at code 12 at ss_hot and peaks at 443 mV.
+
+Operating points of the whole circuit
+   The trim sweep took 32 operating points of the whole circuit. At ss_cold the second one failed gmin and source stepping and fell back to a transient operating point that had not finished after 10 minutes. A DC sweep failed the same way. At DC the AC-coupled input buffer puts every latch at the clock's crossing. Each code's point is now the start of a 2 ps transient, whose .ic holds the latches in a defined state, and all 32 converge at every corner.
+
+First phase of the swing read
+   At tt and 85 C the swing bench read a slave at 202 mV in the phase before the first clock edge. That phase holds only the operating point's state, which had not regenerated. The measurement now reads only phases that follow a clock edge.
+
+Open problems
+~~~~~~~~~~~~~
+
+Supply ripple on the whole circuit
+   The ripple bench at ss_hot moves the converter's falling edges by -16.6 ps while the supply is high and +20 ps while it is low (38.5 ps peak to peak against 15 ps), while the rising edges move about 5 ps. VBN ripples 5.6 mV peak to peak in that run, and the converter alone, on an ideal VBN, moved 4.9 ps.
