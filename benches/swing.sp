@@ -3,6 +3,9 @@
 .param cal=1 calrun=1 mrun=0 ckdelay=1
 .param hold_code=-1
 .csparam hold_code_c={hold_code}
+* read_temp above -273 reads the held swing at that temperature with the code trimmed at the corner's
+.param read_temp=-300
+.csparam read_temp_c={read_temp}
 
 * supply through 0.5 ohm
 Vsup VSUP 0 {vdd}
@@ -121,6 +124,11 @@ alterparam calrun = 0
 alterparam mrun = 1
 alterparam ckdelay = 2n
 reset
+* after reset, which restores the corner's temperature
+if read_temp_c > -273
+  option temp = $&read_temp_c
+  echo "read_temp = $&read_temp_c"
+end
 tran 20p 42n 0 20p
 
 * write the latch differences for the swing measurement

@@ -14,8 +14,11 @@ XMB DB INP TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XMLA DA DA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMLB DB DB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* pmos mirrors, 1.5 x the pair current
-XMUA X DA VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* pmos mirrors
+* The pull-up takes 2.25 x the pair current against 3 x in the pull-down path, so X crosses the
+* inverter's high trip point sooner on a falling OUT edge. At 1.5 x the late crossing made that
+* edge follow the input swing, which rides the supply through the toggle's tails.
+XMUA X DA VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XMUB DC DB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * nmos mirror, 2 x

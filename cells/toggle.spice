@@ -9,10 +9,14 @@ XMP KN CP TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 XMN KP CN TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLP TOP MIDP KP VSS cml_load
 XLN TOP MIDN KN VSS cml_load
-* two load units carry the whole tail, so 0.3 mA x 2 kohm puts the clock high at
-* VDD - 0.6 V and its common mode at VDD - 0.75 V
+* common-mode drop, one load unit and then one unit beside two in series (1.67 kohm)
+* 0.3 mA x 1.67 kohm puts the clock high at VDD - 0.5 V and its common mode at VDD - 0.65 V.
+* With 2 kohm the latch tails sat at 0.16 V at ss_hot, their current followed the supply and the
+* B0 swing moved 30 mV peak to peak with 50 mV of ripple.
 XCM1 VDD MIDC1 TOPC VSS cml_load
 XCM2 TOPC MIDC2 TOP VSS cml_load
+XCM3 TOPC MIDC3 TOPD VSS cml_load
+XCM4 TOPD MIDC4 TOP VSS cml_load
 
 * divide by two, the slave opens while CP is low
 XMASTER B0N B0P KP KN MP MN VBN VDD VSS cml_latch
@@ -24,10 +28,13 @@ Cw_kp KP VSS 5f
 Cw_kn KN VSS 5f
 Cw_top TOP VSS 2f
 Cw_topc TOPC VSS 1f
+Cw_topd TOPD VSS 1f
 Cw_midp MIDP VSS 1f
 Cw_midn MIDN VSS 1f
 Cw_midc1 MIDC1 VSS 1f
 Cw_midc2 MIDC2 VSS 1f
+Cw_midc3 MIDC3 VSS 1f
+Cw_midc4 MIDC4 VSS 1f
 Cw_mp MP VSS 3f
 Cw_mn MN VSS 3f
 Cw_b0p B0P VSS 4f

@@ -286,13 +286,13 @@ The /32 counter behind the core is a CML toggle stage, a CML-to-CMOS converter
 and a ripple /16 in kit cells.
 
 toggle shifts Q2 down to the clock level in a buffer with a 0.3 mA tail, two
-load units and a common-mode drop of two more load units in series (2 kohm),
-so its outputs sit at VDD - 0.6 V and VDD - 0.9 V. Two cml_latch cells then
+load units and a common-mode drop of one load unit followed by one unit beside
+two in series (1.67 kohm), so its outputs sit at VDD - 0.5 V and VDD - 0.8 V. Two cml_latch cells then
 divide by two. The slave is transparent while CP is low, so B0P/B0N change on
 CP's falling edge.
 
 cml2cmos keeps the decision differential up to its output inverter. An nfet
-pair on a 0.3 mA tail feeds two pfet diodes. One pfet mirror (1.5x) pulls the
+pair on a 0.3 mA tail feeds two pfet diodes. One pfet mirror (2.25x) pulls the
 node X up with the INN side's current, and the other feeds an nfet mirror (2x)
 that pulls X down with the INP side's current. One sized inverter turns X into
 OUT. The tail hangs from VBN and the diodes from VDD, so supply ripple is
@@ -314,7 +314,10 @@ Results
 ~~~~~~~
 
 The figures come from the schematic with estimated wire loads and the kit
-cells' extracted netlists. VBN is 0.5 mA from the bench into the nfet diode
+cells' extracted netlists. The table was run before the toggle's common-mode
+drop went to 1.67 kohm and the converter's pull-up mirror to 2.25x (see
+"Supply ripple on the whole circuit" below); after that change
+cml2cmos_ripple at ss_hot reads 5.6 ps rising and 1.5 ps falling. VBN is 0.5 mA from the bench into the nfet diode
 (w=40 l=0.5) at every corner. conv_tt drives CP/CN at 625 MHz from a CML
 driver stage (0.4 mA tail, two load units) with 40 ps edges on its inputs,
 loads M/MN with mode_buf and OUT with a dfxtp_1 clock pin, and runs 64 ns with
@@ -431,4 +434,37 @@ Open problems
 ~~~~~~~~~~~~~
 
 Supply ripple on the whole circuit
-   The ripple bench at ss_hot moves the converter's falling edges by -16.6 ps while the supply is high and +20 ps while it is low (38.5 ps peak to peak against 15 ps), while the rising edges move about 5 ps. VBN ripples 5.6 mV peak to peak in that run, and the converter alone, on an ideal VBN, moved 4.9 ps.
+   The ripple row asks for at most 15 ps at ss_hot. Each figure below is from the
+   ripple bench at ss_hot on the schematic (signoff sim, one run each), unless it
+   names another bench. Three attempts are recorded; the row stays open.
+
+   Attempt 1, the first cut: 38.5 ps. The converter's falling edges moved -16.6 ps
+   while the supply was high and +20 ps while it was low, the rising edges about
+   12.7 ps, and VBN rippled 5.6 mV. The toggle's 2 kohm common-mode drop left its
+   latch tails at 0.16 V, so their current followed the supply and the B0 swing
+   moved 30 mV peak to peak. With a 1.5x pull-up mirror the converter crossed the
+   inverter's high trip point late on a falling OUT edge, so that edge followed
+   the input swing.
+
+   Attempt 2: the toggle's drop went to 1.67 kohm (clock high at VDD - 0.5 V) and
+   the converter's pull-up mirror to 2.25x. 15.2 ps (rising 13.3, falling 14.1),
+   VBN 5.5 mV. This design is kept; divide at tt still gives 128 and 129 at
+   8.15 mA.
+
+   Attempt 3: the edges were taken apart. The deviation is a static +-6 ps that
+   follows the supply level, with +-7.6 ps on edges within 0.4 ns of a ripple
+   edge. Scratch benches at ss_hot found the input buffer's clock crossings moved
+   0.07 ps and the core's Q2 2.2 ps (on a clean VBN), the toggle's differential
+   B0 2.0 ps, and the converter behind the toggle 8.2 ps on a clean VBN and
+   10.0 ps on the bias block's VBN. Over the converter's pull-up mirror (14 to
+   24 um), its output inverter (1/4 to 6/24 um) and 1.5x mirrors, the converter
+   stayed at 7.9 to 11.4 ps: rising and falling edges trade against each other
+   through the pull-up ratio. In the whole circuit, 1.5x converter current gave
+   15.0 ps, and twice the VBN decoupling 14.0 ps with 3.4 mV on VBN, but that
+   doubles VBN's time constant (3.2 ns at ss_hot in bias_dac) past the plan's
+   4 ns, so neither was kept. The cause is the tails' headroom at ss_hot
+   (0.18 to 0.32 V): near triode, their current follows the supply and their
+   gate-drain capacitance kicks VBN at each ripple edge. The next step is more
+   tail headroom in the core and input buffer (a wider clock pair or a clock
+   common mode nearer VDD - 0.68 V), the open problem "Tail headroom at the clock
+   crossing" above.

@@ -46,12 +46,12 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - serious
      - A single-ended amplifier and two inverters move their edge about 12 ps with 50 mVpp ripple, against an 8 ps share.
      - The converter keeps the decision differential up to one sized CMOS stage (a pair with mirrored push and pull into one inverter).
-     - cml2cmos_ripple at ss_hot: 4.9 ps. ripple at ss_hot (whole circuit): RIPPLE_STATE
+     - cml2cmos_ripple at ss_hot: 4.9 ps. ripple at ss_hot (whole circuit, schematic, signoff sim): 15.2 ps (rising 13.3, falling 14.1), missed against 15 ps after three recorded attempts (doc/design_notes.rst), listed in signoff/pending.
    * - DR8
      - serious
      - A 0.15 mA VBN diode behind heavy decoupling settles too slowly for a 20 ns SAR cycle.
      - The VBN diode carries 0.5 mA at code 13, behind 7.2 pF.
-     - bias_dac at tt: VBN time constant 2.5 ns, a 50 mV supply step moves VBN 0.35%. ripple at ss_hot: VBN_RIPPLE
+     - bias_dac at tt: VBN time constant 2.5 ns, a 50 mV supply step moves VBN 0.35%. ripple at ss_hot (whole circuit, schematic): VBN moves 5.5 mV peak to peak (0.7%) with the 50 mVpp ripple, mostly as a kick at each ripple edge.
    * - DR9
      - serious
      - Rounding, unequal load heads, VREF taken ahead of the supply resistance and small devices left the swing budget unclosed.
@@ -75,8 +75,8 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
    * - R2-1
      - serious
      - After one calibration at -40 C the chip warms to 85 C with CODE fixed. A drift of about 25 mV would exceed the 4.7 mV left in the budget.
-     - The drift run trims at the cold end and reads the swing at the hot end with the code held. The trim code came out the same at both ends, and the swing moved at most 11.5 mV (ss). The chip must recalibrate, with the synthesizer idle, after its temperature has moved 50 C from the last calibration.
-     - make drift: tt 397.0 to 405.9 mV (code 15), ss 394.5 to 406.0 mV (code 12), ff 397.2 to 399.3 mV (code 20), schematic, no mismatch.
+     - The swing bench can trim at one temperature and read the held swing at another (parameter read_temp). The project's rows drift_low and drift_high trim at -40 C and read at 85 C with the code held, with 20 mismatch samples, at tt, ss_cold and ff_cold. The chip must recalibrate, with the synthesizer idle, after its temperature has moved 50 C from the last calibration, which keeps the drift within the budget's 4.7 mV.
+     - drift_low and drift_high (signoff sim swing, schematic, 20 samples): tt 372.3 to 436.4 mV, ss_cold 371.7 to 432.5 mV, ff_cold 366.1 to 430.4 mV, all met. Without mismatch at tt the swing moves from 397.0 to 398.7 mV at -40 C to 403.3 to 405.7 mV at 85 C with code 15. make drift prints the same run without mismatch at three corners.
    * - R2-2
      - serious
      - A half-LSB branch that adds current during CAL shifts the trim the wrong way, and calibration_code still reads 1 LSB.
