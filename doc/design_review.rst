@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and hand calculation only. Each finding below is a case that failed in the plan, with its fix and the run that now covers it. The state column says what that run shows today. Cases R2-1 and R2-2 come from a second reading of the plan.
+The plan was reviewed before any circuit was drawn, by reading and hand calculation only. Each finding below is a case that failed in the plan, with its fix and the run that now covers it. The state column says what that run shows today. Figures of divide, sensitivity, swing, the drift rows and ripple come from `signoff run signoff/prescaler.toml` in .ci/run on commit b8b7455, the drift rows' figures without mismatch from `signoff sim` runs of the same circuit, and block figures from `make sim` runs of the named bench. All are from the schematic with estimated wire loads. Cases R2-1 and R2-2 come from a second reading of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - serious
      - A single-ended amplifier and two inverters move their edge about 12 ps with 50 mVpp ripple, against an 8 ps share.
      - The converter keeps the decision differential up to one sized CMOS stage (a pair with mirrored push and pull into one inverter).
-     - cml2cmos_ripple at ss_hot: 4.9 ps. ripple at ss_hot (whole circuit, schematic, signoff sim): 15.2 ps (rising 13.3, falling 14.1), missed against 15 ps after three recorded attempts (doc/design_notes.rst), listed in signoff/pending.
+     - cml2cmos_ripple at ss_hot (make sim): 5.6 ps rising, 1.5 ps falling. ripple at ss_hot (whole circuit, schematic, signoff sim): 15.2 ps (rising 13.3, falling 14.1), missed against 15 ps after three recorded attempts (doc/design_notes.rst), listed in signoff/pending.
    * - DR8
      - serious
      - A 0.15 mA VBN diode behind heavy decoupling settles too slowly for a 20 ns SAR cycle.
@@ -76,7 +76,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - serious
      - After one calibration at -40 C the chip warms to 85 C with CODE fixed. A drift of about 25 mV would exceed the 4.7 mV left in the budget.
      - The swing bench can trim at one temperature and read the held swing at another (parameter read_temp). The project's rows drift_low and drift_high trim at -40 C and read at 85 C with the code held, with 20 mismatch samples, at tt, ss_cold and ff_cold. The chip must recalibrate, with the synthesizer idle, after its temperature has moved 50 C from the last calibration, which keeps the drift within the budget's 4.7 mV.
-     - drift_low and drift_high (signoff sim swing, schematic, 20 samples): tt 372.3 to 436.4 mV, ss_cold 371.7 to 432.5 mV, ff_cold 366.1 to 430.4 mV, all met. Without mismatch at tt the swing moves from 397.0 to 398.7 mV at -40 C to 403.3 to 405.7 mV at 85 C with code 15. make drift prints the same run without mismatch at three corners.
+     - drift_low and drift_high (CI run, schematic, 20 samples): tt 372.3 to 436.4 mV, ss_cold 371.7 to 432.5 mV, ff_cold 366.1 to 430.4 mV, all met. Without mismatch at tt the swing moves from 397.0 to 398.7 mV at -40 C to 403.3 to 405.7 mV at 85 C with code 15. make drift prints the same run without mismatch at three corners.
    * - R2-2
      - serious
      - A half-LSB branch that adds current during CAL shifts the trim the wrong way, and calibration_code still reads 1 LSB.

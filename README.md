@@ -14,7 +14,34 @@ Every block is a hand-written SPICE subcircuit in `cells/`, one block a file. `c
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads (the kit cells from their extracted netlists), made by `signoff run signoff/prescaler.toml` in `.ci/run` on commit b8b7455 (2026-12-24), `build/signoff/prescaler/spec/values.csv`. Nothing is drawn or extracted yet. A dash means the row is not run at that corner. A mismatch row gives the worst of its 20 samples.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | State |
+|---|---|---|---|---|---|---|---|
+| divide_128 | 127.5 to 128.5 input periods | 128.000 | 128.002 | 128.000 | 127.999 | divide | met |
+| divide_129 | 128.5 to 129.5 input periods | 129.000 | 129.000 | 129.000 | 129.000 | divide | met |
+| function_128 | 127.5 to 128.5 input periods | 128.000 | - | - | - | divide | met |
+| function_129 | 128.5 to 129.5 input periods | 129.000 | - | - | - | divide | met |
+| sensitivity_128 (0.2 Vpp) | 127.5 to 128.5 input periods | 127.999 | - | - | - | sensitivity | met |
+| sensitivity_129 (0.2 Vpp) | 128.5 to 129.5 input periods | 129.000 | - | - | - | sensitivity | met |
+| swing_low | at least 360 mV | 399.5 | 394.5 | 402.3 | 397.5 | swing | met |
+| swing_high | at most 440 mV | 401.5 | 396.6 | 405.7 | 398.8 | swing | met |
+| swing_low_mismatch | at least 360 mV | 370.5 | 366.4 | 371.7 | 372.5 | swing | met |
+| swing_high_mismatch | at most 440 mV | 428.7 | 426.9 | 432.5 | 428.9 | swing | met |
+| calibration_time | at most 1000 ns | - | - | - | - | not built | pending |
+| calibration_code | at most 1 LSB | - | - | - | - | not built | pending |
+| ripple | at most 15 ps | - | - | 15.2 | - | ripple | missed, pending |
+| supply_current | at most 12 mA | 8.15 | - | - | - | divide | met |
+| model_fmax | at most 10% | - | - | - | - | not built | pending |
+| sar_bench, sar_reset, sar_route, sar_setup_slow, sar_hold_slow, sar_setup_fast, sar_hold_fast | as locked | - | - | - | - | not built | pending |
+| divide_3g_128 (stretch, 3 GHz) | 127.5 to 128.5 input periods | - | 128.002 | 128.000 | - | divide | met |
+| divide_3g_129 (stretch, 3 GHz) | 128.5 to 129.5 input periods | - | 129.000 | 129.000 | - | divide | met |
+| sensitivity_100mv_128 (stretch, 0.1 Vpp) | 127.5 to 128.5 input periods | 127.999 | - | - | - | sensitivity | met |
+| sensitivity_100mv_129 (stretch, 0.1 Vpp) | 128.5 to 129.5 input periods | 129.000 | - | - | - | sensitivity | met |
+| drift_low (project row: trim at -40 C, read at 85 C) | at least 360 mV | 372.3 | 371.7 | - | 366.1 | swing | met |
+| drift_high (project row: trim at -40 C, read at 85 C) | at most 440 mV | 436.4 | 432.5 | - | 430.4 | swing | met |
+
+In the same run the divide bench's sweep chose trim code 15 at tt, 12 at ss_cold and ss_hot and 20 at ff_cold, and the supply current was 7.22 mA at ss_cold, 7.04 mA at ss_hot and 9.56 mA at ff_cold (no row judges those corners). The ripple run read 5.5 mV peak to peak on VBN. `signoff/pending` lists every row that is not met or not built, with its reason; the ripple row's three attempts are in `doc/design_notes.rst`.
 
 ## Setting up and testing
 
@@ -35,9 +62,18 @@ While you design, run one bench at one corner, for example `make swing CORNER=ss
 
 | Bench | What it runs | CPU minutes a run |
 |---|---|---|
-BENCH_TABLE
+| divide | the whole prescaler: trim sweep, one OUT period with MC high and one with MC low, supply current | 2.1 to 2.3 (3.8 at ff_cold); six runs, 14 in all |
+| sensitivity | the divide deck at 0.2 and 0.1 Vpp | 2.2; two runs, 4.3 in all |
+| swing | bias, strongarm, core45, toggle and converter: trim search through the comparator, held swing with the clock stopped in each phase | 0.25; 147 runs with the mismatch samples and the drift rows, 36 in all |
+| ripple | two whole prescalers, on a clean and a rippled supply, at ss_hot | 4.7 |
+| cml_latch_tt, cml_latch_hold, cml_latch_or_steer, inbuf_ac | one block each (`make sim`) | 0.02 each |
+| core45_tt | input buffer and 4/5 core on a bench VBN | 0.1 |
+| bias_dac | DAC sweep, CAL shift, VBN settling and supply step | 0.07 |
+| strongarm_trip | comparator trip point and decisions | 0.18 |
+| conv_tt | toggle, converter and counter from a CML driver | 0.95 |
+| cml2cmos_ripple | the converter, clean and rippled | 0.15 |
 
-The CPU minutes are the ngspice times of single runs on this machine. A `signoff` run also extracts the kit cells with Magic first.
+The CPU minutes are the times of single-threaded ngspice runs on this machine: the first four benches from the run folders of the CI run above (8 runs at once on 8 cores), the block benches from `make sim` at tt. The whole `.ci/run` took 8.9 minutes of wall time and 56 CPU minutes. A `signoff` run also extracts the kit cells with Magic first. `signoff run` runs only the benches that a row uses; the block benches run with `make sim BENCH=... CORNER=...`.
 
 ## Files
 
