@@ -81,4 +81,4 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - serious
      - A half-LSB branch that adds current during CAL shifts the trim the wrong way, and calibration_code still reads 1 LSB.
      - CAL lowers the replica's current by half an LSB (the dumped DAC finger of DR2). The direction is written in cells/bias.spice.
-     - bias_dac: the closest code and the emulated SAR's code agree at tt, ss_cold and ff_cold. The check that the SAR's code equals the sweep's nearest code, but at a near tie, is not built yet, because the calibration bench is not.
+     - cal_half_lsb, a row of the project's configuration on bias_dac: CAL high lowers the replica's swing by 0.501 LSB at tt, 0.500 at ss_cold, 0.504 at ss_hot and 0.504 at ff_cold at the code nearest 400 mV (limit 0.4 to 0.6, so a branch that adds current fails it). bias_dac: the closest code and the emulated SAR's code agree at tt, ss_cold and ff_cold. The check that the SAR's code equals the sweep's nearest code, but at a near tie, is not built yet, because the calibration bench is not.

@@ -14,7 +14,7 @@ Every block is a hand-written SPICE subcircuit in `cells/`, one block a file. `c
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (the kit cells from their extracted netlists), made by `signoff run signoff/prescaler.toml` in `.ci/run` on commit b8b7455 (2026-12-24), `build/signoff/prescaler/spec/values.csv`. Nothing is drawn or extracted yet. A dash means the row is not run at that corner. A mismatch row gives the worst of its 20 samples.
+Every figure below is from the schematic with estimated wire loads (the kit cells from their extracted netlists), made by `signoff run signoff/prescaler.toml` in `.ci/run` on 2026-12-24 (`build/signoff/prescaler/spec/values.csv`), on commit b8b7455 and again on the commit that adds the row cal_half_lsb, with the same figures. Nothing is drawn or extracted yet. A dash means the row is not run at that corner. A mismatch row gives the worst of its 20 samples.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | State |
 |---|---|---|---|---|---|---|---|
@@ -40,6 +40,7 @@ Every figure below is from the schematic with estimated wire loads (the kit cell
 | sensitivity_100mv_129 (stretch, 0.1 Vpp) | 128.5 to 129.5 input periods | 129.000 | - | - | - | sensitivity | met |
 | drift_low (project row: trim at -40 C, read at 85 C) | at least 360 mV | 372.3 | 371.7 | - | 366.1 | swing | met |
 | drift_high (project row: trim at -40 C, read at 85 C) | at most 440 mV | 436.4 | 432.5 | - | 430.4 | swing | met |
+| cal_half_lsb (project row: CAL high lowers the replica by half an LSB) | 0.4 to 0.6 LSB | 0.501 | 0.500 | 0.504 | 0.504 | bias_dac | met |
 
 In the same run the divide bench's sweep chose trim code 15 at tt, 12 at ss_cold and ss_hot and 20 at ff_cold, and the supply current was 7.22 mA at ss_cold, 7.04 mA at ss_hot and 9.56 mA at ff_cold (no row judges those corners). The ripple run read 5.5 mV peak to peak on VBN. `signoff/pending` lists every row that is not met or not built, with its reason; the ripple row's three attempts are in `doc/design_notes.rst`.
 
@@ -68,12 +69,12 @@ While you design, run one bench at one corner, for example `make swing CORNER=ss
 | ripple | two whole prescalers, on a clean and a rippled supply, at ss_hot | 4.7 |
 | cml_latch_tt, cml_latch_hold, cml_latch_or_steer, inbuf_ac | one block each (`make sim`) | 0.02 each |
 | core45_tt | input buffer and 4/5 core on a bench VBN | 0.1 |
-| bias_dac | DAC sweep, CAL shift, VBN settling and supply step | 0.07 |
+| bias_dac | DAC sweep, CAL shift (row cal_half_lsb), VBN settling and supply step | 0.07; four runs in signoff run |
 | strongarm_trip | comparator trip point and decisions | 0.18 |
 | conv_tt | toggle, converter and counter from a CML driver | 0.95 |
 | cml2cmos_ripple | the converter, clean and rippled | 0.15 |
 
-The CPU minutes are the times of single-threaded ngspice runs on this machine: the first four benches from the run folders of the CI run above (8 runs at once on 8 cores), the block benches from `make sim` at tt. The whole `.ci/run` took 8.9 minutes of wall time and 56 CPU minutes. A `signoff` run also extracts the kit cells with Magic first. `signoff run` runs only the benches that a row uses; the block benches run with `make sim BENCH=... CORNER=...`.
+The CPU minutes are the times of single-threaded ngspice runs on this machine: divide, sensitivity, swing and ripple from the run folders of the CI run above (8 runs at once on 8 cores), the block benches from `make sim` at tt. The whole `.ci/run` on b8b7455 took 8.9 minutes of wall time and 56 CPU minutes. A `signoff` run also extracts the kit cells with Magic first. `signoff run` runs only the benches that a row uses (bias_dac among the block benches); the other block benches run with `make sim BENCH=... CORNER=...`.
 
 ## Files
 
