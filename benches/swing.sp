@@ -1,9 +1,7 @@
 * Static latch swing of the 4/5 core after trim
 .param b4=0 b3=0 b2=0 b1=0 b0=0
 .param cal=1 calrun=1 mrun=0 ckdelay=1
-.param hold_code=-1
-.csparam hold_code_c={hold_code}
-* read_temp above -273 reads the held swing at that temperature with the code trimmed at the corner's
+* read_temp above -273 reads the held swing at that temperature, with the code trimmed at the corner's own temperature
 .param read_temp=-300
 .csparam read_temp_c={read_temp}
 
@@ -63,13 +61,9 @@ XCONV B0P B0N B0 VBN VDD 0 cml2cmos
 + v(Q2P) v(Q2N) v(xcore.m3p) v(xcore.m3n) v(xcore.q3p) v(xcore.q3n) v(xcore.mb) v(CKP) v(CKN)
 
 .control
-* search the trim through the comparator with CAL high, unless a code is held
+* search the trim through the comparator with CAL high
 set code = 0
 set bit = 16
-if hold_code_c >= 0
-  set code = "$&hold_code_c"
-  set bit = 0
-end
 while $bit >= 1
   let trial = $code + $bit
   let on4 = floor(trial/16)
