@@ -24,13 +24,4 @@ XMHN QP QN HOLD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 
 * loads
 XLP VDD MIDP QP VSS cml_load
 XLN VDD MIDN QN VSS cml_load
-
-* estimated wire loads until the block is drawn
-Cw_qp QP VSS 4f
-Cw_qn QN VSS 4f
-Cw_track TRACK VSS 3f
-Cw_hold HOLD VSS 2f
-Cw_tail TAIL VSS 3f
-Cw_midp MIDP VSS 1f
-Cw_midn MIDN VSS 1f
 .ends cml_latch_or

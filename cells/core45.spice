@@ -17,23 +17,4 @@ XF3S M3P M3N CKP CKN Q3P Q3N VBN VDD VSS cml_latch
 
 * mode level
 XMODE M MN MB VBN VDD VSS mode_buf
-
-* estimated wire loads until the block is drawn
-Cw_m1p M1P VSS 5f
-Cw_m1n M1N VSS 5f
-Cw_q1p Q1P VSS 5f
-Cw_q1n Q1N VSS 5f
-Cw_m2p M2P VSS 5f
-Cw_m2n M2N VSS 5f
-Cw_q2p Q2P VSS 10f
-Cw_q2n Q2N VSS 10f
-Cw_m3p M3P VSS 5f
-Cw_m3n M3N VSS 5f
-Cw_q3p Q3P VSS 5f
-Cw_q3n Q3N VSS 3f
-Cw_mb MB VSS 10f
-Cw_ckp CKP VSS 15f
-Cw_ckn CKN VSS 15f
-Cw_vmid VMID VSS 5f
-Cw_vbn VBN VSS 10f
 .ends core45

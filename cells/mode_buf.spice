@@ -13,11 +13,4 @@ XMMN VDD MN TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * two load units in series carry half the latch current for the same 0.4 V drop, since MB sits on a 1.45 ns path
 XLA VDD MIDA MBTOP VSS cml_load
 XLB MBTOP MIDB MB VSS cml_load
-
-* estimated wire loads until the block is drawn
-Cw_mb MB VSS 5f
-Cw_mbtop MBTOP VSS 1f
-Cw_tail TAIL VSS 2f
-Cw_mida MIDA VSS 1f
-Cw_midb MIDB VSS 1f
 .ends mode_buf

@@ -35,8 +35,10 @@ Cw_midc1 MIDC1 VSS 1f
 Cw_midc2 MIDC2 VSS 1f
 Cw_midc3 MIDC3 VSS 1f
 Cw_midc4 MIDC4 VSS 1f
-Cw_mp MP VSS 3f
-Cw_mn MN VSS 3f
-Cw_b0p B0P VSS 4f
-Cw_b0n B0N VSS 4f
+* outputs with the latches' own 4 fF a side, which cml_latch no longer carries since the
+* core is drawn; the latches' inner nodes (2 to 3 fF each) are left out
+Cw_mp MP VSS 7f
+Cw_mn MN VSS 7f
+Cw_b0p B0P VSS 8f
+Cw_b0n B0N VSS 8f
 .ends toggle
