@@ -1,5 +1,5 @@
 * CML latch held swing
-.param ckamp=0.15
+.param ckamp=0.15 ckdrop=0.63
 
 * supply and bias
 Vdd VDDP 0 {vdd}
@@ -8,8 +8,8 @@ Iref VDD VBN 0.5m
 XMB VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * clock held in the hold phase
-Vckp CKP 0 {vdd-0.75-ckamp}
-Vckn CKN 0 {vdd-0.75+ckamp}
+Vckp CKP 0 {vdd-ckdrop-ckamp}
+Vckn CKN 0 {vdd-ckdrop+ckamp}
 
 * data against the held state
 Vdp DPS 0 {vdd-0.4}

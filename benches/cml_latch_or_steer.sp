@@ -1,5 +1,5 @@
 * OR latch steering while tracking
-.param ckamp=0.15 va=0 vb=0
+.param ckamp=0.15 va=0 vb=0 ckdrop=0.63
 
 * supply and bias
 Vdd VDDP 0 {vdd}
@@ -9,8 +9,8 @@ XMB VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=8
 Vmid VMID 0 {vdd-0.2}
 
 * clock held in the track phase
-Vckp CKP 0 {vdd-0.75+ckamp}
-Vckn CKN 0 {vdd-0.75-ckamp}
+Vckp CKP 0 {vdd-ckdrop+ckamp}
+Vckn CKN 0 {vdd-ckdrop-ckamp}
 
 * inputs, 1 for high
 Va AS 0 {vdd-0.4+0.4*va}

@@ -1,5 +1,5 @@
 * CML latch toggle test
-.param fin=2.5e9 ckamp=0.15
+.param fin=2.5e9 ckamp=0.15 ckdrop=0.63
 
 * supply and bias
 Vdd VDDP 0 {vdd}
@@ -8,9 +8,9 @@ Iref VDD VBN 0.5m
 XMB VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCB1 VBN 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* clock, per side through 100 ohm
-Vckp CKPS 0 sin({vdd-0.75} {ckamp} {fin})
-Vckn CKNS 0 sin({vdd-0.75} {-ckamp} {fin})
+* clock about the input buffer's common mode, per side through 100 ohm
+Vckp CKPS 0 sin({vdd-ckdrop} {ckamp} {fin})
+Vckn CKNS 0 sin({vdd-ckdrop} {-ckamp} {fin})
 Rckp CKPS CKP 100
 Rckn CKNS CKN 100
 

@@ -44,7 +44,8 @@ XLOAD OUT 0 0 0 VDD VDD QLOAD sky130_fd_sc_hd__dfxtp_1
 .ic v(xcount.b1)=0 v(xcount.b1n)={vdd} v(xcount.xff1.a_891_413)=0 v(xcount.xff1.a_1059_315)={vdd} v(xcount.xff1.a_1490_369)=0 v(xcount.xff1.a_634_159)=0 v(xcount.xff1.a_466_413)={vdd}
 .ic v(xcount.b2)={vdd} v(xcount.b2n)=0 v(xcount.xff2.a_891_413)={vdd} v(xcount.xff2.a_1059_315)=0 v(xcount.xff2.a_1490_369)={vdd} v(xcount.xff2.a_634_159)={vdd} v(xcount.xff2.a_466_413)=0
 .ic v(xcount.b3)={vdd} v(xcount.b3n)=0 v(xcount.xff3.a_891_413)={vdd} v(xcount.xff3.a_1059_315)=0 v(xcount.xff3.a_1490_369)={vdd} v(xcount.xff3.a_634_159)=0 v(xcount.xff3.a_466_413)={vdd}
-.ic v(xcount.b4)={vdd} v(xcount.b4n)=0 v(xcount.xff4.a_891_413)={vdd} v(xcount.xff4.a_1059_315)=0 v(xcount.xff4.a_1490_369)={vdd} v(xcount.xff4.a_634_159)=0 v(xcount.xff4.a_466_413)={vdd}
+* the last flip-flop is clocked from B0N, which is high here
+.ic v(xcount.b4)={vdd} v(xcount.b4n)=0 v(xcount.xff4.a_891_413)={vdd} v(xcount.xff4.a_1059_315)=0 v(xcount.xff4.a_1490_369)={vdd} v(xcount.xff4.a_634_159)={vdd} v(xcount.xff4.a_466_413)=0
 
 .csparam vddc={vdd}
 .csparam fcpc={fcp}

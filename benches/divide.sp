@@ -44,6 +44,7 @@ Rmc MCS MC 1k
 .include cells/core45.spice
 .include cells/toggle.spice
 .include cells/async16.spice
+.include cells/retime.spice
 .include cells/prescaler.spice
 XDUT INP INN MC OUT IREF VREF CAL_CLK CAL CMP CODE4 CODE3 CODE2 CODE1 CODE0 VDD 0 prescaler
 
@@ -51,8 +52,8 @@ XDUT INP INN MC OUT IREF VREF CAL_CLK CAL CMP CODE4 CODE3 CODE2 CODE1 CODE0 VDD 
 XLOAD OUT LOADD 0 0 VDD VDD LOADQ sky130_fd_sc_hd__dfxtp_1
 Rloadd LOADD 0 1k
 
-* start the core in state 000, the toggle at B0 = 0 and the counter at 01110,
-* so that OUT rises two core cycles in
+* start the core in state 000, the toggle at B0 = 0, the counter at 01110 and OUT low,
+* so that B4 rises two core cycles in and OUT one B0 period later
 .ic v(xdut.xcore.q1p)={vdd-0.4} v(xdut.xcore.q1n)={vdd} v(xdut.q2p)={vdd-0.4} v(xdut.q2n)={vdd}
 + v(xdut.xcore.q3p)={vdd-0.4} v(xdut.xcore.q3n)={vdd}
 + v(xdut.xcore.m1p)={vdd} v(xdut.xcore.m1n)={vdd-0.4} v(xdut.xcore.m2p)={vdd-0.4} v(xdut.xcore.m2n)={vdd}
@@ -65,7 +66,8 @@ Rloadd LOADD 0 1k
 .ic v(xdut.xcnt.b3)={vdd} v(xdut.xcnt.b3n)=0 v(xdut.xcnt.xff3.a_891_413)={vdd} v(xdut.xcnt.xff3.a_1490_369)={vdd}
 + v(xdut.xcnt.xff3.a_1059_315)=0 v(xdut.xcnt.xff3.a_634_159)=0 v(xdut.xcnt.xff3.a_466_413)={vdd}
 .ic v(xdut.xcnt.b4)=0 v(xdut.xcnt.b4n)={vdd} v(xdut.xcnt.xff4.a_891_413)=0 v(xdut.xcnt.xff4.a_1490_369)=0
-+ v(xdut.xcnt.xff4.a_1059_315)={vdd} v(xdut.xcnt.xff4.a_634_159)={vdd} v(xdut.xcnt.xff4.a_466_413)=0
++ v(xdut.xcnt.xff4.a_1059_315)={vdd} v(xdut.xcnt.xff4.a_634_159)=0 v(xdut.xcnt.xff4.a_466_413)={vdd}
+.ic v(xdut.xretime.mp)={vdd-0.4} v(xdut.xretime.mn)={vdd} v(xdut.xretime.qp)={vdd-0.4} v(xdut.xretime.qn)={vdd} v(OUT)=0
 
 * the same state as node sets, so that the trim sweep's operating points converge
 .nodeset v(xdut.xcore.q1p)={vdd-0.4} v(xdut.xcore.q1n)={vdd} v(xdut.q2p)={vdd-0.4} v(xdut.q2n)={vdd}
@@ -80,9 +82,10 @@ Rloadd LOADD 0 1k
 .nodeset v(xdut.xcnt.b3)={vdd} v(xdut.xcnt.b3n)=0 v(xdut.xcnt.xff3.a_891_413)={vdd} v(xdut.xcnt.xff3.a_1490_369)={vdd}
 + v(xdut.xcnt.xff3.a_1059_315)=0 v(xdut.xcnt.xff3.a_634_159)=0 v(xdut.xcnt.xff3.a_466_413)={vdd}
 .nodeset v(xdut.xcnt.b4)=0 v(xdut.xcnt.b4n)={vdd} v(xdut.xcnt.xff4.a_891_413)=0 v(xdut.xcnt.xff4.a_1490_369)=0
-+ v(xdut.xcnt.xff4.a_1059_315)={vdd} v(xdut.xcnt.xff4.a_634_159)={vdd} v(xdut.xcnt.xff4.a_466_413)=0
++ v(xdut.xcnt.xff4.a_1059_315)={vdd} v(xdut.xcnt.xff4.a_634_159)=0 v(xdut.xcnt.xff4.a_466_413)={vdd}
+.nodeset v(xdut.xretime.mp)={vdd-0.4} v(xdut.xretime.mn)={vdd} v(xdut.xretime.qp)={vdd-0.4} v(xdut.xretime.qn)={vdd} v(OUT)=0
 
-.save v(VDD) v(OUT) v(xdut.vrep) i(Vsup)
+.save v(VDD) v(OUT) v(CMP) v(xdut.vrep) i(Vsup)
 
 .control
 * sweep the code for the replica swing nearest 400 mV
@@ -120,5 +123,10 @@ let idd_ma = -i_avg*1000
 echo "ratio_high = $&ratio_high"
 echo "ratio_low = $&ratio_low"
 echo "idd_ma = $&idd_ma"
+
+* comparator output with CAL low, at the start and at the end
+let cmp_start_v = v(CMP)[0]
+meas tran cmp_end_v FIND v(CMP) AT=$&t_r3
+echo "cmp_start_v = $&cmp_start_v"
 .endc
 .end

@@ -67,9 +67,9 @@ def value_at(time, values, when):
     return values[low] + (values[high] - values[low]) * (when - time[low]) / span
 
 
-def edge_deviation(clean, rippled):
+def edge_deviation(clean, rippled, least=4):
     # peak-to-peak movement of paired edges, in ps, over all edges and by direction
-    if len(clean) < 4:
+    if len(clean) < least:
         raise MeasureError(f"only {len(clean)} edges in the clean run")
     if len(clean) != len(rippled):
         raise MeasureError(f"{len(clean)} clean edges against {len(rippled)} with ripple")
@@ -116,12 +116,12 @@ def held_swings(data, guard=0.2e-9):
         raise MeasureError("no clock phase to read")
     figures = {"min_mv": min(held) * 1e3, "max_mv": max(held) * 1e3, "reads": len(reads)}
     if tracking_or:
-        figures["or_track_mv"] = min(tracking_or) * 1e3
+        figures["or_track_min_mv"] = min(tracking_or) * 1e3
     return figures
 
 
 SWING_COLUMNS = ["time", "ckp", "ckn", "vdd", "mb", "m1", "m2", "m3", "s1", "s2", "s3"]
-RIPPLE_COLUMNS = ["time", "b0_clean", "vdd_clean", "b0_ripple", "vdd_ripple"]
+RIPPLE_COLUMNS = ["time", "b0_clean", "out_clean", "vdd_clean", "b0_ripple", "out_ripple", "vdd_ripple"]
 
 
 def ripple_figures(data, start):
@@ -130,7 +130,14 @@ def ripple_figures(data, start):
         level = [v - 0.5 * s for v, s in zip(data[output], data[supply])]
         return [edge for edge in crossings(data["time"], level) if edge[0] >= start]
 
-    return edge_deviation(edges("b0_clean", "vdd_clean"), edges("b0_ripple", "vdd_ripple"))
+    # OUT moves once in 16 B0 periods, so a record holds only a few of its edges
+    b0 = edge_deviation(edges("b0_clean", "vdd_clean"), edges("b0_ripple", "vdd_ripple"))
+    out = edge_deviation(edges("out_clean", "vdd_clean"), edges("out_ripple", "vdd_ripple"), least=3)
+    figures = {"edge_pp_ps": max(b0["edge_pp_ps"], out["edge_pp_ps"])}
+    for name, part in (("b0", b0), ("out", out)):
+        for key, value in part.items():
+            figures[key.replace("_ps", f"_{name}_ps") if key.endswith("_ps") else f"{key}_{name}"] = value
+    return figures
 
 
 def main(argv):
@@ -143,7 +150,7 @@ def main(argv):
             print("measure: reading held latch swings", file=sys.stderr)
             figures = held_swings(read_columns(os.path.join(folder, "swing.txt"), SWING_COLUMNS))
         else:
-            print("measure: pairing converter edges", file=sys.stderr)
+            print("measure: pairing B0 and OUT edges", file=sys.stderr)
             figures = ripple_figures(read_columns(os.path.join(folder, "ripple.txt"), RIPPLE_COLUMNS), 5e-9)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)

@@ -1,6 +1,6 @@
 * Supply ripple on the whole prescaler
 .param fin=2.5e9 vin_pp=0.5
-.param tstop=45n
+.param tstop=63n
 
 * clean supply and rippled supply, each through 0.5 ohm
 * The ripple is 50 mVpp at 100 MHz with 0.5 ns edges, from 2 ns on.
@@ -56,6 +56,7 @@ RmcR MCS MCR 1k
 .include cells/core45.spice
 .include cells/toggle.spice
 .include cells/async16.spice
+.include cells/retime.spice
 .include cells/prescaler.spice
 Xclean INPC INNC MCC OUTC IREFC VREFC CLKC CALC CMPC C4C C3C C2C C1C C0C VDDC 0 prescaler
 Xripple INPR INNR MCR OUTR IREFR VREFR CLKR CALR CMPR C4R C3R C2R C1R C0R VDDR 0 prescaler
@@ -66,8 +67,8 @@ RloaddC LOADDC 0 1k
 XLOADR OUTR LOADDR 0 0 VDDR VDDR LOADQR sky130_fd_sc_hd__dfxtp_1
 RloaddR LOADDR 0 1k
 
-* start the core in state 000, the toggle at B0 = 0 and the counter at 01110,
-* so that OUT rises two core cycles in
+* start the core in state 000, the toggle at B0 = 0, the counter at 01110 and OUT low,
+* so that B4 rises two core cycles in and OUT one B0 period later
 .ic v(xclean.xcore.q1p)={vdd-0.4} v(xclean.xcore.q1n)={vdd} v(xclean.q2p)={vdd-0.4} v(xclean.q2n)={vdd}
 + v(xclean.xcore.q3p)={vdd-0.4} v(xclean.xcore.q3n)={vdd}
 + v(xclean.xcore.m1p)={vdd} v(xclean.xcore.m1n)={vdd-0.4} v(xclean.xcore.m2p)={vdd-0.4} v(xclean.xcore.m2n)={vdd}
@@ -80,7 +81,8 @@ RloaddR LOADDR 0 1k
 .ic v(xclean.xcnt.b3)={vdd} v(xclean.xcnt.b3n)=0 v(xclean.xcnt.xff3.a_891_413)={vdd} v(xclean.xcnt.xff3.a_1490_369)={vdd}
 + v(xclean.xcnt.xff3.a_1059_315)=0 v(xclean.xcnt.xff3.a_634_159)=0 v(xclean.xcnt.xff3.a_466_413)={vdd}
 .ic v(xclean.xcnt.b4)=0 v(xclean.xcnt.b4n)={vdd} v(xclean.xcnt.xff4.a_891_413)=0 v(xclean.xcnt.xff4.a_1490_369)=0
-+ v(xclean.xcnt.xff4.a_1059_315)={vdd} v(xclean.xcnt.xff4.a_634_159)={vdd} v(xclean.xcnt.xff4.a_466_413)=0
++ v(xclean.xcnt.xff4.a_1059_315)={vdd} v(xclean.xcnt.xff4.a_634_159)=0 v(xclean.xcnt.xff4.a_466_413)={vdd}
+.ic v(xclean.xretime.mp)={vdd-0.4} v(xclean.xretime.mn)={vdd} v(xclean.xretime.qp)={vdd-0.4} v(xclean.xretime.qn)={vdd} v(OUTC)=0
 .ic v(xripple.xcore.q1p)={vdd-0.4} v(xripple.xcore.q1n)={vdd} v(xripple.q2p)={vdd-0.4} v(xripple.q2n)={vdd}
 + v(xripple.xcore.q3p)={vdd-0.4} v(xripple.xcore.q3n)={vdd}
 + v(xripple.xcore.m1p)={vdd} v(xripple.xcore.m1n)={vdd-0.4} v(xripple.xcore.m2p)={vdd-0.4} v(xripple.xcore.m2n)={vdd}
@@ -93,7 +95,8 @@ RloaddR LOADDR 0 1k
 .ic v(xripple.xcnt.b3)={vdd} v(xripple.xcnt.b3n)=0 v(xripple.xcnt.xff3.a_891_413)={vdd} v(xripple.xcnt.xff3.a_1490_369)={vdd}
 + v(xripple.xcnt.xff3.a_1059_315)=0 v(xripple.xcnt.xff3.a_634_159)=0 v(xripple.xcnt.xff3.a_466_413)={vdd}
 .ic v(xripple.xcnt.b4)=0 v(xripple.xcnt.b4n)={vdd} v(xripple.xcnt.xff4.a_891_413)=0 v(xripple.xcnt.xff4.a_1490_369)=0
-+ v(xripple.xcnt.xff4.a_1059_315)={vdd} v(xripple.xcnt.xff4.a_634_159)={vdd} v(xripple.xcnt.xff4.a_466_413)=0
++ v(xripple.xcnt.xff4.a_1059_315)={vdd} v(xripple.xcnt.xff4.a_634_159)=0 v(xripple.xcnt.xff4.a_466_413)={vdd}
+.ic v(xripple.xretime.mp)={vdd-0.4} v(xripple.xretime.mn)={vdd} v(xripple.xretime.qp)={vdd-0.4} v(xripple.xretime.qn)={vdd} v(OUTR)=0
 
 * the same state as node sets, so that the trim sweep's operating points converge
 .nodeset v(xclean.xcore.q1p)={vdd-0.4} v(xclean.xcore.q1n)={vdd} v(xclean.q2p)={vdd-0.4} v(xclean.q2n)={vdd}
@@ -108,7 +111,8 @@ RloaddR LOADDR 0 1k
 .nodeset v(xclean.xcnt.b3)={vdd} v(xclean.xcnt.b3n)=0 v(xclean.xcnt.xff3.a_891_413)={vdd} v(xclean.xcnt.xff3.a_1490_369)={vdd}
 + v(xclean.xcnt.xff3.a_1059_315)=0 v(xclean.xcnt.xff3.a_634_159)=0 v(xclean.xcnt.xff3.a_466_413)={vdd}
 .nodeset v(xclean.xcnt.b4)=0 v(xclean.xcnt.b4n)={vdd} v(xclean.xcnt.xff4.a_891_413)=0 v(xclean.xcnt.xff4.a_1490_369)=0
-+ v(xclean.xcnt.xff4.a_1059_315)={vdd} v(xclean.xcnt.xff4.a_634_159)={vdd} v(xclean.xcnt.xff4.a_466_413)=0
++ v(xclean.xcnt.xff4.a_1059_315)={vdd} v(xclean.xcnt.xff4.a_634_159)=0 v(xclean.xcnt.xff4.a_466_413)={vdd}
+.nodeset v(xclean.xretime.mp)={vdd-0.4} v(xclean.xretime.mn)={vdd} v(xclean.xretime.qp)={vdd-0.4} v(xclean.xretime.qn)={vdd} v(OUTC)=0
 .nodeset v(xripple.xcore.q1p)={vdd-0.4} v(xripple.xcore.q1n)={vdd} v(xripple.q2p)={vdd-0.4} v(xripple.q2n)={vdd}
 + v(xripple.xcore.q3p)={vdd-0.4} v(xripple.xcore.q3n)={vdd}
 + v(xripple.xcore.m1p)={vdd} v(xripple.xcore.m1n)={vdd-0.4} v(xripple.xcore.m2p)={vdd-0.4} v(xripple.xcore.m2n)={vdd}
@@ -121,11 +125,12 @@ RloaddR LOADDR 0 1k
 .nodeset v(xripple.xcnt.b3)={vdd} v(xripple.xcnt.b3n)=0 v(xripple.xcnt.xff3.a_891_413)={vdd} v(xripple.xcnt.xff3.a_1490_369)={vdd}
 + v(xripple.xcnt.xff3.a_1059_315)=0 v(xripple.xcnt.xff3.a_634_159)=0 v(xripple.xcnt.xff3.a_466_413)={vdd}
 .nodeset v(xripple.xcnt.b4)=0 v(xripple.xcnt.b4n)={vdd} v(xripple.xcnt.xff4.a_891_413)=0 v(xripple.xcnt.xff4.a_1490_369)=0
-+ v(xripple.xcnt.xff4.a_1059_315)={vdd} v(xripple.xcnt.xff4.a_634_159)={vdd} v(xripple.xcnt.xff4.a_466_413)=0
++ v(xripple.xcnt.xff4.a_1059_315)={vdd} v(xripple.xcnt.xff4.a_634_159)=0 v(xripple.xcnt.xff4.a_466_413)={vdd}
+.nodeset v(xripple.xretime.mp)={vdd-0.4} v(xripple.xretime.mn)={vdd} v(xripple.xretime.qp)={vdd-0.4} v(xripple.xretime.qn)={vdd} v(OUTR)=0
 
 .csparam vdd_c={vdd}
 .csparam tstop_c={tstop}
-.save v(VDDC) v(VDDR) v(xclean.b0) v(xripple.b0) v(xclean.vrep) v(xripple.vbn)
+.save v(VDDC) v(VDDR) v(xclean.b0) v(xripple.b0) v(OUTC) v(OUTR) v(CMPC) v(xclean.vrep) v(xripple.vbn)
 
 .control
 * sweep the code for the replica swing nearest 400 mV
@@ -162,14 +167,20 @@ let supply_ripple_mv = (supply_max - supply_min)*1000
 echo "vbn_ripple_mv = $&vbn_ripple_mv"
 echo "supply_ripple_mv = $&supply_ripple_mv"
 
-* write the converter outputs for the edge measurement
+* comparator output with CAL low
+let cmp_start_v = v(CMPC)[0]
+echo "cmp_start_v = $&cmp_start_v"
+
+* write both converters' outputs for the edge measurement
 let b0_clean = v(xclean.b0)
+let out_clean = v(OUTC)
 let vdd_clean = v(VDDC)
 let b0_ripple = v(xripple.b0)
+let out_ripple = v(OUTR)
 let vdd_ripple = v(VDDR)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata ripple.txt b0_clean vdd_clean b0_ripple vdd_ripple
+wrdata ripple.txt b0_clean out_clean vdd_clean b0_ripple out_ripple vdd_ripple
 .endc
 .end

@@ -37,9 +37,15 @@ XBIAS IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL VBN VMID VREP VDD 0 bias
 XCMP VREP VREF CAL_CLK CAL CMP VDD 0 strongarm
 XCMPLOAD CAL_CLK CMP 0 0 VDD VDD CMPQ sky130_fd_sc_hd__dfxtp_1
 
-* slow core clock, 2 ns a phase, 0.3 V a side about VDD - 0.75 V, through 100 ohm a side
-Vckp CKPS 0 pulse({vdd-1.05} {vdd-0.45} {ckdelay} 100p 100p 1.9n 4n)
-Vckn CKNS 0 pulse({vdd-0.45} {vdd-1.05} {ckdelay} 100p 100p 1.9n 4n)
+* slow core clock, 2 ns a phase, ckamp a side about the input buffer's common mode, through 100 ohm a side
+.param ckamp=0.3 crossing=0
+Vphase PHASE 0 pulse(-1 1 {ckdelay} 100p 100p 1.9n 4n)
+
+* rest near the crossing from 0.6 ns to the first edge, where the tails are read
+* The clock stays 2% of ckamp short of the crossing, so no edge falls in the rest.
+Vopen OPEN 0 pwl(0 1 0.5n 1 0.6n {1-0.98*crossing} {ckdelay} {1-0.98*crossing} {ckdelay+100p} 1)
+Bckp CKPS 0 V = 0.5*(v(REFP)+v(REFN)) + {ckamp}*v(PHASE)*v(OPEN)
+Bckn CKNS 0 V = 0.5*(v(REFP)+v(REFN)) - {ckamp}*v(PHASE)*v(OPEN)
 Rckp CKPS CKP 100
 Rckn CKNS CKN 100
 
@@ -56,9 +62,14 @@ XCORE CKP CKN M MN Q2P Q2N VMID VBN VDD 0 core45
 XTOG Q2P Q2N B0P B0N VBN VDD 0 toggle
 XCONV B0P B0N B0 VBN VDD 0 cml2cmos
 
+* input buffer with no input, whose outputs give the clock's common mode at this corner and code
+Vbufin BUFIN 0 {vdd/2}
+XREF BUFIN BUFIN REFP REFN VBN VDD 0 inbuf
+
 .save v(VDD) v(VREP) v(VREF) v(CMP) v(VBN) v(xcmp.inp_filtered)
 + v(xcore.m1p) v(xcore.m1n) v(xcore.q1p) v(xcore.q1n) v(xcore.m2p) v(xcore.m2n)
 + v(Q2P) v(Q2N) v(xcore.m3p) v(xcore.m3n) v(xcore.q3p) v(xcore.q3n) v(xcore.mb) v(CKP) v(CKN)
++ v(REFP) v(REFN) v(xcore.xf1m.tail) v(xcore.xf1s.tail) v(xcore.xf2m.tail) v(xcore.xf2s.tail) v(xcore.xf3m.tail) v(xcore.xf3s.tail)
 
 .control
 * search the trim through the comparator with CAL high
@@ -117,6 +128,7 @@ alterparam cal = 0
 alterparam calrun = 0
 alterparam mrun = 1
 alterparam ckdelay = 2n
+alterparam crossing = 1
 reset
 * after reset, which restores the corner's temperature
 if read_temp_c > -273
@@ -124,6 +136,26 @@ if read_temp_c > -273
   echo "read_temp = $&read_temp_c"
 end
 tran 20p 42n 0 20p
+
+* find the lowest core tail while the clock rests at its crossing and the core runs free
+meas tran t1m MIN v(xcore.xf1m.tail) FROM=1n TO=1.95n
+meas tran t1s MIN v(xcore.xf1s.tail) FROM=1n TO=1.95n
+meas tran t2m MIN v(xcore.xf2m.tail) FROM=1n TO=1.95n
+meas tran t2s MIN v(xcore.xf2s.tail) FROM=1n TO=1.95n
+meas tran t3m MIN v(xcore.xf3m.tail) FROM=1n TO=1.95n
+meas tran t3s MIN v(xcore.xf3s.tail) FROM=1n TO=1.95n
+let tails = vector(6)
+let tails[0] = t1m
+let tails[1] = t1s
+let tails[2] = t2m
+let tails[3] = t2s
+let tails[4] = t3m
+let tails[5] = t3s
+let tail_min = vecmin(tails)
+echo "tail_min_v = $&tail_min"
+let clock_cm_drop = v(VDD) - 0.5*(v(REFP)+v(REFN))
+meas tran cm_drop FIND clock_cm_drop AT=1.9n
+echo "clock_cm_below_vdd_v = $&cm_drop"
 
 * write the latch differences for the swing measurement
 let ckp = v(CKP)

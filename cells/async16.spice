@@ -8,10 +8,20 @@ XB0N B0 VSS VSS VDD VDD B0N sky130_fd_sc_hd__inv_1
 XFF1 B0N B1N VSS VSS VDD VDD B1 B1N sky130_fd_sc_hd__dfxbp_1
 XFF2 B1N B2N VSS VSS VDD VDD B2 B2N sky130_fd_sc_hd__dfxbp_1
 XFF3 B2N B3N VSS VSS VDD VDD B3 B3N sky130_fd_sc_hd__dfxbp_1
-XFF4 B3N B4N VSS VSS VDD VDD B4 B4N sky130_fd_sc_hd__dfxbp_1
+
+* last bit, clocked with the first
+* B4 toggles on the B0 falling edge that finds B1 to B3 high, which is the edge that the ripple
+* would reach it from, so the count is unchanged. B4 then moves one flip-flop after B0 instead of
+* four, which leaves the retiming flip-flop most of a B0 period of setup at 3 GHz.
+XCARRY B1 B2 B3 VDD VSS VSS VDD VDD CARRYN sky130_fd_sc_hd__nand4_1
+XCARRYI CARRYN VSS VSS VDD VDD CARRY sky130_fd_sc_hd__inv_1
+XHOLD4 CARRYN B4 VSS VSS VDD VDD HOLD4N sky130_fd_sc_hd__nand2_1
+XFLIP4 CARRY B4N VSS VSS VDD VDD FLIP4N sky130_fd_sc_hd__nand2_1
+XNEXT4 HOLD4N FLIP4N VSS VSS VDD VDD D4 sky130_fd_sc_hd__nand2_1
+XFF4 B0N D4 VSS VSS VDD VDD B4 B4N sky130_fd_sc_hd__dfxbp_1
 
 * output buffer
-* buf_2 drives the output wire and a flip-flop clock pin
+* buf_2 drives the wire to the retiming block
 XOUT B4 VSS VSS VDD VDD OUT sky130_fd_sc_hd__buf_2
 
 * swallow decode
@@ -37,6 +47,11 @@ Cw_b3 B3 VSS 2f
 Cw_b3n B3N VSS 2f
 Cw_b4 B4 VSS 2f
 Cw_b4n B4N VSS 2f
+Cw_carryn CARRYN VSS 1f
+Cw_carry CARRY VSS 1f
+Cw_hold4n HOLD4N VSS 1f
+Cw_flip4n FLIP4N VSS 1f
+Cw_d4 D4 VSS 1f
 Cw_alln ALLN VSS 1f
 Cw_arm ARM VSS 1f
 Cw_swn SWN VSS 2f

@@ -71,16 +71,17 @@ XCVBN2 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVBN3 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVBN4 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* clock high level, VDD - 0.45 V at a 400 mV swing
-* The level is the core clock's high side at 0.3 V a side about VDD - 0.75 V, the least that a
-* 0.5 Vpp input gives at any corner.
+* clock high level, VDD - 0.37 V at a 400 mV swing
+* The core clock's high side runs from VDD - 0.47 V (0.2 Vpp input) to VDD - 0.21 V (1 Vpp) at
+* ss_hot, about a common mode of VDD - 0.64 V. The replica sits near the middle, so the held swing
+* errs least over the input range.
 * A VBN mirror into poly from VDD makes the level follow VDD and I x R, as the input buffer's
 * output common mode does, so the replica's tail sits at a core tail's drain voltage.
-XRCLK VDD CLOCK_HIGH VSS sky130_fd_pr__res_high_po w=1 l=60
+XRCLK VDD CLOCK_HIGH VSS sky130_fd_pr__res_high_po w=1 l=50
 XMCLK CLOCK_HIGH VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * replica latch, devices as in cml_latch
-XMREPT REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMREPT REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=34 l=0.5 ad=9.86 as=9.86 pd=68.58 ps=68.58
 XMREPC REP_SOURCE CLOCK_HIGH REP_TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMREPD VREP VDD REP_SOURCE VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * off side, its gate at the low level as in a latch that holds
@@ -89,7 +90,7 @@ XLREP VDD REP_MID VREP VSS cml_load
 XLREPO VDD REP_HIGH_MID REP_HIGH VSS cml_load
 
 * VMID leg, same stack, unloaded
-XMMIDT MID_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMMIDT MID_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=34 l=0.5 ad=9.86 as=9.86 pd=68.58 ps=68.58
 XMMIDC MID_SOURCE CLOCK_HIGH MID_TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMMIDD MID_BOTTOM VDD MID_SOURCE VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XLMID VDD VMID MID_BOTTOM VSS cml_load

@@ -2,10 +2,12 @@
 .subckt cml_latch DP DN CKP CKN QP QN VBN VDD VSS
 
 * tail, 0.4 mA from VBN
-XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 34 um against the 40 um VBN diode centres the trim code (8 to 24 over the corners and crossings),
+* and the smaller DAC current lifts the input buffer's common mode for the clock pair
+XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=34 l=0.5 ad=9.86 as=9.86 pd=68.58 ps=68.58
 
 * clock pair
-* lvt so the tail keeps about 0.18 V at a 0.87 V clock common mode
+* lvt so the tail keeps 0.15 V at the clock crossing with slow transistors, low passives and -40 C
 * 12 um steers about 95% of the tail at 0.15 V a side and keeps six pairs a light load on inbuf
 XMCT TRACK CKP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMCH HOLD CKN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58

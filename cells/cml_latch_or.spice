@@ -1,8 +1,8 @@
 * CML OR latch
 .subckt cml_latch_or A B VMID CKP CKN QP QN VBN VDD VSS
 
-* tail, 0.4 mA from VBN
-XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* tail, 0.4 mA from VBN, sized as in cml_latch
+XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=34 l=0.5 ad=9.86 as=9.86 pd=68.58 ps=68.58
 
 * clock pair
 * lvt and sized as in cml_latch

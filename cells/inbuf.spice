@@ -4,7 +4,11 @@
 * gate bias divider
 * 0.65 VDD leaves the tail 0.42 V at tt and 0.25 V at ss_cold, for about 50 uA
 XRBT VDD VBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=14
-XRBB VBIAS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=26
+* GN is biased from a tap 0.8 kohm lower, about 2% of VDD below GP, so that with no input the
+* clock rests with CKP high and the core holds still instead of running free near 1.9 GHz.
+* The tap is 2 um wide, because at 0.35 um the resistor heads alone would be about 0.7 kohm.
+XROFF VBIAS VBIAS_LOW VSS sky130_fd_pr__res_high_po w=2 l=3.85
+XRBB VBIAS_LOW VSS VSS sky130_fd_pr__res_high_po w=0.35 l=26
 XCB VBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * coupling and gate resistors
@@ -12,13 +16,15 @@ XCB VBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCCP INP GP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCCN INN GN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRGP VBIAS GP VSS sky130_fd_pr__res_high_po w=0.35 l=20
-XRGN VBIAS GN VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XRGN VBIAS_LOW GN VSS sky130_fd_pr__res_high_po w=0.35 l=20
 
-* tail, 2.2 mA from VBN in four 0.55 mA sections
-XMT1 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58
-XMT2 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58
-XMT3 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58
-XMT4 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58
+* tail, 2 mA from VBN in four sections
+* 41 um sections put the clock common mode at VDD - 0.6 to 0.65 V once trimmed, which keeps the
+* core tails 0.15 V up at the crossing, and still give 0.17 V a side at 0.2 Vpp and ss_hot
+XMT1 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=41 l=0.5 ad=11.89 as=11.89 pd=82.58 ps=82.58
+XMT2 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=41 l=0.5 ad=11.89 as=11.89 pd=82.58 ps=82.58
+XMT3 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=41 l=0.5 ad=11.89 as=11.89 pd=82.58 ps=82.58
+XMT4 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=41 l=0.5 ad=11.89 as=11.89 pd=82.58 ps=82.58
 
 * input pair
 * lvt at 64 um gives 15 mS a side, and wider only adds gate and drain capacitance
@@ -27,27 +33,24 @@ XMN CKP GN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 ad=18.56 as=18.56 pd
 
 * loads, one unit beside two in series a side
 * 667 ohm drops 0.7 V at 1.05 mA, and more resistance puts the pole of the six clock pairs below 2.5 GHz
-XLP1 TOP MIDP1 CKP VSS cml_load
-XLP2 TOP MIDP2 SERP VSS cml_load
+* The loads tie straight to VDD: a common-mode drop resistor took 30 mV from the core tails at the crossing.
+XLP1 VDD MIDP1 CKP VSS cml_load
+XLP2 VDD MIDP2 SERP VSS cml_load
 XLP3 SERP MIDP3 CKP VSS cml_load
-XLN1 TOP MIDN1 CKN VSS cml_load
-XLN2 TOP MIDN2 SERN VSS cml_load
+XLN1 VDD MIDN1 CKN VSS cml_load
+XLN2 VDD MIDN2 SERN VSS cml_load
 XLN3 SERN MIDN3 CKN VSS cml_load
-
-* common-mode drop
-* 14 ohm puts the clock common mode at VDD - 0.73 V, a little above the centre for the tails' headroom
-XRCM VDD TOP VSS sky130_fd_pr__res_high_po w=40 l=0.5
 
 * estimated wire loads until the block is drawn
 Cw_gp GP VSS 3f
 Cw_gn GN VSS 3f
 Cw_tail TAIL VSS 5f
-Cw_top TOP VSS 5f
 Cw_ckp CKP VSS 10f
 Cw_ckn CKN VSS 10f
 Cw_serp SERP VSS 1f
 Cw_sern SERN VSS 1f
 Cw_vbias VBIAS VSS 2f
+Cw_vbias_low VBIAS_LOW VSS 1f
 Cw_midp1 MIDP1 VSS 1f
 Cw_midp2 MIDP2 VSS 1f
 Cw_midp3 MIDP3 VSS 1f

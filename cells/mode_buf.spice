@@ -1,8 +1,8 @@
 * Mode control buffer
 .subckt mode_buf M MN MB VBN VDD VSS
 
-* tail, 0.2 mA from VBN
-XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* tail, 0.2 mA from VBN, half a latch tail
+XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
 
 * switch pair
 * M and MN swing rail to rail, so small devices steer the whole tail

@@ -8,7 +8,10 @@ XCORE CKP CKN M MN Q2P Q2N VMID VBN VDD VSS core45
 * /32 counter
 XTOG Q2P Q2N B0P B0N VBN VDD VSS toggle
 XCONV B0P B0N B0 VBN VDD VSS cml2cmos
-XCNT B0 MC M MN OUT VDD VSS async16
+XCNT B0 MC M MN B4 VDD VSS async16
+
+* output retimed to B0's falling edge
+XRETIME B4 B0P B0N OUT VBN VDD VSS retime
 
 * bias, replica and comparator
 XBIAS IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL VBN VMID VREP VDD VSS bias
@@ -22,6 +25,7 @@ Cw_q2n Q2N VSS 6f
 Cw_b0p B0P VSS 4f
 Cw_b0n B0N VSS 4f
 Cw_b0 B0 VSS 4f
+Cw_b4 B4 VSS 4f
 Cw_m M VSS 6f
 Cw_mn MN VSS 6f
 Cw_vbn VBN VSS 20f

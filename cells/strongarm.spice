@@ -43,6 +43,13 @@ XBUFP LATCH_P VSS VSS VDD VDD RESET sky130_fd_sc_hd__inv_1
 XNORQ RESET OUT_B VSS VSS VDD VDD OUT sky130_fd_sc_hd__nor2_1
 XNORQB SET OUT VSS VSS VDD VDD OUT_B sky130_fd_sc_hd__nor2_1
 
+* latch reset while disabled
+* The comparator is not clocked while EN is low, so SET and RESET both stay low and the latch
+* would rest at its metastable point. This pfet pulls OUT_B high, so OUT sits low. At 4 um it
+* overpowers the NOR's 0.65 um pull-down at every corner, so the operating point has no second
+* solution with OUT high. 1 um lost that fight at ss_cold and left CMP at 1.26 V.
+XMRESET OUT_B EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * estimated wire loads until the block is drawn
 Cw_inp_filtered INP_FILTERED VSS 2f
 Cw_inn_filtered INN_FILTERED VSS 2f

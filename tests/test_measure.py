@@ -46,30 +46,68 @@ def test_value_at_rejects_time_outside_record():
 
 
 # ripple edge deviation
-def ripple_data(shift_rise, shift_fall):
-    period = 3.2e-9
-    time, clean = square(period, 1e-9, steps=4000, cycles=8)
+def shifted(time, clean, period, delay, shift_rise, shift_fall):
+    # move rising edges by shift_rise and falling edges by shift_fall
     rippled = []
     for when in time:
-        # move rising edges by shift_rise and falling edges by shift_fall
-        phase = ((when - 1e-9) % period)
+        phase = (when - delay) % period
         shift = shift_rise if phase < period / 4 or phase > 3 * period / 4 else shift_fall
         rippled.append(measure.value_at(time, clean, min(time[-1], max(time[0], when - shift))))
+    return rippled
+
+
+def ripple_data(shift_rise, shift_fall, out_rise=0.0, out_fall=0.0):
+    # B0 at 3.2 ns and OUT at 4 times that period, three OUT edges after the start
+    period = 3.2e-9
+    time, clean = square(period, 1e-9, steps=4000, cycles=8)
+    out_period = 4 * period
+    out_delay = 7e-9 - out_period / 2
+    out_clean = []
+    for when in time:
+        phase = (when - out_delay) % out_period
+        out_clean.append(1.8 if phase < out_period / 2 else 0.0)
     supply = [1.8] * len(time)
-    return {"time": time, "b0_clean": clean, "vdd_clean": supply, "b0_ripple": rippled, "vdd_ripple": supply}
+    return {"time": time, "b0_clean": clean, "vdd_clean": supply, "vdd_ripple": supply,
+            "b0_ripple": shifted(time, clean, period, 1e-9, shift_rise, shift_fall),
+            "out_clean": out_clean,
+            "out_ripple": shifted(time, out_clean, out_period, out_delay, out_rise, out_fall)}
 
 
 def test_ripple_known_shift():
     figures = measure.ripple_figures(ripple_data(4e-12, -6e-12), 5e-9)
-    assert figures["rise_pp_ps"] == pytest.approx(0.0, abs=0.3)
-    assert figures["fall_pp_ps"] == pytest.approx(0.0, abs=0.3)
-    assert figures["edge_pp_ps"] == pytest.approx(10.0, abs=0.5)
+    assert figures["rise_pp_b0_ps"] == pytest.approx(0.0, abs=0.3)
+    assert figures["fall_pp_b0_ps"] == pytest.approx(0.0, abs=0.3)
+    assert figures["edge_pp_b0_ps"] == pytest.approx(10.0, abs=0.5)
 
 
 def test_ripple_catches_factor_of_two():
-    small = measure.ripple_figures(ripple_data(5e-12, -5e-12), 5e-9)["edge_pp_ps"]
-    large = measure.ripple_figures(ripple_data(10e-12, -10e-12), 5e-9)["edge_pp_ps"]
+    small = measure.ripple_figures(ripple_data(5e-12, -5e-12), 5e-9)["edge_pp_b0_ps"]
+    large = measure.ripple_figures(ripple_data(10e-12, -10e-12), 5e-9)["edge_pp_b0_ps"]
     assert large == pytest.approx(2 * small, rel=0.1)
+
+
+def test_ripple_reads_out_beside_b0():
+    figures = measure.ripple_figures(ripple_data(2e-12, -2e-12, out_rise=5e-12, out_fall=-7e-12), 5e-9)
+    assert figures["edges_out"] == 3
+    assert figures["edge_pp_b0_ps"] == pytest.approx(4.0, abs=0.5)
+    assert figures["edge_pp_out_ps"] == pytest.approx(12.0, abs=0.5)
+    assert figures["edge_pp_ps"] == pytest.approx(figures["edge_pp_out_ps"])
+
+
+def test_ripple_takes_b0_when_it_is_worse():
+    figures = measure.ripple_figures(ripple_data(6e-12, -6e-12, out_rise=1e-12, out_fall=1e-12), 5e-9)
+    assert figures["edge_pp_out_ps"] == pytest.approx(0.0, abs=0.5)
+    assert figures["edge_pp_ps"] == pytest.approx(figures["edge_pp_b0_ps"])
+    assert figures["edge_pp_ps"] == pytest.approx(12.0, abs=0.5)
+
+
+def test_ripple_needs_three_out_edges():
+    data = ripple_data(2e-12, -2e-12)
+    late = [when for when in data["time"] if when < 16e-9]
+    for name in data:
+        data[name] = data[name][:len(late)]
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_figures(data, 5e-9)
 
 
 def test_edge_deviation_worst_in_either_order():
@@ -113,7 +151,7 @@ def test_swing_known_values():
     figures = measure.held_swings(swing_data((0.39, -0.41, 0.40), (0.38, 0.42, 0.40)))
     assert figures["min_mv"] == pytest.approx(380.0)
     assert figures["max_mv"] == pytest.approx(420.0)
-    assert figures["or_track_mv"] == pytest.approx(350.0)
+    assert figures["or_track_min_mv"] == pytest.approx(350.0)
 
 
 def test_swing_worst_in_either_order():
@@ -129,6 +167,17 @@ def test_swing_skips_the_phase_before_the_first_edge():
     assert figures["min_mv"] == pytest.approx(400.0)
 
 
+def test_swing_ignores_the_rest_near_the_crossing():
+    # the clock rests 12 mV short of its crossing before the first edge, with the latches undecided
+    data = swing_data((0.40, 0.40, 0.40), (0.40, 0.40, 0.40), start=0.05)
+    for index, when in enumerate(data["time"]):
+        if 0.6e-9 <= when < 2e-9:
+            data["ckp"][index] = 1.044 + (1e-4 if index % 2 else -1e-4)
+            data["ckn"][index] = 1.056
+    figures = measure.held_swings(data)
+    assert figures["min_mv"] == pytest.approx(400.0)
+
+
 def test_swing_needs_clock_edges():
     data = swing_data((0.40, 0.40, 0.40), (0.40, 0.40, 0.40))
     data["ckp"] = [1.35] * len(data["time"])
@@ -140,7 +189,7 @@ def test_swing_reads_masters_only_while_they_hold():
     # a master tracking at 0.2 V while the slaves hold must not count
     figures = measure.held_swings(swing_data((0.40, 0.40, 0.40), (0.40, 0.40, 0.40), tracking=(0.2, 0.2)))
     assert figures["min_mv"] == pytest.approx(400.0)
-    assert figures["or_track_mv"] == pytest.approx(200.0)
+    assert figures["or_track_min_mv"] == pytest.approx(200.0)
 
 
 # files
