@@ -3,6 +3,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
 CONFIG := signoff/prescaler.toml
+CONFIGS := signoff/core45.toml signoff/prescaler.toml
 CORNER ?= tt
 
 BENCHES := divide sensitivity swing ripple
@@ -10,13 +11,17 @@ BENCHES := divide sensitivity swing ripple
 .PHONY: test unit signoff $(BENCHES) sim clean drift
 
 # Run the whole check that CI runs
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Run every configuration, and fail at the end if any of them failed
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 # Run one bench at one corner while designing (make swing CORNER=ss_hot)
 $(BENCHES):
@@ -32,3 +37,20 @@ clean:
 # Trim at one temperature end and read the swing at the other with the code held
 drift:
 	bash scripts/drift.sh
+
+# 4/5 core layout
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+LAYOUT_GDS := build/layout/core45.gds
+
+.PHONY: layout layout_png
+
+# Draw the core from its script (GDS and .mag files in build/layout)
+layout:
+	rm -f $(LAYOUT_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core45.tcl < /dev/null
+	test -s $(LAYOUT_GDS)
+
+# Draw the core's picture for the documents
+layout_png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_GDS) doc/core45_layout.png

@@ -80,8 +80,11 @@ XCVBN4 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRCLK VDD CLOCK_HIGH VSS sky130_fd_pr__res_high_po w=1 l=50
 XMCLK CLOCK_HIGH VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* replica latch, devices as in cml_latch
-XMREPT REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=34 l=0.5 ad=9.86 as=9.86 pd=68.58 ps=68.58
+* replica latch, devices as in cml_latch, the tail in its four drawn fingers
+XMREPT1 REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMREPT2 REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMREPT3 REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMREPT4 REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
 XMREPC REP_SOURCE CLOCK_HIGH REP_TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMREPD VREP VDD REP_SOURCE VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * off side, its gate at the low level as in a latch that holds
@@ -90,7 +93,10 @@ XLREP VDD REP_MID VREP VSS cml_load
 XLREPO VDD REP_HIGH_MID REP_HIGH VSS cml_load
 
 * VMID leg, same stack, unloaded
-XMMIDT MID_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=34 l=0.5 ad=9.86 as=9.86 pd=68.58 ps=68.58
+XMMIDT1 MID_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMMIDT2 MID_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMMIDT3 MID_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMMIDT4 MID_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
 XMMIDC MID_SOURCE CLOCK_HIGH MID_TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMMIDD MID_BOTTOM VDD MID_SOURCE VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XLMID VDD VMID MID_BOTTOM VSS cml_load

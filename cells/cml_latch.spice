@@ -4,7 +4,11 @@
 * tail, 0.4 mA from VBN
 * 34 um against the 40 um VBN diode centres the trim code (8 to 24 over the corners and crossings),
 * and the smaller DAC current lifts the input buffer's common mode for the clock pair
-XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=34 l=0.5 ad=9.86 as=9.86 pd=68.58 ps=68.58
+* written as the drawn 8.5 um fingers, which carry about 1% less than one wide device in the models
+XMT1 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMT2 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMT3 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMT4 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
 
 * clock pair
 * lvt so the tail keeps 0.15 V at the clock crossing with slow transistors, low passives and -40 C

@@ -2,7 +2,11 @@
 .subckt cml_latch_or A B VMID CKP CKN QP QN VBN VDD VSS
 
 * tail, 0.4 mA from VBN, sized as in cml_latch
-XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=34 l=0.5 ad=9.86 as=9.86 pd=68.58 ps=68.58
+* written as the drawn 8.5 um fingers, which carry about 1% less than one wide device in the models
+XMT1 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMT2 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMT3 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMT4 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
 
 * clock pair
 * lvt and sized as in cml_latch

@@ -2,7 +2,9 @@
 .subckt mode_buf M MN MB VBN VDD VSS
 
 * tail, 0.2 mA from VBN, half a latch tail
-XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
+* written as the drawn 8.5 um fingers, which carry about 1% less than one wide device in the models
+XMT1 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMT2 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
 
 * switch pair
 * M and MN swing rail to rail, so small devices steer the whole tail

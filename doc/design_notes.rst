@@ -74,25 +74,13 @@ OR steering against the held swing
    went to 12 um and the reference to 20 um (93% of the tail, 89% of the held
    swing). With one input high, 87% of the tail now goes to the inputs.
 
-Open problems
-~~~~~~~~~~~~~
+First landing's open problems
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Tail headroom at the clock crossing
-   At ss_cold the tail of a latch falls to 0.10 V while the clock sits at its
-   crossing (both gates at 0.87 V), and to 0.15 V (ss_cold, 0.448 mA) and
-   0.13 V (slow transistors, low passives, -40 C, 0.605 mA) at the lowest point
-   of the running transient, against the 0.15 V of the headroom table. The core
-   still divides by 4 and 5 there. A wider clock pair or a clock common mode
-   nearer VDD - 0.68 V would recover the margin, at the cost of the input
-   buffer's gain or of the clock pair's drain-source voltage.
-
-Clock level without calibration
-   With the fixed 0.5 mA bench current the clock sits 0.81 V below VDD at
-   ss_hot and 0.64 V at ff_cold, the latter just outside the allowed +-0.1 V.
-   The drop is I x R of the buffer's own loads, so it follows the trim. With
-   the current that calibration would set (0.43 mA at ss_hot, 0.448 mA at
-   ss_cold, 0.585 mA at ff_cold) it is 0.70 to 0.74 V at every corner. A block
-   that runs before calibration ends sees the untrimmed level.
+The first landing left the tails at 0.10 V at the clock crossing at ss_cold and
+the clock level outside its window before calibration. Both were mended with the
+wider tails and the higher clock common mode of "Core headroom and clock levels"
+below.
 
 
 Bias and comparator
@@ -430,8 +418,8 @@ Operating points of the whole circuit
 First phase of the swing read
    At tt and 85 C the swing bench read a slave at 202 mV in the phase before the first clock edge. That phase holds only the operating point's state, which had not regenerated. The measurement now reads only phases that follow a clock edge.
 
-Open problems
-~~~~~~~~~~~~~
+Supply ripple in the first landing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Supply ripple on the whole circuit
    The ripple row asks for at most 15 ps at ss_hot. Each figure below is from the
@@ -467,4 +455,962 @@ Supply ripple on the whole circuit
    gate-drain capacitance kicks VBN at each ripple edge. The next step is more
    tail headroom in the core and input buffer (a wider clock pair or a clock
    common mode nearer VDD - 0.68 V), the open problem "Tail headroom at the clock
-   crossing" above.
+   crossing" above. That work, and the attempts that followed it, are in "Core
+   headroom and clock levels" below.
+
+
+Core headroom and clock levels
+------------------------------
+
+Every core latch hangs from VBN through its tail, an lvt clock pair and a data
+or hold pair, under one load unit a side. The stack is tightest at 1.62 V and
+-40 C with slow transistors and low-resistance passives, where calibration asks
+for the most current, and there every tail must still keep 0.15 V while the
+clock sits at its crossing. The headroom comes from the clock's common mode,
+which the input buffer sets as VDD minus I x R of its own loads, and from the
+trim code, which sets that current together with the core's.
+
+The following sizes changed. The core's structure did not.
+
+================  ==============================  ================  ================
+Cell              Device                          Before            Now
+================  ==============================  ================  ================
+cml_latch         tail XMT                        w=32 l=0.5        w=34 l=0.5
+cml_latch_or      tail XMT                        w=32 l=0.5        w=34 l=0.5
+mode_buf          tail XMT                        w=16 l=0.5        w=17 l=0.5
+bias              replica and VMID tails          w=32 l=0.5        w=34 l=0.5
+bias              clock level resistor XRCLK      l=60 (VDD-0.45)   l=50 (VDD-0.37)
+inbuf             tail sections XMT1 to XMT4      w=44 l=0.5        w=41 l=0.5
+inbuf             common-mode resistor XRCM       14 ohm            removed
+inbuf             input pair XMP, XMN             w=64 l=0.15       w=72 l=0.15 nf=8
+toggle            common-mode drop                1.67 kohm         1.33 kohm
+================  ==============================  ================  ================
+
+The wider core tail carries 6% more current for the same DAC current, so the
+trim codes move down by 2 to 4 and sit at 7 to 22 over the corners and
+crossings. The input buffer's current follows the DAC, so it falls with the
+codes, and together with its narrower tail and the missing common-mode
+resistor this lifts the clock's common mode from VDD - 0.70 to 0.77 V to
+VDD - 0.60 to 0.65 V once trimmed. The clock pair stays at 12 um, because a
+16 um pair cost the input buffer 9% of its gain at 0.2 Vpp.
+
+The input buffer's pair is eight fingers of 9 um a side, with the drains
+shared between fingers. This halves the drain junction on CKP and CKN, and the
+clock at 0.2 Vpp and ss_hot rises from 0.169 to 0.1775 V a side (run66). The
+clock at 1 Vpp rises less, from 0.4215 to 0.437 V a side, because there the
+pair switches fully.
+
+The replica's clock device sits at VDD - 0.37 V, near the middle of the clock's
+high level over the input range at ss_hot (VDD - 0.47 V at 0.2 Vpp, VDD - 0.21 V
+at 1 Vpp). mode_buf's tail stays half a latch tail, so MB still drops 0.4 V.
+
+Swing bench
+~~~~~~~~~~~
+
+The swing bench now takes the clock's common mode from an input buffer with no
+input, fed from the bench's own VBN, so the level follows the corner and the
+trim code as the real clock does. The clock runs at ``ckamp`` a side about
+that level (0.3 V by default), so its high side is the common mode plus
+``ckamp``. In the read run the clock rests 2% of ``ckamp`` short of its
+crossing from 0.6 ns to the first edge at 2 ns, and the core runs free there.
+No clock edge falls in that rest, so the swing measurement skips it as before.
+
+============================  ==============================================================
+Figure                        Meaning
+============================  ==============================================================
+``trim_code``                 code that the search through the comparator ends on
+``tail_min_v``                lowest of the six core tails while the clock rests at its crossing (1 to 1.95 ns)
+``clock_cm_below_vdd_v``      the input buffer's common mode below VDD, read at 1.9 ns
+``min_mv``, ``max_mv``        lowest and highest held swing, as before
+``or_track_min_mv``           lowest swing of an OR master that tracks with both inputs low
+============================  ==============================================================
+
+To read the held swing at the ends of the input range, set ``ckamp`` to the
+amplitude that the input buffer gives there. At ss_hot with the trimmed current
+``core45_tt`` reads 0.1775 V a side at 0.2 Vpp and 0.437 V a side at 1 Vpp
+(run66). You run ``signoff sim signoff/prescaler.toml swing --corner ss_hot
+--samples 20 --at ckamp=0.177`` and again with ``--at ckamp=0.44``.
+
+The post script runs once for each sample, in that sample's own folder, and
+sees no other sample, so it cannot print the spread over the samples. A row
+with ``statistic = "sigma"`` would have signoff compute it. The sigma in the
+tables below is taken by hand from each run's ``spec/values.csv``.
+
+Results
+~~~~~~~
+
+Every figure below comes from the schematic (``signoff sim`` on a scratch copy of
+the configuration with the four crossings added as corners). The run folders are
+under build/front/.
+
+The swing bench with 20 mismatch samples (run62 at the locked corners, run63 at
+the crossings). The code, tail and common-mode columns give the range over the
+samples, the swing columns the worst sample, and sigma is signoff's spread of
+``min_mv`` and ``max_mv`` over the samples.
+
+================  =======  ==========  ============  ========  ========  ===========  =========
+Corner            Code     Tail (V)    CM drop (V)   Min (mV)  Max (mV)  Sigma (mV)   OR (mV)
+================  =======  ==========  ============  ========  ========  ===========  =========
+tt                9-15     0.389       0.60-0.65     368.8     428.6     10.4, 10.1   320.6
+ss_cold           6-12     0.181       0.59-0.63     367.8     428.7     9.3, 9.2     349.0
+ss_hot            6-11     0.210       0.60-0.65     373.3     429.2     9.6, 9.4     322.8
+ff_cold           14-21    0.593       0.60-0.64     373.4     425.1     9.8, 9.1     346.9
+ss_lowres_cold    19-26    0.165       0.59-0.64     372.8     427.3     8.5, 8.5     343.7
+fs_lowres_cold    19-26    0.160       0.59-0.64     374.3     429.2     9.1, 9.4     340.6
+ff_highres_hot    5-9      0.298       0.62-0.67     373.5     429.9     8.7, 9.1     306.9
+sf_highres_hot    5-9      0.296       0.61-0.66     373.7     428.3     9.1, 9.2     313.6
+================  =======  ==========  ============  ========  ========  ===========  =========
+
+Before the change the same bench gave codes 23 to 31 and tails of 0.10 V with
+slow transistors, low passives and -40 C (run04, run15). The drift rows (trim
+at -40 C, read at 85 C) read 365.4 mV (ff_cold) and 437.3 mV (ss_cold) at worst
+(run62). At the crossings they read 369.1 and 437.2 mV (run63).
+With the fingered input pair the locked corners read within 0.8 mV of the
+table (run69: 368.8 and 428.5 mV at tt, 367.7 and 428.6 mV at ss_cold with
+tails of 0.179 V, 373.2 and 428.8 mV at ss_hot, 373.4 and 425.9 mV at ff_cold),
+and the drift rows read 365.3 and 437.4 mV. At fs_lowres_cold the tails keep
+0.159 V with codes 19 to 26 and the swing reads 374.2 and 428.5 mV (run75).
+The other crossings were not run again.
+
+The held swing over the input range at ss_hot, 20 samples:
+
+==========================  ==========  ========  ========  ===========  =========
+Clock                       ``ckamp``   Min (mV)  Max (mV)  Sigma (mV)   Run
+==========================  ==========  ========  ========  ===========  =========
+0.2 Vpp input               0.177       361.0     414.6     8.5, 8.2     run74
+0.5 Vpp input (default)     0.3         373.2     428.8     9.6, 9.4     run69
+1 Vpp input                 0.44        378.5     436.4     10.2, 10.1   run74
+==========================  ==========  ========  ========  ===========  =========
+
+Each end was tried three times, at ss_hot with 20 samples:
+
+==============================================  ============  ========  ========  ===============
+Change                                          ``ckamp``     Min (mV)  Max (mV)  Runs
+==============================================  ============  ========  ========  ===============
+replica clock at VDD - 0.35 V (XRCLK l=47)      0.17, 0.43    359.5     436.4     run49, run53
+replica clock at VDD - 0.37 V (XRCLK l=50)      0.17, 0.43    359.4     436.5     run55, run56
+input pair as eight shared-drain fingers, kept  0.177, 0.44   361.0     436.4     run74
+==============================================  ============  ========  ========  ===============
+
+The third attempt holds by 1.0 mV at the low end and 3.6 mV at the high end.
+With the kit's flip-flop as a schematic instead of its extraction it reads
+361.0 and 436.7 mV (run67).
+
+The whole circuit (run59, run60, run57) on the final cells:
+
+=====================================  =============================================
+Check                                  Result
+=====================================  =============================================
+divide, 8 corners and crossings        128 and 129 everywhere, codes 7 to 22
+divide at 3.0 GHz, ss_cold and ss_hot  128 and 129
+sensitivity at tt, 0.2 and 0.1 Vpp     128 and 129
+supply current at tt                   9.73 mA
+ripple at ss_hot                       11.97 ps (B0 11.97, OUT 10.20), VBN 4.5 mV
+=====================================  =============================================
+
+After the input pair changed, the checks that the clock amplitude can move
+were run again:
+
+=====================================  =============================================
+Check                                  Result
+=====================================  =============================================
+divide at tt and ss_hot (run71)        128 and 129, also at 3.0 GHz, 9.73 mA at tt
+sensitivity at tt, 0.1 Vpp (run72)     128 and 129
+ripple at ss_hot (run70)               12.01 ps (B0 12.01, OUT 9.82), VBN 4.5 mV
+noinput (run73)                        no Q2 crossing at tt, ss_hot, ff_highres_hot
+                                       and sf_highres_hot, clock rests 138 to 201 mV
+=====================================  =============================================
+
+The block benches at the crossings. core45_tt runs with the bench current that
+the trim code gives there (0.60 mA with low passives at -40 C, 0.425 mA with
+high passives at 85 C, run65), the other blocks on their fixed 0.5 mA.
+
+==================================  ==============  ==============  ==============  ==============
+Figure                              ss_lowres_cold  fs_lowres_cold  ff_highres_hot  sf_highres_hot
+==================================  ==============  ==============  ==============  ==============
+core45_tt Q2 period, 0.2 and 1 Vpp  4 and 5         4 and 5         4 and 5         4 and 5
+core45_tt clock a side at 0.2 Vpp   0.213 V         0.208 V         0.159 V         0.173 V
+core45_tt clock CM below VDD        0.62 V          0.62 V          0.65 V          0.64 V
+core45_tt lowest tail, running      0.172 V         0.169 V         0.296 V         0.287 V
+inbuf_ac gain at 2.5 GHz (run64)    3.76            3.63            3.04            3.29
+cml_latch_tt ratio, swing (run46)   2, 372 mV       2, 376 mV       2, 475 mV       2, 487 mV
+cml_latch_or_steer reference share  96.5%           96.5%           89.4%           90.5%
+bias_dac closest and SAR code       22, 22          22, 22          7, 7            7, 7
+bias_dac half-LSB ratio             0.499           0.510           0.504           0.491
+conv_tt OUT period (run58)          31.996          31.997          31.997          31.996
+==================================  ==============  ==============  ==============  ==============
+
+The worst crossing for the stack is slow-fast transistors with low passives at
+-40 C (fs_lowres_cold), whose tails keep 0.160 V at the crossing.
+
+Failures met
+~~~~~~~~~~~~
+
+Core tails at the clock crossing
+   With the clock at VDD - 0.77 V (trimmed, ss corners) the 12 um lvt clock
+   devices need 0.77 V of gate-source voltage for half the tail at -40 C, so the
+   tails sat at 0.10 V (ss_cold, run15) and 0.097 V with slow transistors and
+   low passives (stack scan, run05). The 20-sample swing run there picked codes
+   23 to 31 (run04). The fix is the common mode above: the tails now keep
+   0.160 V or more at every corner and crossing with 20 samples (run62, run63).
+
+Wider clock pair
+   A 16 um clock pair lifted the crossing tail by 11 mV but took the clock
+   amplitude at 0.2 Vpp from 0.187 to 0.170 V at tt and to 0.145 V at ss_hot
+   (core45_tt, run18), and 14 um still gave 0.145 V at ss_hot (run26). It was
+   not kept.
+
+Input buffer current
+   Tail sections of 38 um put the common mode at VDD - 0.62 V and left 0.150 V
+   a side at 0.2 Vpp and ss_hot (run24), and a 48 um input pair lost more gain
+   than its smaller drain saved (run28). 41 um sections keep 0.169 V (run42).
+
+Held swing over the input range
+   At ss_hot the nominal held swing is 382, 398 and 404 mV with the clock at
+   0.17, 0.3 and 0.43 V a side (run39). At 0.17 V a side the off clock device
+   still carries a few percent of the tail at 85 C, and the tail runs in the
+   knee of its drain current, so the swing falls by 16 mV. With 20 samples the
+   low end read 359.4 mV in one sample (run55). Moving the replica's clock
+   level by 20 mV did not move that sample, whose code sits at a rounding edge
+   (run49 against run55). The shared-drain input pair gives 5% more clock at
+   0.2 Vpp, and the low end now reads 361.0 mV (run74). The margin is 1 mV at
+   the low end and 3.6 mV at the high end, so any further loss of clock
+   amplitude, such as the drawn core's wiring, will show here first.
+
+Wider input pair
+   A single-stripe input pair of 80 or 96 um gave less clock at 0.2 Vpp and
+   ss_hot, 0.166 and 0.161 V a side against 0.169 V, because its drain loads
+   CKP and CKN. With shared-drain fingers, 64, 72, 80 and 96 um gave 0.1776,
+   0.1774, 0.1763 and 0.1725 V, and 72 um was kept for its lower amplitude at
+   1 Vpp (0.437 against 0.442 V at 64 um). These are direct runs of core45_tt's
+   deck at ss_hot with 0.433 mA under build/front/f2x.
+
+Longer core tails
+   A tail of L = 1 um (W = 45 and 48 um) kept the same knee in the tail's
+   drain current, because the tails run at 0.3 V with about 0.25 V of
+   overdrive. At W = 48 um the higher overdrive put the hot tail deeper in its
+   knee, and a code trimmed at -40 C read 352 mV at 85 C with slow transistors
+   and low passives (run32). It was not kept.
+
+Latch bench clocked at the old level
+   cml_latch_tt divided by one instead of two with slow transistors and low
+   passives at -40 C (toggle_ratio 1.0, run44), with its clock at the old
+   common mode of VDD - 0.75 V and 0.15 V a side. The latch benches now take
+   the common mode as ``ckdrop`` (VDD - 0.63 V), where the latch divides at
+   every corner and crossing (run46).
+
+Counter bench after the last flip-flop moved
+   conv_tt counted 20 instead of 32 CP periods (run47), because async16's last
+   flip-flop is now clocked from B0N and the bench's initial state of that
+   flip-flop assumed a clock from B3N. The state is now set for a high clock
+   (run50, run51, run58).
+
+Supply ripple
+   Each attempt is the ripple bench at ss_hot on the schematic.
+
+   ======================================================  ========  ========  ========
+   Change                                                  edge_pp   B0        OUT
+   ======================================================  ========  ========  ========
+   headroom changes above (run43)                          12.43     12.43     10.37
+   toggle and converter tails 26 um (run54), not kept      13.14     13.14     10.68
+   toggle common-mode drop 1.33 kohm (run57), kept         11.97     11.97     10.20
+   input pair as shared-drain fingers (run70)              12.01     12.01      9.82
+   ======================================================  ========  ========  ========
+
+   VBN moves 4.5 mV peak to peak in every attempt. The converter alone moves
+   5.6 ps on a clean VBN (cml2cmos_ripple, run52).
+
+Open problems
+~~~~~~~~~~~~~
+
+Held swing after drift with a large input
+   Trimmed at -40 C and read at 85 C with the clock of a 1 Vpp input, the
+   highest sample reads 445.4 mV (``--corner ss_hot`` with the drift rows at
+   ``ckamp`` 0.43 and 0.44, run56 and run74). No row asks for this case, and
+   the input pair change did not move it.
+
+Tracking OR swing
+   The tracking OR master reads 322.8 mV at worst at ss_hot and 306.9 mV at ff_highres_hot (run62, run63), against the
+   340 mV (85% of the held swing) that the plan asks for.
+
+Clock common mode
+   The clock's common mode now sits 0.60 to 0.65 V below VDD once trimmed, up
+   to 50 mV above the plan's window of VDD - 0.75 V +- 0.1 V. The clock pair's
+   drain-source voltage, which the window protects, stays 0.19 V or more in
+   cml_latch_tt at every corner and crossing (run46).
+
+
+Output retiming, idle input and comparator reset
+------------------------------------------------
+
+Output retiming
+~~~~~~~~~~~~~~~
+
+OUT is no longer the counter's B4 after four ripple flip-flops and a buffer.
+The block retime samples B4 with a CML flip-flop clocked by B0P/B0N and
+converts the result with a second cml2cmos, so the edges of OUT move with the
+CML clock and one converter, as B0's do.
+
+retime contains four parts, all with tails from VBN:
+
+=====================  ==============  ============================================
+Part                   Tail            Content
+=====================  ==============  ============================================
+B4 level shift         0.2 mA          a small inverter makes B4's complement, a
+                                       2 um pair on B4 and its complement drives two
+                                       load units in series a side (0.4 V swing)
+B0 clock level shift   0.3 mA          the toggle's buffer, which moves B0P/B0N down
+                                       to VDD - 0.5 V and VDD - 0.8 V for the lvt
+                                       clock pairs
+flip-flop              2 x 0.4 mA      two cml_latch cells, master open while B0 is
+                                       high
+converter              0.3 mA          cml2cmos, unchanged, driving OUT
+=====================  ==============  ============================================
+
+Ports
+^^^^^
+
+=======  =========  ==============================================
+Port     Direction  Function
+=======  =========  ==============================================
+B4       in         counter output (async16 OUT), CMOS
+B0P/B0N  in         toggle outputs, CML data levels
+OUT      out        retimed output, CMOS
+VBN      in         tail bias
+=======  =========  ==============================================
+
+Choice of the B0 edge
+^^^^^^^^^^^^^^^^^^^^^
+
+With four ripple stages, B4 moved 1.45 ns (ff_cold) to 3.56 ns (ss_cold) after
+the B0 falling edge that launched it (scratch bench b4delay, runs
+build/retime/run01 and run02). That 2.1 ns spread does not fit in a B0 period
+of 2.67 ns at 3 GHz with margin on both sides, whichever B0 edge samples it.
+The last flip-flop of async16 is therefore clocked with the first, from B0N,
+and toggles when B1 to B3 are all high. The count does not change, because B4
+toggles on the same B0 falling edge that the ripple would reach it from, but
+B4 now moves one flip-flop after B0. The carry (B1 and B2 and B3) moves only
+with B1, so it does not glitch while the higher bits ripple.
+
+The flip-flop samples on the B0 falling edge that follows the launching one,
+8 input periods later. The setup time is then the B0 period less the
+counter's delay, which is smallest at ss_cold and 3 GHz, and the hold time is
+the counter's delay, which is smallest at ff_cold.
+
+Modulus control timing against OUT
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+MC is read in the swallow state only, the core cycle in which B0 to B4 are all
+high. With retiming, that core cycle ends two core cycles (8 input periods)
+plus the B0-to-OUT delay before OUT falls, instead of the counter's ripple
+delay before it. MC must be settled from 13 input periods and 0.5 ns before
+a falling OUT edge until 8 input periods before it, which is 51 to 57 input
+periods after the rising OUT edge before it. The 0.5 ns covers the decode
+(nor2 and nand2) and the B0-to-OUT delay. A swallow counter clocked by OUT's rising
+edge therefore has about 20 ns at 2.5 GHz (17 ns at 3 GHz) to settle MC. The
+counter's delay no longer enters this window, only the input period and the
+B0-to-OUT delay (130 to 250 ps) do.
+
+Results
+^^^^^^^
+
+Every run named in these notes is a folder under build/retime/ from
+``signoff sim`` on a scratch copy of the configuration, on the schematic. The
+runs from run32 on were made with the latest input buffer, bias, converter and
+toggle, and the earlier ones are kept where they show a failure or a sizing
+step.
+
+The block bench retime_tt drives the toggle from a CML stage at 750 MHz (a
+3 GHz input), with the converter, async16 and retime behind it, a mode_buf on
+M/MN and a flip-flop clock pin on OUT. The counter starts two B0 periods from
+a falling B4, so the run sees B4 fall at the second B0 falling edge and rise
+at the tenth, in 31 ns. The margins are read at the master's inputs: setup
+from the crossing of the shifted B4 to the capturing clock crossing, hold from
+the launching clock crossing to the shifted B4. A scratch bench (aperture,
+build/retime/run38) moved B4's edge across one capturing edge in 20 to 30 ps
+steps: the flip-flop needs the shifted B4 at most 32 ps before the clock
+crossing at ss_cold, and at ff_cold data 8 ps after the clock crossing is no
+longer taken. The latch's own setup and hold times therefore take at most
+32 ps and 10 ps off the margins below.
+
+================  =======  =======  ==========  ==========
+Corner            setup    hold     B0 to OUT   retime
+                  (ps)     (ps)     fall, rise  current
+                                    (ps)        (mA)
+================  =======  =======  ==========  ==========
+tt                1898     763      218, 192    1.78
+ss_cold           1384     1232     238, 230    1.67
+ss_hot            1510     1142     259, 234    1.64
+ff_cold           2087     577      181, 132    2.02
+ss_lowres_cold    1343     1271     241, 226    1.81
+fs_lowres_cold    1735     899      213, 197    1.69
+ff_highres_hot    1909     755      228, 198    1.71
+sf_highres_hot    1739     913      232, 214    1.73
+================  =======  =======  ==========  ==========
+
+Run build/retime/run34 (schematic, 8 runs in 181 s of CPU, about 23 s a run).
+The tightest setup margin is 1343 ps at ss_lowres_cold and the tightest hold
+margin 577 ps at ff_cold. At 2.5 GHz the setup margin grows by 533 ps and the
+hold margin does not change.
+
+The whole circuit divides with retime at every corner (divide, schematic):
+
+==========  =====  =========  =========  ========  =========  =========
+Corner      code   2.5 GHz    2.5 GHz    current   3 GHz      3 GHz
+                   MC high    MC low     (mA)      MC high    MC low
+==========  =====  =========  =========  ========  =========  =========
+tt          12     128        129        9.73      128        129
+ss_cold     9      128        129        8.65      128        129
+ss_hot      8      128        129        8.35      128        129
+ff_cold     17     128        129        11.58     128        129
+==========  =====  =========  =========  ========  =========  =========
+
+Run build/retime/run36, 8 runs in 665 s of CPU (about 83 s a run). Of the
+9.73 mA at tt, retime draws 1.78 mA (retime_tt). CMP reads within 60 uV of
+0 V at the start and the end of every one of these runs.
+
+Supply ripple
+~~~~~~~~~~~~~
+
+The ripple bench runs 63 ns, long enough for three OUT edges after the first
+5 ns, and compares B0's and OUT's edges between the clean and the rippled copy.
+edge_pp_ps is the worse of the two converters (edge_pp_b0_ps, edge_pp_out_ps).
+OUT's three edges fall at different phases of the 100 MHz ripple, while B0's 36
+edges cover every phase, so the two figures are read together.
+
+==================================  ==========
+Figure (ripple, ss_hot)             Value
+==================================  ==========
+edge_pp_ps                          11.97
+edge_pp_b0_ps (36 edges)            11.97
+edge_pp_out_ps (3 edges)            9.79
+OUT rising at 6.46 ns               -3.37 ps
+OUT falling at 32.09 ns             +2.38 ps
+OUT rising at 57.66 ns              +6.41 ps
+VBN ripple (mV)                     4.45
+CPU time of the run (s)             247
+==================================  ==========
+
+Run build/retime/run35, schematic, code 8. Before retiming the review read
+230.7 ps on OUT. The rising OUT edges follow the supply level (-3.4 ps with
+the supply high, +6.4 ps with it low), as B0's rising edges do, because both
+come from the same converter.
+
+Idle input
+~~~~~~~~~~
+
+With no input the AC-coupled buffer rests at its crossing, and the core ran
+free: Q2 at 1900 MHz at tt (OUT 59 MHz) in build/retime/run10. The gate bias
+now has a built-in offset. GN is biased from a tap 0.8 kohm (2 um wide
+res_high_po) below GP's node in the gate divider, about 2% of VDD, so the
+clock rests with CKP above CKN and the core holds its state.
+
+The bench noinput runs the whole prescaler with its inputs terminated in
+100 ohm and no signal, trims as divide does, and counts Q2 and OUT crossings
+from 5 to 35 ns. It prints q2_toggles, out_toggles, the resting clock
+difference and the gate offset.
+
+==================  ============  ==========  ===========  ===========  ========
+Corner              gate offset   clock at    q2_toggles   out_toggles  run
+                    (mV)          rest (mV)
+==================  ============  ==========  ===========  ===========  ========
+tt                  34.8          196         0            0            run33
+ss_cold             32.3          222         0            0            run33
+ss_hot              32.0          183         0            0            run33
+ff_cold             37.6          190         0            0            run33
+ss_lowres_cold      32.5          206         0            0            run39
+fs_lowres_cold      31.6          186         0            0            run39
+ff_highres_hot      30.3          136         0            0            run39
+sf_highres_hot      31.1          164         0            0            run39
+==================  ============  ==========  ===========  ===========  ========
+
+A run takes about 40 s of CPU (run39, 158 s for four runs), most of it the trim sweep.
+
+The offset was sized with an ideal source in series with GN's bias in a
+scratch copy (build/retime/run10 and run11). The core still ran at 10 mV at tt
+(1500 MHz) and at 20 mV at ss_hot, and held at 20 mV at tt, 25 mV at ss_hot
+and 15 mV at ss_cold and ff_cold. The margin of the built-in offset was then
+read by taking an ideal 2.5 to 20 mV back off it (run29, run41):
+
+===============  ===============  ==========================
+Corner           core holds at    core runs at
+===============  ===============  ==========================
+tt               19.8 mV          14.8 mV
+ss_hot           22.0 mV          17.0 mV
+ff_highres_hot   30.3 mV          27.8 mV
+sf_highres_hot   28.6 mV          26.1 mV
+===============  ===============  ==========================
+
+The crossings with fast nfets at 1.62 V and 85 C keep only 2.5 to 5 mV,
+against an estimated 2 mV sigma of the pair's and loads' mismatch. The offset
+cannot simply grow: with 6 mV more (40.8 mV at tt) a 0.1 Vpp input no longer
+divides at tt (no OUT edge, divide with vin_pp=0.1, run31). The offset
+follows VDD, while the input does not, which costs the 1.62 V crossing about
+10% of its offset against tt. An offset taken from a small VBN mirror current
+through the tap would follow the calibrated swing instead of VDD and give that
+crossing about 6 mV of margin, but it also moves the gates' common mode, which
+the input buffer's headroom work sets, so it was not tried here.
+
+The offset shifts the clock crossings of a small input, which the sensitivity
+runs cover:
+
+=================  ========  =========  =========  ========
+Input              Corner    ratio      ratio      run
+                             (MC high)  (MC low)
+=================  ========  =========  =========  ========
+0.2 Vpp            tt        128        129        run32
+0.1 Vpp            tt        128        129        run32
+0.2 Vpp            ss_cold   128        129        run40
+0.2 Vpp            ss_hot    128        129        run40
+0.2 Vpp            ff_cold   128        129        run40
+=================  ========  =========  =========  ========
+
+0.1 Vpp on the drawn core
+   With the core extracted, 0.1 Vpp at tt gives no OUT period (sensitivity at
+   tt with vin_pp=0.1, build/me/sens01, extracted core, 2% offset). At DC the
+   buffer amplifies the gate offset to about 0.2 V on CKP - CKN, and the
+   drawn core's 21 to 23 fF of clock wiring takes 14% of the clock amplitude,
+   so CKP - CKN never crosses zero (0.036 to 0.355 V, layout run53). These are
+   the attempts at holding both the idle core and the 0.1 Vpp stretch rows:
+
+   ============================  ==================  ==================  =========================
+   Offset                        0.1 Vpp at tt       idle core           run
+   ============================  ==================  ==================  =========================
+   2% of VDD (kept)              schematic divides,  still at every      run32, run39, build/me/sens01
+                                 extracted no edge   corner and crossing
+   2% + 6 mV                     schematic no edge   still               run31
+   1.55% (XROFF l=3.0)           extracted, two of   free-running at     project copy in /tmp,
+                                 three edges only    ff_highres_hot      extracted, not kept
+                                                     (Q2 267 MHz)
+   ============================  ==================  ==================  =========================
+
+   The 2% offset is kept, because it holds the core still at every corner and
+   crossing, and the rows sensitivity_100mv_128 and _129 are listed as missed
+   in signoff/pending.
+
+Comparator output latch
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator is clocked only while EN (CAL) is high. With EN low, SET and
+RESET both stay low and the NOR latch rested at its metastable point, 0.78 V
+on CMP at tt. A pfet from VDD to OUT_B, gated by EN, now holds OUT_B high and
+CMP low while EN is low. It is off while EN is high, so it does not load the
+latch nodes that set the trip point.
+
+====================================  ==============  ==============
+Figure (divide, tt, 2.5 GHz)          Before          After
+====================================  ==============  ==============
+CMP at the operating point (V)        0.784           0.000
+CMP after 257 input periods (V)       1.795           0.000
+Supply current (mA)                   9.7612          9.7610
+Run                                   run17           run16
+====================================  ==============  ==============
+
+Both runs use the same tree but for cells/strongarm.spice. With the 4 um
+reset device CMP reads 0.000 V (within 60 uV) at the operating point and at
+the end of the divide runs at all four corners, at 2.5 and 3 GHz (run36),
+and at the start of the ripple run (run35).
+
+Planted fault strongarm_inputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/faults/strongarm_inputs.patch crosses the gates of the comparator's
+input pair, so CMP is high when the replica swing is above 400 mV. The trim
+search then runs the wrong way. A scratch configuration with only the swing
+bench, the swing_low row and the [[fault]] entry (build/retime/fault.toml, run
+build/retime/run12, 82 s) passed clean at all four corners (lowest 395.5 mV at
+ss_hot) and caught the fault: 254.4 mV at ff_cold, with the other corners
+between 254.4 and 611.7 mV.
+
+Crossings
+~~~~~~~~~
+
+The crossings are slow transistors (ss, fs) with low passives at 1.62 V and
+-40 C, and fast transistors (ff, sf) with high passives at 1.62 V and 85 C,
+each run once from a scratch copy of the configuration (schematic).
+
+=========================================  ========  ========  ========  ========
+Figure                                     ss_low    fs_low    ff_high   sf_high
+                                           res_cold  res_cold  res_hot   res_hot
+=========================================  ========  ========  ========  ========
+divide, code                               22        22        7         7
+divide, ratio MC high / MC low             128/129   128/129   128/129   128/129
+divide, supply current (mA)                11.16     11.00     8.51      8.49
+divide, CMP at the operating point (V)     0.000     0.000     0.000     0.000
+retime_tt, setup / hold margin (ps)        1343/     1735/     1909/     1739/
+                                           1271      899       755       913
+conv_tt, OUT period (CP periods)           32.00     32.00     32.00     32.00
+conv_tt, CP falling to B0 rise/fall (ps)   256/270   217/232   217/248   235/253
+conv_tt, B0 rising to M / MN (ps)          165/114   98/71     86/60     103/64
+cml2cmos_ripple, edge_pp_ps                9.00      6.38      5.02      6.06
+cml2cmos_ripple, delay rise/fall (ps)      169/176   144/158   124/160   146/169
+strongarm_trip, offset / hysteresis (mV)   0.60/     0.60/     1.80/     1.80/
+                                           0.33      0.32      0.32      0.32
+strongarm_trip, delay fall/rise (ps)       730/957   567/701   526/641   603/761
+strongarm_trip, current (mA)               0.0115    0.0117    0.0124    0.0120
+=========================================  ========  ========  ========  ========
+
+Runs: divide build/retime/run45 (2.5 GHz), retime_tt run34, conv_tt run44,
+cml2cmos_ripple run43, strongarm_trip run42. At tt strongarm_trip reads a
+1.60 mV offset, 0.31 mV hysteresis and 481/596 ps (run42). The rising delay
+was 584 ps before the reset device, whose drain now loads OUT_B. The swing
+bench's trim through the comparator gives code 12 and 402.5 to 405.2 mV at tt
+and code 8 and 398.9 to 402.4 mV at ss_hot (run26, no mismatch), and
+cal_half_lsb reads 0.501, 0.499, 0.499 and 0.503 LSB at tt, ss_cold, ss_hot
+and ff_cold (bias_dac, run23).
+
+Failures met
+~~~~~~~~~~~~
+
+
+B4 spread too wide for any B0 edge
+   With four ripple flip-flops B4 moved 1.45 ns (ff_cold) to 3.56 ns
+   (ss_cold) after its launching B0 edge, a 2.1 ns spread against a 2.67 ns
+   B0 period at 3 GHz, so neither B0 edge left setup and hold margin at both
+   2.5 and 3 GHz (scratch bench b4delay from conv_tt at 625 MHz, runs
+   build/retime/run01 and run02, schematic). The last bit is now clocked from
+   B0N with a carry from B1 to B3, which moves B4 0.6 to 1.3 ns after B0
+   (retime_tt, run34).
+
+Comparator reset lost to the NOR
+   The first reset device (1 um pfet on OUT_B) left CMP at 1.26 V at the
+   operating point at ss_cold (sensitivity at 0.2 Vpp, build/retime/run15,
+   schematic). The operating point had a second solution in which the NOR's
+   0.65 um pull-down held OUT_B low against the pfet. At 4 um the pfet wins
+   and CMP reads 2.8 nV at ss_cold (divide, run36).
+
+Core free-running with no input
+   With the inputs at rest the clock sat at its crossing (2 uV) and Q2 ran at
+   1900 MHz at tt (scratch noinput_off, run10). An ideal offset of 3, 6 and
+   10 mV on the gates still let it run (1875, 1775 and 1500 MHz); 20 mV held it
+   at tt and 25 mV at ss_hot (run11). The built-in offset is about 2% of VDD
+   (30 to 38 mV over the corners and crossings), and the core holds at every
+   one of them (run33, run39).
+
+Counter state of conv_tt
+   With the last flip-flop clocked from B0N, the .ic of its master in conv_tt
+   no longer matched its clock, B4 flipped at the start and conv_tt read an
+   OUT period of 19.84 CP periods (run24). The bench's .ic was changed to the
+   B0N clock (a_634_159 high and a_466_413 low), which is the rule in
+   doc/design_notes.rst for a clock that is high.
+
+
+4/5 core layout
+---------------
+
+The 4/5 core is drawn by one Magic Tcl script, layout/core45.tcl, with the
+kit's device generators. The script draws cml_load, cml_latch, cml_latch_or
+and mode_buf once each as Magic cells, places six latches and the mode buffer
+in a row in the top cell core45, and writes build/layout/core45.gds with the
+.mag files beside it. Every wire is an explicit rectangle in the script.
+
+.. image:: core45_layout.png
+   :width: 100%
+
+Building and checking
+~~~~~~~~~~~~~~~~~~~~~
+
+You build the layout and its picture from the project's root:
+
+.. code-block:: sh
+
+   make layout          # build/layout/core45.gds and the .mag files
+   make layout_png      # doc/core45_layout.png, through scripts/layout_png.py
+   signoff run signoff/core45.toml -j 2
+
+The device sizes sit in one table at the top of the script, keyed by the
+schematic's instance names (cml_latch.XMT and so on). The table must follow
+cells/cml_latch.spice, cml_latch_or.spice, mode_buf.spice and cml_load.spice by
+hand. A size changed on one side only fails lvs in signoff/core45.toml. Note
+that `signoff sim` simulates the extraction without running LVS, so run lvs
+before you trust an extracted figure.
+
+Floorplan
+~~~~~~~~~
+
+The latches are placed at a 12.5 um pitch in the order F2M, F1S, F1M, F2S,
+F3M, F3S, followed by the mode buffer. In this order every latch is at most
+three places from a latch that it drives, so no data track is longer than
+40 um. Each latch cell holds, from the bottom up:
+
+#. the VSS rail in metal2 over a tap strip,
+#. the clock row, with the clock pair between two dummies and the tail beside
+   it as four 8.5 um fingers,
+#. the hold row, with the cross-coupled pair between two dummies,
+#. a tap strip across the whole core,
+#. the data row (cml_latch) or the OR row (cml_latch_or), each between dummies,
+#. the load row, with the two load units interleaved,
+#. the VDD rail in metal2.
+
+The mode buffer has its switch pair and its tail (two 8.5 um fingers) at the
+clock row's height and its two load units in series in the load row.
+
+Below the row, CKP, VBN and CKN run in metal4 at a 1.6 um pitch under all six
+latches, with VBN between the clock phases. Above the row, the data tracks run
+in metal4 at a 1.2 um pitch, packed into six tracks where their spans allow.
+A p+ tap ring surrounds the core, and its strips join the VSS rail.
+
+Inside a cell, each device terminal is a metal1 stripe from the generator.
+Every source and drain net has its own metal2 bus height within a row, and
+every gate a metal2 bus above or below its row. Each net that leaves a row has
+one metal3 column in the cell, joined to each of its buses by a via2. A port
+column runs on to the cell's edge, where the top cell carries it to its metal4
+track. Both clock gates are taken from below the clock row, the second one on a
+lower bus through a metal1 strap, so the clock columns down to the tracks stay
+3 to 7 um long.
+
+Ports
+~~~~~
+
+Every port is labelled in the top cell on the metal named below.
+
+=======  ======  ==================================================
+Port     Metal   Place
+=======  ======  ==================================================
+CKP      met4    track nearest the row, below it
+CKN      met4    lowest track, below the row
+VBN      met4    between CKP and CKN
+M, MN    met4    data tracks above the mode buffer
+Q2P      met4    data track above F1M to F2S
+Q2N      met4    data track above F2S to F3M
+VMID     met4    data track above F1M to F3M
+VDD      met2    rail along the top of the row
+VSS      met2    rail along the bottom of the row, tied to the ring
+=======  ======  ==================================================
+
+Matching
+~~~~~~~~
+
+Every differential pair of the latches is common-centroid along one row. Each
+half of a pair is drawn as two single-finger devices of half its width, in the
+order dummy, A, B, B, A, dummy. The OR row of cml_latch_or is dummy, A, VMID
+reference, B, B, VMID reference, A, dummy, so both inputs and the reference
+share one centroid. The dummies have the width and flavour of their neighbours
+and have gate, source and drain on VSS. Every device of a row points the same
+way, so source and drain are never swapped between halves. The mode buffer's
+switches take rail-to-rail M and MN, so they are drawn once each between two
+dummies.
+
+Each latch's two load units are interleaved: unit P, unit N, unit P, unit N
+from left to right. The second unit is drawn upside down, so that each unit's
+middle bus passes the other unit's heads. The 2 um load segments are drawn
+with the kit's 2.85 um res_high_po generator, given 2 um as both its minimum
+and maximum width, and Magic extracts them as res_high_po w=2 l=1.87.
+
+CKP and CKN connect to all six latches along tracks of equal length, and each
+clock net reaches three latches from the upper clock bus and three from the
+lower one, because the masters take their clock inverted. The clock pair
+couples equally into VBN (3.9 and 4.0 fF), so a clock edge leaves almost no
+net charge on the bias. CKN carries 1.9 fF more than CKP, because its track is
+the lower one and its columns cross the other two tracks. Behind the buffer's
+667 ohm this skews the two phases by about 1 ps.
+
+The tails are drawn as fingers of at least 8 um. In the kit's continuous
+models four 4 um fingers carry 9% less current than one 16 um device. Four
+8.5 um fingers carry 0.9% less than one 34 um device at tt and 1.9% less at
+ss_cold. The replica in cells/bias.spice is one 34 um device, so the trim,
+which sets the replica's swing, leaves the drawn core that much low (see the
+prescaler figures below).
+
+Area and wiring
+~~~~~~~~~~~~~~~
+
+The outline is 90.0 um by 52.0 um including the ring. The figures below come
+from `signoff run signoff/core45.toml` (build/signoff/core45, log in
+build/layout_work/run55_full.log).
+
+=================================  ============
+Figure                             Value
+=================================  ============
+core45.area_um2                    4715.6
+core45.wiring_fF (all nets)        474.9
+CKP, CKN wiring                    21.0, 22.9 fF
+CKP to CKN                         3.6 fF
+latch outputs, wiring              12.7 to 27.8 fF
+VBN wiring                         47.9 fF
+=================================  ============
+
+Core bench
+~~~~~~~~~~
+
+signoff/core45.toml checks the extracted core alone with the bench
+core45_divide (benches/core45_divide.sp). The bench drives the core from a
+2.5 GHz differential sine through 667 ohm a side, which is the input buffer's
+load (one unit beside two in series). The open-circuit level is chosen per
+corner, so that the schematic core sees the clock level that core45_tt reads
+at the buffer's output with 0.5 Vpp in. A bench current into a 40 um diode
+makes VBN, and VMID comes from a load unit at 0.4 mA. The toggle
+(cells/toggle.spice) loads Q2. M is low for 32 input periods and then high,
+and the bench prints modulus_error, the largest distance of a Q2 period from 4
+input periods with M low and from 5 with M high.
+
+A deck cannot see the corner's name, so the bench tells the corners apart by
+supply and temperature. The levels are from core45_tt at each corner
+(build/layout_work/cal/c_tt_CORNER, schematic).
+
+=========  ==========  ==========  ==========  ========
+Corner     Clock CM    Amplitude   Amplitude   VBN
+           below VDD   at core     open        current
+=========  ==========  ==========  ==========  ========
+tt         0.641 V     0.383 V     0.499 V     0.487 mA
+ss_cold    0.629 V     0.394 V     0.496 V     0.452 mA
+ss_hot     0.637 V     0.336 V     0.450 V     0.433 mA
+ff_cold    0.654 V     0.423 V     0.534 V     0.574 mA
+=========  ==========  ==========  ==========  ========
+
+Extracted against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted figures are from the signoff run above (run55). The schematic
+figures are from `signoff sim signoff/core45.toml core45_divide --schematic`
+(build/layout_work/cal/c_div1_CORNER).
+
+=========  =============  =============  ===============  ===============
+Corner     modulus_error  modulus_error  Clock amplitude  Core current
+           extracted      schematic      extr. / schem.   extr. / schem.
+=========  =============  =============  ===============  ===============
+tt         1.5e-05        3.3e-05        0.328 / 0.384 V  2.56 / 2.59 mA
+ss_cold    3.0e-05        5.3e-05        0.337 / 0.395 V  2.24 / 2.29 mA
+ss_hot     3.8e-05        3.8e-05        0.289 / 0.337 V  2.16 / 2.20 mA
+ff_cold    5.0e-06        5.0e-06        0.361 / 0.424 V  3.12 / 3.14 mA
+=========  =============  =============  ===============  ===============
+
+core_divide is met at every corner with a wide margin (at most 0.25 input
+periods). The clock amplitude at the core falls by 14% with the extraction,
+because the clock wiring adds about 30 fF a side to some 80 fF of gates behind
+the buffer's 667 ohm. The input buffer sees this load in the prescaler benches
+too.
+
+Prescaler benches on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To simulate the extracted core in divide, sensitivity, swing, drift and ripple,
+give core45 its own cell in signoff/prescaler.toml:
+
+.. code-block:: toml
+
+   [[cell]]
+   name = "core45"
+   layout = "build/layout/core45.gds"
+   schematic = ["cells/core45.spice", "cells/cml_latch.spice", "cells/cml_latch_or.spice", "cells/mode_buf.spice", "cells/cml_load.spice"]
+   parasitics = "c"
+
+The children stay in [library] cells, because the toggle, the buffer and the
+bias block use them. The benches can keep `.include cells/core45.spice`, since
+signoff drops a listed cell's own file from a deck and puts the extracted
+netlist in its place. The layout must be built (`make layout`) before any
+simulation. The runs below were made with a scratch copy of the configuration
+(build/layout_work/prescaler.toml) against the project's own configuration at
+the same time.
+
+=========================  ==============  ==============  =====================
+Figure (tt unless named)   Extracted core  Schematic core  Runs
+=========================  ==============  ==============  =====================
+divide ratio_high / low    128 / 129       128 / 129       run34, run35
+divide at 3 GHz            128 / 129       128 / 129       run34, run35
+first OUT rise (t_r1)      6.397 ns        6.375 ns        run34, run35
+supply current             9.73 mA         9.76 mA         run34, run35
+sensitivity at 0.2 Vpp     128 / 129       128 / 129       run47, run48
+sensitivity at 0.1 Vpp     no OUT edge     128 / 129       run47, run48
+swing min_mv / max_mv      398.4 / 402.1   401.8 / 404.4   run32, run33
+OR tracking swing          349.6 mV        347.8 mV        run32, run33
+MB below VDD               404.9 mV        407.2 mV        run32, run33
+swing at ss_cold           392.2 / 396.3   401.0 / 404.0   run37, run38
+20 samples at ss_cold      358.3 / 417.0   367.8 / 428.1   run37, run38
+ripple at ss_hot           12.53 ps        11.97 ps        run45, run46
+=========================  ==============  ==============  =====================
+
+At 0.1 Vpp (the stretch rows sensitivity_100mv) the extracted core stops. The
+input buffer now carries a built-in offset for the no-input case, so at 0.1 Vpp
+CKP - CKN never crosses zero. It swings from 0.024 to 0.369 V on the schematic
+core, which still divides, and from 0.036 to 0.355 V on the extracted core,
+whose clock wiring takes 8% of the swing (run51 against run53, the divide deck
+with the clock saved). The offset and the drawn core's clock load must be set
+together.
+
+The two ss_cold rows give the lowest and highest held swing (mV). The ripple
+row (at most 15 ps) is met on the extracted core with 2.5 ps to spare. The
+held swing of the extracted core is 3.4 mV lower at tt and 8.8 mV lower at
+ss_cold, where the lowest of the 20 samples misses swing_low_mismatch (at
+least 360 mV). The cause is the fingered tails' lower current. The trim sets the replica in
+cells/bias.spice, which is one 34 um device, so it does not see the fingers.
+The fix belongs in the schematic: write the replica's tail (XMREPT) and the
+core's tails as parallel instances of the drawn finger width. With only XMREPT
+written as four 8.5 um instances, the extracted core reads 400.9 / 404.8 mV at
+ss_cold against 401.0 / 404.0 mV on the schematic (run43 against run44).
+
+Failures met
+~~~~~~~~~~~~
+
+Tail drawn four times too wide
+   The first build gave 42 nfet_01v8 devices in the layout against 35 in the
+   schematic. The generator's w is the width of one finger, and the script
+   passed the whole 32 um with nf=4. The script now divides w by nf.
+   (signoff extract, first build.)
+
+Clock pair halves not in parallel
+   LVS found 24 lvt devices against 12. The TAIL net has no column, and a net
+   without a column got no bus, so every clock device had its own source. A
+   net without a column now gets a bus along its row. (signoff extract.)
+
+Load segments merged
+   The extraction showed res_high_po w=4 devices. The load unit's first
+   segment was moved only for a positive offset, so it sat 1 um to the right
+   and touched the other unit's segment. (signoff extract.)
+
+Metal1 area
+   KLayout found 94 and Magic 282 met1.6 errors. The unused gate pad of a
+   single-finger 0.15 um device is 0.067 um2 against 0.083 um2. The script
+   widens it with a 0.32 um square. (signoff run --only drc.)
+
+Taps too far from the data rows
+   Magic found 104 LU.2 errors, n-diffusion more than 15 um from a tap, in the
+   data and OR rows 21 um above the VSS strip. A tap strip now runs across the
+   core between the hold and data rows, and the upper rows moved up 1.5 um.
+   (signoff run --only drc.)
+
+Stale cells read back in
+   A second `make layout` drew every device twice, with some 400 DRC errors and
+   false shorts, because Magic's load read the last build's .mag files. The
+   fault run copies the build folder, so its first run reported a short
+   instead of the swapped wiring. The script now deletes the .mag files first.
+
+Extracted swing 27 mV low
+   swing at tt read 373 mV on the extraction against 401 mV on the schematic
+   (run12 against run13). The layout still drew XMT at 32 um after the cells
+   moved to 34 um, and `signoff sim` does not run LVS. With the table matched,
+   the difference fell to 3.4 mV (run32 against run33).
+
+Mode level too high
+   With the mode tail in four 4 um fingers, MB sat 352 mV below VDD on the
+   extraction against 384 mV on the schematic (run18 against run19), and the
+   OR tracking swing read 317 mV against 337 mV. The narrow fingers carry 9%
+   less current. The tail is now two 8.5 um fingers, and MB sits 405 mV below
+   VDD against 407 mV on the schematic (run32 against run33).
+
+Clock wiring
+   With CKP and CKN on adjacent tracks and the latches in logical order, the
+   clock nets had 31.8 and 37.3 fF of wiring, with 12.5 fF between them and
+   9.5 fF from CKN to VBN only. The latch order was changed, the tracks spaced
+   at 1.6 um with VBN between the clock phases, the port tracks shortened and
+   both clock gates taken from below the clock row. The clock nets now have
+   21.0 and 22.9 fF, 3.6 fF between them, and 3.9 and 4.0 fF to VBN. A wider
+   VBN spacing (2.0 um) saved only 0.5 fF for 72 um2 and was not kept.
+
+Drawn core low after the trim
+   swing_low_mismatch at ss_cold read 358.3 mV on the extracted core (sample
+   3) against 367.8 mV on the schematic (run37 against run38), and the
+   corner's own run 392.2 mV against 401.0 mV. The schematic with only XMT
+   split into four 8.5 um instances reads 393.2 mV (run39 against run40), so
+   the tails' fingering is the whole cause. The replica that the trim sets is
+   one device. With the replica's tail written as four 8.5 um instances in a
+   scratch copy of cells/bias.spice, the extracted core reads 400.9 mV (run43
+   against run44). That change to the schematic is left to its owner.
+
+Run time
+~~~~~~~~
+
+`signoff run signoff/core45.toml -j 2` takes 48 s and 1.5 CPU minutes (88 s
+user, 1 s system, run55). One core45_divide run takes 21 CPU seconds on the
+extraction, the extraction included, and 5 s on the schematic. A divide run
+of the whole prescaler at tt takes 2.6 minutes on the extracted core.

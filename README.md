@@ -1,16 +1,17 @@
 # 128/129 dual-modulus prescaler for SKY130
 
-This IP divides the 2.4 GHz synthesizer's VCO (2.5 GHz and up) by 128 when MC is high and by 129 when MC is low, on a 1.62 to 1.98 V supply from -40 to 85 C. Its first stages are current-mode logic (CML): an AC-coupled input buffer and a synchronous 4/5 core of master-slave latches with the OR gating folded into the latch input. A CML toggle stage, a CML-to-CMOS converter and a ripple /16 of sky130_fd_sc_hd flip-flops count 32 core cycles, and one of them lasts 5 input periods when MC is low. Every CML tail mirrors one bias line, VBN, set by a 5-bit DAC. At start-up a replica latch and a StrongARM comparator let a SAR search set the DAC code, so that the latch swing I x R stays at 400 mV over process and temperature.
+This IP divides the 2.4 GHz synthesizer's VCO (2.5 GHz and up) by 128 when MC is high and by 129 when MC is low, on a 1.62 to 1.98 V supply from -40 to 85 C. Its first stages are current-mode logic (CML): an AC-coupled input buffer and a synchronous 4/5 core of master-slave latches with the OR gating folded into the latch input. A CML toggle stage, a CML-to-CMOS converter and a /16 of sky130_fd_sc_hd flip-flops (three ripple stages, and a last bit clocked from B0 with a carry) count 32 core cycles, and one of them lasts 5 input periods when MC is low. Every CML tail mirrors one bias line, VBN, set by a 5-bit DAC. At start-up a replica latch and a StrongARM comparator let a SAR search set the DAC code, so that the latch swing I x R stays at 400 mV over process and temperature.
 
 ```
- INP,INN -[inbuf]- CKP,CKN -[core45]- Q2P,Q2N -[toggle]- B0P,B0N -[cml2cmos]- B0 -[async16]- OUT
+ INP,INN -[inbuf]- CKP,CKN -[core45]- Q2P,Q2N -[toggle]- B0P,B0N -[cml2cmos]- B0 -[async16]- B4
                                 ^ M, MN (CMOS)                                      |  MC
                                 +---------------------------------------------------+
+                                                  B0P,B0N, B4 -[retime]- OUT (resampled on B0)
  IREF -[bias]- VBN (every tail), VMID (OR latches), VREP -[strongarm]- CMP      VREF, CAL_CLK, CAL
          ^ CODE4..CODE0, CAL
 ```
 
-Every block is a hand-written SPICE subcircuit in `cells/`, one block a file. `cells/prescaler.spice` wires them with the ports INP INN MC OUT IREF VREF CAL_CLK CAL CMP CODE4..CODE0 VDD VSS. The SAR logic, the real-number model, the layout of the 4/5 core and the datasheet are not built yet (see `signoff/pending`).
+Every block is a hand-written SPICE subcircuit in `cells/`, one block a file. `cells/prescaler.spice` wires them with the ports INP INN MC OUT IREF VREF CAL_CLK CAL CMP CODE4..CODE0 VDD VSS. OUT is B4 resampled by the block retime, a CML flip-flop clocked by B0P/B0N, so its edges follow the CML clock and not the counter's ripple delay. The 4/5 core is drawn in Magic (`layout/core45.tcl`), and every whole-circuit bench simulates its extracted layout. The SAR logic, the real-number model and the datasheet are not built yet (see `signoff/pending`).
 
 ## Results
 
@@ -46,7 +47,7 @@ In the same run the divide bench's sweep chose trim code 15 at tt, 12 at ss_cold
 
 ## Setting up and testing
 
-The project needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Magic and the SKY130 PDK under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Magic, Netgen, KLayout and the SKY130 PDK under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine, these two commands install the packages and run the whole check:
 
@@ -55,7 +56,7 @@ apt-get update && apt-get install -y make python3 python3-pytest
 make test
 ```
 
-`make test` runs the tests of the bench measurement script (`tests/`) and then `signoff run signoff/prescaler.toml`. CI runs `.ci/run`, which does the same and prints `signoff/pending`.
+`make test` runs the tests of the bench measurement script (`tests/`), draws the core (`make layout`, which writes `build/layout/core45.gds`), and then runs `signoff run` on `signoff/core45.toml` and on `signoff/prescaler.toml`. The first checks the drawn core alone (DRC, LVS, extraction and its row core_divide), the second every row of the specification with the core extracted. CI runs `.ci/run`, which does the same and prints `signoff/pending`.
 
 While you design, run one bench at one corner, for example `make swing CORNER=ss_hot` or `make sim BENCH=bias_dac CORNER=tt`. `make drift` trims the swing at the cold end of the temperature range and reads it at the hot end with the code held.
 
@@ -82,7 +83,8 @@ The CPU minutes are the times of single-threaded ngspice runs on this machine: d
 |---|---|
 | `cells/` | one subcircuit a block, and the top level |
 | `benches/` | ngspice decks, and `measure.py`, which reads the swing and ripple waveforms |
-| `signoff/` | the configuration, the locked limits (an unchanged copy of the lock) and the pending list |
-| `tests/` | tests of `benches/measure.py` |
-| `scripts/` | the drift run |
-| `doc/` | the design review table and the design notes |
+| `signoff/` | the two configurations, the locked limits (unchanged copies of the lock) and the pending list |
+| `layout/` | the Magic Tcl script that draws the 4/5 core |
+| `tests/` | tests of `benches/measure.py`, and the planted faults (`tests/faults/`) |
+| `scripts/` | the drift run, and the layout picture (`make layout_png`) |
+| `doc/` | the design review table, the design notes and the layout picture |
