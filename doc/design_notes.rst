@@ -1405,7 +1405,10 @@ Drawn core low after the trim
    the tails' fingering is the whole cause. The replica that the trim sets is
    one device. With the replica's tail written as four 8.5 um instances in a
    scratch copy of cells/bias.spice, the extracted core reads 400.9 mV (run43
-   against run44). That change to the schematic is left to its owner.
+   against run44). The replica's and the VMID leg's tails in cells/bias.spice, and
+   the latch and mode tails in the core's cells, are now written as 8.5 um
+   fingers, which LVS merges back. The extracted core then reads 399.0 to 405.3 mV
+   at the four corners without mismatch (swing, build/me/sw0, extracted core).
 
 Run time
 ~~~~~~~~
