@@ -36,17 +36,17 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - serious
      - A patch to a drawn block's netlist never reaches its extracted view, so a circuit fault there has no check.
      - core45 gets its own configuration of kind analog with the layout fault. Circuit faults go into blocks that stay schematic.
-     - Not built yet: the layout, signoff/core45.toml and the faults.
+     - signoff/core45.toml (CI): drc, lvs, pex and core_divide pass, and the planted crossed hold pair (fault_layout_cross) fails lvs. The circuit faults fault_replica_load and fault_strongarm_inputs sit in cells/bias.spice and cells/strongarm.spice, which stay schematic, and are caught by swing_high and swing_low.
    * - DR6
      - serious
      - Slow transistors with low passives at -40 C need about 1.21 Inom, and tails in triode would pin the code at 31.
      - The headroom table applies at that crossing too, with a trim code of 2 to 29.
-     - Not run yet with the final bias. An earlier bias_dac run at that crossing, with the replica clock at VDD - 0.55 V, found the replica peaking at 396 mV. The crossings are listed as pending.
+     - See RV1 below: fs_lowres_cold is a corner of the project's configuration, and the other crossings were run once on the schematic (doc/design_notes.rst).
    * - DR7
      - serious
      - A single-ended amplifier and two inverters move their edge about 12 ps with 50 mVpp ripple, against an 8 ps share.
      - The converter keeps the decision differential up to one sized CMOS stage (a pair with mirrored push and pull into one inverter).
-     - cml2cmos_ripple at ss_hot (make sim): 5.6 ps rising, 1.5 ps falling. ripple at ss_hot (whole circuit, schematic, signoff sim): 15.2 ps (rising 13.3, falling 14.1), missed against 15 ps after three recorded attempts (doc/design_notes.rst), listed in signoff/pending.
+     - cml2cmos_ripple at ss_hot (make sim): 5.6 ps rising, 1.5 ps falling. ripple at ss_hot: 15.2 ps in the first landing, now met (see RV2 below).
    * - DR8
      - serious
      - A 0.15 mA VBN diode behind heavy decoupling settles too slowly for a 20 ns SAR cycle.
@@ -82,3 +82,49 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - A half-LSB branch that adds current during CAL shifts the trim the wrong way, and calibration_code still reads 1 LSB.
      - CAL lowers the replica's current by half an LSB (the dumped DAC finger of DR2). The direction is written in cells/bias.spice.
      - cal_half_lsb, a row of the project's configuration on bias_dac: CAL high lowers the replica's swing by 0.501 LSB at tt, 0.500 at ss_cold, 0.504 at ss_hot and 0.504 at ff_cold at the code nearest 400 mV (limit 0.4 to 0.6, so a branch that adds current fails it). bias_dac: the closest code and the emulated SAR's code agree at tt, ss_cold and ff_cold. The check that the SAR's code equals the sweep's nearest code, but at a near tie, is not built yet, because the calibration bench is not.
+
+Review of the first landing
+---------------------------
+
+The cases below come from a review of the first landing's runs. Figures named CI come from `signoff run signoff/prescaler.toml` in `.ci/run` on a clean clone of commit COMMIT, with the 4/5 core extracted from its layout and the other blocks from their schematics. Figures named for a helper run come from `signoff sim` runs whose folders the design notes name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and its state
+   * - RV1
+     - serious
+     - Slow transistors with low passives at 1.62 V and -40 C pushed the trim code to 31 and left core tails at 0.10 V at the clock crossing.
+     - Latch tails 34 um (mode_buf 17 um, the replica and VMID leg the same), the input buffer's common-mode resistor removed and its tail trimmed, so the clock's common mode rises to VDD - 0.60 to 0.65 V once trimmed. The replica's clock level is VDD - 0.37 V.
+     - Rows trim_range_low, trim_range_high and tail_headroom (20 samples, the four corners and fs_lowres_cold, CI): RV1_STATE met. The other three crossings on the schematic: codes 5 to 26, tails 0.160 V or more (doc/design_notes.rst, helper runs 62 and 63).
+   * - RV2
+     - serious
+     - ripple at ss_hot was 15.2 ps against 15 ps.
+     - The headroom of RV1, and the toggle's common-mode drop lowered to 1.33 kohm.
+     - ripple at ss_hot: 12.0 ps on the schematic (helper run 70), RV2_STATE with the core extracted (CI).
+   * - RV3
+     - serious
+     - OUT was B4 after four ripple flip-flops and moved 230.7 ps peak to peak with supply ripple.
+     - The block retime samples B4 with a CML flip-flop on B0's falling edge and converts it with a second cml2cmos. async16's last bit is clocked from B0N with a carry, so B4 moves 0.6 to 1.3 ns after B0.
+     - retime_tt (make sim): setup margin 1384 ps at ss_cold and 3 GHz, hold margin 577 ps at ff_cold. ripple reads B0 and OUT, RV3_STATE. divide_3g rows (CI): RV3B_STATE.
+   * - RV4
+     - moderate
+     - With no input the core ran free (Q2 1.2 to 1.9 GHz).
+     - GN is biased about 2% of VDD below GP, so the clock rests with CKP high.
+     - Row idle_static (noinput, CI): RV4_STATE. sensitivity at 0.2 Vpp divides at every corner. The stretch rows at 0.1 Vpp miss with the core extracted, after three recorded attempts, and are listed in signoff/pending.
+   * - RV5
+     - moderate
+     - The swing bench held the clock at one level only.
+     - The swing bench takes the clock's common mode from an idle input buffer and its amplitude from the parameter ckamp. The input pair got shared-drain fingers, which gives 5% more clock at 0.2 Vpp.
+     - Rows swing_clock_low and swing_clock_high at ss_hot, 20 samples, at 0.159 and 0.39 V a side (what 0.2 and 1 Vpp give into the drawn core): RV5_STATE (CI).
+   * - RV6
+     - minor
+     - The comparator's NOR latch rested at a metastable 0.72 V while CAL was low.
+     - A 4 um pfet gated by EN pulls OUT_B high, so CMP sits low while CAL is low.
+     - divide at tt: CMP at 0.000 V, supply current 9.7610 mA against 9.7612 mA before (helper runs 16 and 17, schematic core).
+

@@ -64,18 +64,21 @@ While you design, run one bench at one corner, for example `make swing CORNER=ss
 
 | Bench | What it runs | CPU minutes a run |
 |---|---|---|
-| divide | the whole prescaler: trim sweep, one OUT period with MC high and one with MC low, supply current | 2.1 to 2.3 (3.8 at ff_cold); six runs, 14 in all |
-| sensitivity | the divide deck at 0.2 and 0.1 Vpp | 2.2; two runs, 4.3 in all |
-| swing | bias, strongarm, core45, toggle and converter: trim search through the comparator, held swing with the clock stopped in each phase | 0.25; 147 runs with the mismatch samples and the drift rows, 36 in all |
-| ripple | two whole prescalers, on a clean and a rippled supply, at ss_hot | 4.7 |
+| divide | the whole prescaler: trim sweep, one OUT period with MC high and one with MC low, supply current | DIVIDE_CPU |
+| sensitivity | the divide deck at 0.2 and 0.1 Vpp | SENS_CPU |
+| swing | bias, strongarm, an idle input buffer for the clock level, core45, toggle and converter: trim search through the comparator, held swing with the clock stopped in each phase | SWING_CPU |
+| ripple | two whole prescalers, on a clean and a rippled supply, at ss_hot, reading B0's and OUT's edges | RIPPLE_CPU |
+| noinput | the whole prescaler with its inputs terminated and no signal | NOINPUT_CPU |
+| core45_divide | the drawn core alone from a 2.5 GHz clock at the input buffer's level, toggle as load (signoff/core45.toml) | 0.35 extracted, 0.08 schematic |
+| retime_tt | retime's setup and hold margins on B0 | 0.4 |
 | cml_latch_tt, cml_latch_hold, cml_latch_or_steer, inbuf_ac | one block each (`make sim`) | 0.02 each |
 | core45_tt | input buffer and 4/5 core on a bench VBN | 0.1 |
-| bias_dac | DAC sweep, CAL shift (row cal_half_lsb), VBN settling and supply step | 0.07; four runs in signoff run |
+| bias_dac | DAC sweep, CAL shift (row cal_half_lsb), VBN settling and supply step | 0.07 |
 | strongarm_trip | comparator trip point and decisions | 0.18 |
 | conv_tt | toggle, converter and counter from a CML driver | 0.95 |
 | cml2cmos_ripple | the converter, clean and rippled | 0.15 |
 
-The CPU minutes are the times of single-threaded ngspice runs on this machine: divide, sensitivity, swing and ripple from the run folders of the CI run above (8 runs at once on 8 cores), the block benches from `make sim` at tt. The whole `.ci/run` on b8b7455 took 8.9 minutes of wall time and 56 CPU minutes. A `signoff` run also extracts the kit cells with Magic first. `signoff run` runs only the benches that a row uses (bias_dac among the block benches); the other block benches run with `make sim BENCH=... CORNER=...`.
+CPU_NOTE
 
 ## Files
 
