@@ -15,35 +15,41 @@ Every block is a hand-written SPICE subcircuit in `cells/`, one block a file. `c
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (the kit cells from their extracted netlists), made by `signoff run signoff/prescaler.toml` in `.ci/run` on 2026-12-24 (`build/signoff/prescaler/spec/values.csv`), on commit b8b7455 and again on the commit that adds the row cal_half_lsb, with the same figures. Nothing is drawn or extracted yet. A dash means the row is not run at that corner. A mismatch row gives the worst of its 20 samples.
+The figures below come from one run of `.ci/run` on a clean clone of commit 1c6dd8c with an empty HOME (`build/signoff/prescaler/spec/values.csv` and `build/signoff/core45/spec/values.csv`). In every whole-circuit bench the 4/5 core is its extracted layout (Magic, capacitance only), and the other blocks are their schematics, with the kit cells from their extracted netlists. fs_lowres_cold is the worst crossing of the specification's ranges (fast pfets, slow nfets, low passives, 1.62 V, -40 C), kept as a corner of the project's configuration. A dash means the row is not run at that corner. A mismatch row gives the worst of its 20 samples.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | State |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_lowres_cold | State |
 |---|---|---|---|---|---|---|---|
-| divide_128 | 127.5 to 128.5 input periods | 128.000 | 128.002 | 128.000 | 127.999 | divide | met |
-| divide_129 | 128.5 to 129.5 input periods | 129.000 | 129.000 | 129.000 | 129.000 | divide | met |
-| function_128 | 127.5 to 128.5 input periods | 128.000 | - | - | - | divide | met |
-| function_129 | 128.5 to 129.5 input periods | 129.000 | - | - | - | divide | met |
-| sensitivity_128 (0.2 Vpp) | 127.5 to 128.5 input periods | 127.999 | - | - | - | sensitivity | met |
-| sensitivity_129 (0.2 Vpp) | 128.5 to 129.5 input periods | 129.000 | - | - | - | sensitivity | met |
-| swing_low | at least 360 mV | 399.5 | 394.5 | 402.3 | 397.5 | swing | met |
-| swing_high | at most 440 mV | 401.5 | 396.6 | 405.7 | 398.8 | swing | met |
-| swing_low_mismatch | at least 360 mV | 370.5 | 366.4 | 371.7 | 372.5 | swing | met |
-| swing_high_mismatch | at most 440 mV | 428.7 | 426.9 | 432.5 | 428.9 | swing | met |
-| calibration_time | at most 1000 ns | - | - | - | - | not built | pending |
-| calibration_code | at most 1 LSB | - | - | - | - | not built | pending |
-| ripple | at most 15 ps | - | - | 15.2 | - | ripple | missed, pending |
-| supply_current | at most 12 mA | 8.15 | - | - | - | divide | met |
-| model_fmax | at most 10% | - | - | - | - | not built | pending |
-| sar_bench, sar_reset, sar_route, sar_setup_slow, sar_hold_slow, sar_setup_fast, sar_hold_fast | as locked | - | - | - | - | not built | pending |
-| divide_3g_128 (stretch, 3 GHz) | 127.5 to 128.5 input periods | - | 128.002 | 128.000 | - | divide | met |
-| divide_3g_129 (stretch, 3 GHz) | 128.5 to 129.5 input periods | - | 129.000 | 129.000 | - | divide | met |
-| sensitivity_100mv_128 (stretch, 0.1 Vpp) | 127.5 to 128.5 input periods | 127.999 | - | - | - | sensitivity | met |
-| sensitivity_100mv_129 (stretch, 0.1 Vpp) | 128.5 to 129.5 input periods | 129.000 | - | - | - | sensitivity | met |
-| drift_low (project row: trim at -40 C, read at 85 C) | at least 360 mV | 372.3 | 371.7 | - | 366.1 | swing | met |
-| drift_high (project row: trim at -40 C, read at 85 C) | at most 440 mV | 436.4 | 432.5 | - | 430.4 | swing | met |
-| cal_half_lsb (project row: CAL high lowers the replica by half an LSB) | 0.4 to 0.6 LSB | 0.501 | 0.500 | 0.504 | 0.504 | bias_dac | met |
+| divide_128 | 127.5 to 128.5 input periods | 128.000 | 128.000 | 128.000 | 128.000 | 128.000 | met |
+| divide_129 | 128.5 to 129.5 input periods | 129.000 | 129.000 | 129.000 | 129.000 | 129.000 | met |
+| function_128, function_129 | as divide | 128.000, 129.000 | - | - | - | - | met |
+| sensitivity_128, _129 (0.2 Vpp) | as divide | 128.000, 129.000 | - | - | - | - | met |
+| swing_low | at least 360 mV | 399.0 | 400.8 | 399.9 | 401.3 | 398.5 | met |
+| swing_high | at most 440 mV | 402.7 | 404.6 | 405.3 | 404.1 | 401.9 | met |
+| swing_low_mismatch | at least 360 mV | 378.8 | 377.2 | 379.5 | 377.8 | - | met |
+| swing_high_mismatch | at most 440 mV | 425.8 | 422.5 | 427.2 | 421.9 | - | met |
+| calibration_time, calibration_code | as locked | - | - | - | - | - | not built, pending |
+| ripple | at most 15 ps | - | - | 12.54 | - | - | met |
+| supply_current | at most 12 mA | 9.69 | - | - | - | - | met |
+| model_fmax | at most 10% | - | - | - | - | - | not built, pending |
+| sar_bench, sar_reset, sar_route, sar_setup_slow, sar_hold_slow, sar_setup_fast, sar_hold_fast | as locked | - | - | - | - | - | not built, pending |
+| divide_3g_128, _129 (stretch, 3 GHz) | as divide | - | 128.000, 129.000 | 128.000, 129.000 | - | - | met |
+| sensitivity_100mv_128, _129 (stretch, 0.1 Vpp) | as divide | no OUT period | - | - | - | - | missed, pending |
+| drift_low (trim at -40 C, read at 85 C) | at least 360 mV | 384.3 | 381.8 | - | 378.4 | - | met |
+| drift_high (trim at -40 C, read at 85 C) | at most 440 mV | 430.9 | 431.5 | - | 427.2 | - | met |
+| cal_half_lsb | 0.4 to 0.6 LSB | 0.501 | 0.499 | 0.501 | 0.503 | 0.516 | met |
+| trim_range_low, trim_range_high (codes) | 2 to 29 | 11 to 13 | 8 to 11 | 8 to 10 | 15 to 18 | 21 to 25 | met |
+| tail_headroom | at least 0.15 V | 0.379 | 0.164 | 0.196 | 0.580 | 0.147 | missed at fs_lowres_cold, pending |
+| swing_clock_low (0.159 and 0.39 V a side) | at least 360 mV | - | - | 360.7 | - | - | met |
+| swing_clock_high (0.159 and 0.39 V a side) | at most 440 mV | - | - | 433.6 | - | - | met |
+| idle_static (Q2 crossings with no input) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 
-In the same run the divide bench's sweep chose trim code 15 at tt, 12 at ss_cold and ss_hot and 20 at ff_cold, and the supply current was 7.22 mA at ss_cold, 7.04 mA at ss_hot and 9.56 mA at ff_cold (no row judges those corners). The ripple run read 5.5 mV peak to peak on VBN. `signoff/pending` lists every row that is not met or not built, with its reason; the ripple row's three attempts are in `doc/design_notes.rst`.
+The project's own rows come after the locked ones. drift_low and drift_high trim at -40 C and read at 85 C with the code held (second review, case 1). swing_clock_low and swing_clock_high read the held swing at ss_hot with the clock amplitudes that 0.2 and 1 Vpp inputs give into the drawn core (core45_tt at ss_hot on the extraction). The swing's sigma over the 20 samples is 8 to 10 mV at every corner (signoff sim's mismatch summary of the swing bench). idle_static holds the core still with no input at every corner, so OUT does not run free. The three planted faults are caught: fault_replica_load by swing_high, fault_strongarm_inputs by swing_low, and fault_layout_cross by lvs.
+
+The drawn core passes DRC, LVS and extraction in `signoff/core45.toml`, and its row core_divide reads 1.5e-05, 2.75e-05, 3.75e-05 and 5e-06 input periods at tt, ss_cold, ss_hot and ff_cold (limit 0.25). Its area is 4715.6 um2 (core45.area_um2 from lvs, 90.0 x 52.0 um with the guard ring), with 474.9 fF of wiring.
+
+![4/5 core layout](doc/core45_layout.png)
+
+`signoff/pending` lists every row that is not met or not built, with its reason. The attempts behind each open row are in `doc/design_notes.rst`, with the crossings that were run once on the schematic outside CI.
 
 ## Setting up and testing
 
@@ -64,11 +70,11 @@ While you design, run one bench at one corner, for example `make swing CORNER=ss
 
 | Bench | What it runs | CPU minutes a run |
 |---|---|---|
-| divide | the whole prescaler: trim sweep, one OUT period with MC high and one with MC low, supply current | DIVIDE_CPU |
-| sensitivity | the divide deck at 0.2 and 0.1 Vpp | SENS_CPU |
-| swing | bias, strongarm, an idle input buffer for the clock level, core45, toggle and converter: trim search through the comparator, held swing with the clock stopped in each phase | SWING_CPU |
-| ripple | two whole prescalers, on a clean and a rippled supply, at ss_hot, reading B0's and OUT's edges | RIPPLE_CPU |
-| noinput | the whole prescaler with its inputs terminated and no signal | NOINPUT_CPU |
+| divide | the whole prescaler: trim sweep, one OUT period with MC high and one with MC low, supply current | 3.3 (4.2 at most); seven runs, 23 in all |
+| sensitivity | the divide deck at 0.2 and 0.1 Vpp | 3.9; two runs, 7.8 in all |
+| swing | bias, strongarm, an idle input buffer for the clock level, core45, toggle and converter: trim search through the comparator, held swing with the clock stopped in each phase | 0.35; 205 runs with the mismatch samples, 72 in all |
+| ripple | two whole prescalers, on a clean and a rippled supply, at ss_hot, reading B0's and OUT's edges | 7.9 |
+| noinput | the whole prescaler with its inputs terminated and no signal | 1.6; five runs, 7.8 in all |
 | core45_divide | the drawn core alone from a 2.5 GHz clock at the input buffer's level, toggle as load (signoff/core45.toml) | 0.35 extracted, 0.08 schematic |
 | retime_tt | retime's setup and hold margins on B0 | 0.4 |
 | cml_latch_tt, cml_latch_hold, cml_latch_or_steer, inbuf_ac | one block each (`make sim`) | 0.02 each |
@@ -78,7 +84,7 @@ While you design, run one bench at one corner, for example `make swing CORNER=ss
 | conv_tt | toggle, converter and counter from a CML driver | 0.95 |
 | cml2cmos_ripple | the converter, clean and rippled | 0.15 |
 
-CPU_NOTE
+The CPU minutes are the times of single-threaded ngspice runs with the core extracted, from the run folders of the CI run above (8 runs at once on 8 cores). core45_divide and retime_tt come from `signoff sim` runs. That `.ci/run` took 17.8 minutes of wall time and about 120 CPU minutes, of which `signoff run signoff/core45.toml` took under a minute. `signoff run` runs only the benches that a row uses; the other block benches run with `make sim BENCH=... CORNER=...`.
 
 ## Files
 
