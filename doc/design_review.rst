@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
 Review of the first landing
 ---------------------------
 
-The cases below come from a review of the first landing's runs. Figures named CI come from `signoff run signoff/prescaler.toml` in `.ci/run` on a clean clone of commit 1c6dd8c, with the 4/5 core extracted from its layout and the other blocks from their schematics. Figures named for a helper run come from `signoff sim` runs whose folders the design notes name.
+The cases below come from a review of the first landing's runs. Figures named CI come from `signoff run signoff/prescaler.toml` in `.ci/run` on a clean clone of commit 1c6dd8c, with the 4/5 core extracted from its layout and the other blocks from their schematics. Other figures come from `signoff sim` runs on the schematic core, named by their folders under build/ as the design notes record them.
 
 .. list-table::
    :header-rows: 1
@@ -101,22 +101,22 @@ The cases below come from a review of the first landing's runs. Figures named CI
      - serious
      - Slow transistors with low passives at 1.62 V and -40 C pushed the trim code to 31 and left core tails at 0.10 V at the clock crossing.
      - Latch tails 34 um (mode_buf 17 um, the replica and VMID leg the same), the input buffer's common-mode resistor removed and its tail trimmed, so the clock's common mode rises to VDD - 0.60 to 0.65 V once trimmed. The replica's clock level is VDD - 0.37 V.
-     - Rows trim_range_low, trim_range_high and tail_headroom (20 samples, the four corners and fs_lowres_cold, CI): met at the four corners, trim codes 8 to 25 everywhere, tails 0.164 V or more at the four corners; tail_headroom missed at fs_lowres_cold (0.147 V in 2 of 20 samples), listed in signoff/pending. The other three crossings on the schematic: codes 5 to 26, tails 0.160 V or more (doc/design_notes.rst, helper runs 62 and 63).
+     - Rows trim_range_low, trim_range_high and tail_headroom (20 samples, the four corners and fs_lowres_cold, CI): met at the four corners, trim codes 8 to 25 everywhere, tails 0.164 V or more at the four corners; tail_headroom missed at fs_lowres_cold (0.147 V in 2 of 20 samples), listed in signoff/pending. The other three crossings on the schematic: codes 5 to 26, tails 0.160 V or more (doc/design_notes.rst, build/front/run62 and run63).
    * - RV2
      - serious
      - ripple at ss_hot was 15.2 ps against 15 ps.
      - The headroom of RV1, and the toggle's common-mode drop lowered to 1.33 kohm.
-     - ripple at ss_hot: 12.0 ps on the schematic (helper run 70), 12.54 ps with the core extracted (CI), met.
+     - ripple at ss_hot: 12.0 ps on the schematic (build/front/run70), 12.54 ps with the core extracted (CI), met.
    * - RV3
      - serious
      - OUT was B4 after four ripple flip-flops and moved 230.7 ps peak to peak with supply ripple.
      - The block retime samples B4 with a CML flip-flop on B0's falling edge and converts it with a second cml2cmos. async16's last bit is clocked from B0N with a carry, so B4 moves 0.6 to 1.3 ns after B0.
-     - retime_tt (make sim): setup margin 1384 ps at ss_cold and 3 GHz, hold margin 577 ps at ff_cold. ripple reads B0 and OUT, edge_pp_ps is the worse of the two (12.54 ps in CI; OUT 9.8 ps on the schematic). divide_3g rows (CI): 128 and 129 at ss_cold and ss_hot, met.
+     - retime_tt (signoff sim, build/retime/run34, schematic): setup margin 1384 ps at ss_cold and 3 GHz, hold margin 577 ps at ff_cold. ripple reads B0 and OUT, edge_pp_ps is the worse of the two (12.54 ps in CI; OUT 9.8 ps on the schematic). divide_3g rows (CI): 128 and 129 at ss_cold and ss_hot, met.
    * - RV4
      - moderate
      - With no input the core ran free (Q2 1.2 to 1.9 GHz).
      - GN is biased about 2% of VDD below GP, so the clock rests with CKP high.
-     - Row idle_static (noinput, CI): no Q2 crossing at the four corners and fs_lowres_cold, met; the other three crossings also hold on the schematic (helper runs 39 and 73). sensitivity at 0.2 Vpp divides at every corner. The stretch rows at 0.1 Vpp miss with the core extracted, after three recorded attempts, and are listed in signoff/pending.
+     - Row idle_static (noinput, CI): no Q2 crossing at the four corners and fs_lowres_cold, met; the other three crossings also hold on the schematic (build/retime/run39 and build/front/run73). sensitivity at 0.2 Vpp divides at every corner. The stretch rows at 0.1 Vpp miss with the core extracted, after three recorded attempts, and are listed in signoff/pending.
    * - RV5
      - moderate
      - The swing bench held the clock at one level only.
@@ -126,5 +126,5 @@ The cases below come from a review of the first landing's runs. Figures named CI
      - minor
      - The comparator's NOR latch rested at a metastable 0.72 V while CAL was low.
      - A 4 um pfet gated by EN pulls OUT_B high, so CMP sits low while CAL is low.
-     - divide at tt: CMP at 0.000 V, supply current 9.7610 mA against 9.7612 mA before (helper runs 16 and 17, schematic core).
+     - divide at tt: CMP at 0.000 V, supply current 9.7610 mA against 9.7612 mA before (build/retime/run16 and run17, schematic core).
 
