@@ -54,3 +54,15 @@ layout:
 # Draw the core's picture for the documents
 layout_png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_GDS) doc/core45_layout.png
+
+# Calibration logic: testbench, reset test and the stock flow
+.PHONY: sar sar_reset flow
+
+sar:
+	bash tb/run.sh sar_bench failures
+
+sar_reset:
+	bash tb/run.sh sar_reset unknown_outputs
+
+flow:
+	bash flow/sar_flow.sh

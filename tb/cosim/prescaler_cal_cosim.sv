@@ -1,0 +1,20 @@
+// SAR wrapper for d_cosim
+
+`timescale 1ns / 1ps
+
+// d_cosim takes the first node of a vector as its MSB
+module prescaler_cal_cosim (
+    input  logic [2:0] IN,
+    output logic [6:0] OUT
+);
+
+    prescaler_cal sar (
+        .CLK  (IN[2]),
+        .RST_N(IN[1]),
+        .CMP  (IN[0]),
+        .CODE (OUT[6:2]),
+        .CAL  (OUT[1]),
+        .DONE (OUT[0])
+    );
+
+endmodule
