@@ -12,9 +12,10 @@ XMT4 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=1
 
 * clock pair
 * lvt so the tail keeps 0.15 V at the clock crossing with slow transistors, low passives and -40 C
-* 12 um steers about 95% of the tail at 0.15 V a side and keeps six pairs a light load on inbuf
-XMCT TRACK CKP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMCH HOLD CKN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 14 um takes 11 mV off the pair's gate-source voltage against 12 um, for the tails' headroom at -40 C,
+* and costs the input buffer 4% of its clock at 0.2 Vpp; 16 um would cost 8%
+XMCT TRACK CKP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMCH HOLD CKN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * data pair
 * 6 um steers the tail on a 0.4 V input and keeps the driving node light

@@ -1417,3 +1417,80 @@ Run time
 user, 1 s system, run55). One core45_divide run takes 21 CPU seconds on the
 extraction, the extraction included, and 5 s on the schematic. A divide run
 of the whole prescaler at tt takes 2.6 minutes on the extracted core.
+
+
+Tail headroom on the drawn core
+-------------------------------
+
+The first CI run with the core extracted missed tail_headroom at
+fs_lowres_cold: 0.147 V in the worst of 20 samples, with 2 samples under
+0.15 V (attempt 1, the 34 um tails and the input buffer without its
+common-mode resistor, from the section "Core headroom and clock levels").
+The same bench on the extraction gives 0.1469 V again (swing at
+fs_lowres_cold, 20 samples, build/hr/a0), against 0.1517 V with the
+schematic core (build/hr/sw12). The extraction costs about 5 mV.
+
+Over the 20 samples the lowest tail follows the clock's common mode almost
+volt for volt. Sample 7 has its clock 0.601 V below VDD and a 0.189 V tail,
+and sample 8 has 0.650 V and 0.147 V. The common mode spreads with a sigma of
+13 mV, from the mismatch of the input buffer's tail and loads and from the
+trim code. The tail is the clock level less the clock device's gate-source
+voltage, which is 0.84 V for the 12 um lvt device at 0.25 mA, fs and -40 C
+with its source at 0.15 V (a DC sweep, build/hr/dc). That device is in
+strong inversion, so its width is the cheapest lever.
+
+Attempt 2 widened every clock device from 12 to 14 um: the clock pairs of
+cml_latch and cml_latch_or, and the clock devices of the replica and the
+VMID leg in cells/bias.spice, which must match them. The layout script's
+clock rows take the wider fingers within the same frame, and core45 still
+passes DRC, LVS and core_divide with an unchanged area of 4715.6 um2
+(`signoff run signoff/core45.toml`, build/hr/c45.log).
+
+========================================  ========  ========  ========
+Clock device width                        12 um     14 um     16 um
+========================================  ========  ========  ========
+gate-source at 0.25 mA, fs, -40 C (V)     0.843     0.832     0.823
+tail_headroom at fs_lowres_cold,          0.1517    0.1638    0.1703
+schematic core, 20 samples (V)
+clock a side at 0.2 Vpp, ss_hot,          0.1779    0.1709    0.1643
+schematic core (V)
+clock a side at 0.2 Vpp, ss_hot,          0.159     0.152     -
+extracted core (V)
+clock a side at 1 Vpp, ss_hot,            0.39      0.365     -
+extracted core (V)
+========================================  ========  ========  ========
+
+The schematic runs are build/hr/sw12, sw14 and sw16 (swing at
+fs_lowres_cold with 20 samples) and build/hr/wt12, wt14 and wt16's
+core45_tt at ss_hot with 0.2 Vpp and ibias 0.433 mA. The extracted clock
+amplitudes are core45_tt at ss_hot (build/hr/ck02, ck10). 16 um would cost
+the input buffer 8% of its clock at 0.2 Vpp, and 14 um costs 4%.
+
+With 14 um and the core extracted, every swing row holds at the five corners
+with 20 samples (swing, build/hr/a1, a2, b_ss_cold, b_tt, b_ff_cold):
+
+================  =======  =========  ============  ============  ============  ============
+Corner            Codes    Tail (V)   Swing (mV)    Drift (mV)    Clock low     Clock high
+                                      20 samples    -40 to 85 C   (mV)          (mV)
+================  =======  =========  ============  ============  ============  ============
+tt                11-13    0.392      379.5-429.9   388.6-434.8   369.4         432.4
+ss_cold           8-11     0.178      379.0-430.0   386.4-439.7   367.1         434.2
+ss_hot            7-10     0.214      377.8-430.7   386.4-439.7   360.3         434.5
+ff_cold           15-18    0.596      380.2-427.9   382.9-435.1   374.0         429.9
+fs_lowres_cold    21-25    0.159      381.5-427.6   383.4-429.8   368.1         433.8
+================  =======  =========  ============  ============  ============  ============
+
+The clock columns are swing_clock_low and swing_clock_high at 0.152 and
+0.365 V a side. The row holds them at ss_hot, and the bench ran them at every
+corner. The fs_lowres_cold run read them at the earlier 0.159 and 0.39 V.
+
+tail_headroom now holds at every corner, with 9 mV to spare at
+fs_lowres_cold. The wider pair steers more of the tail into the hold pair,
+which lifts the held swing of the highest samples. Two rows are now within a
+millivolt of their limits: drift_high at 439.7 mV (sample 12, trimmed at
+-40 C and read at 85 C, ss) and swing_clock_low at 360.3 mV (sample 13 at
+ss_hot with 0.152 V a side). Both were met before too, with 8.5 and 0.7 mV
+to spare. The spread over the samples (sigma 8 to 10 mV) and the half-LSB
+rounding use most of the +-40 mV, so any further gain in headroom has to
+come from the mismatch of the replica and the input buffer rather than from
+the clock pair.

@@ -6,11 +6,11 @@
 # because the models give a 4 um finger 9% less current than a whole 16 um device.
 set size {
     cml_latch.XMT     {w 34 l 0.5  nf 4}
-    cml_latch.XMCT    {w 12 l 0.15}
+    cml_latch.XMCT    {w 14 l 0.15}
     cml_latch.XMDP    {w 6  l 0.15}
     cml_latch.XMHP    {w 8  l 0.15}
     cml_latch_or.XMT  {w 34 l 0.5  nf 4}
-    cml_latch_or.XMCT {w 12 l 0.15}
+    cml_latch_or.XMCT {w 14 l 0.15}
     cml_latch_or.XMA  {w 12 l 0.15}
     cml_latch_or.XMR  {w 20 l 0.15}
     cml_latch_or.XMHP {w 8  l 0.15}
