@@ -6,7 +6,7 @@ CONFIG := signoff/prescaler.toml
 CONFIGS := signoff/core45.toml signoff/prescaler.toml
 CORNER ?= tt
 
-BENCHES := divide sensitivity swing ripple
+BENCHES := divide sensitivity swing ripple calibration
 
 .PHONY: test unit signoff $(BENCHES) sim clean drift
 
@@ -66,3 +66,22 @@ sar_reset:
 
 flow:
 	bash flow/sar_flow.sh
+
+# Long runs of the real-number model (make model_sequence CORNER=ss_hot)
+# Each fits the model at CORNER through the model bench first, unless MODEL_PARAMETERS names a parameters.txt.
+MODEL_LONG := model_sequence model_phase model_ripple model_sensitivity
+MODEL_PARAMETERS ?=
+
+.PHONY: $(MODEL_LONG)
+$(MODEL_LONG):
+	$(PYTHON) scripts/model_long.py $(@:model_%=%) --corner $(CORNER) --config $(CONFIG) \
+		$(if $(MODEL_PARAMETERS),--parameters $(MODEL_PARAMETERS))
+
+# Calibrate with VREF moved 4 mV either way at every corner
+.PHONY: calibration_vref startup_calibration
+calibration_vref:
+	$(SIGNOFF) sim $(CONFIG) calibration --corner tt,ss_cold,ss_hot,ff_cold,fs_lowres_cold --at vref_shift=-0.004,0.004 -j 3 --out build/calibration_vref
+
+# Run the whole prescaler from reset through calibration into division, 10 to 20 CPU minutes
+startup_calibration:
+	$(SIGNOFF) sim $(CONFIG) startup_calibration --corner $(CORNER) --out build/startup_calibration/$(CORNER)
