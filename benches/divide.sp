@@ -1,5 +1,8 @@
 * Whole prescaler, 128 then 129
 .param fin=2.5e9 vin_pp=0.5
+* a code of 0 or more replaces the sweep's, for the supply current against code
+.param force_code=-1
+.csparam force_code_c={force_code}
 .param tper={1/fin}
 .param tmc={8n + 128*tper + 10n}
 .param tstop={8n + 257*tper + 5n}
@@ -105,6 +108,9 @@ repeat 32
   end
   let next = $code + 1
   set code = "$&next"
+end
+if force_code_c >= 0
+  set best = "$&force_code_c"
 end
 echo "trim_code = $best"
 

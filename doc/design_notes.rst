@@ -1494,3 +1494,242 @@ to spare. The spread over the samples (sigma 8 to 10 mV) and the half-LSB
 rounding use most of the +-40 mV, so any further gain in headroom has to
 come from the mismatch of the replica and the input buffer rather than from
 the clock pair.
+
+
+Calibration logic
+-----------------
+
+rtl/prescaler_cal.sv holds CODE at 10000 in reset. At the first CAL_CLK edge after
+RST_N rises it raises CAL, which enables the comparator's clock and dumps the DAC's
+half-LSB finger. Each bit then takes two edges: the comparator decides on the first,
+and on the second the SAR keeps the bit if CMP is high and sets the next one. DONE
+rises and CAL falls on the eleventh edge. RST_N has no synchroniser, so you must
+release it in step with CAL_CLK. The flow times it as an input of CAL_CLK.
+
+===============================  ====================================  =================
+Check                            Result                                Run
+===============================  ====================================  =================
+sar_bench                        0 failures in 192 searches, DONE      build/sar/run09
+                                 213 ns after release at most
+sar_reset                        0 unknown output bits                 build/sar/run08
+sar_flow, routing                0 DRC, 0 antenna violations           build/sar/run07
+sar_flow, slow corner            setup 10.10 ns, hold 0.73 ns          build/sar/run07
+sar_flow, fast corner            setup 12.44 ns, hold 0.096 ns         build/sar/run07
+===============================  ====================================  =================
+
+The flow is the stock sky130hd flow at 50 MHz with a 5% derate, timed with the
+ss_100C_1v60 and ff_n40C_1v95 Liberty (37 cells, 13 of them flip-flops). It takes
+65 s of one core. The testbench's behavioural bias block and comparator drop the swing
+by half an LSB while CAL is high. It runs every threshold code, thresholds 0.3 and
+0.7 LSB above each code in both orders, thresholds beyond both ends, CMP held at
+either level and a reset at each of the first 13 edges. Hand-made mutants of the RTL
+(build/sar/mut) gave 774 to 4119 failures, except one that cannot change an output.
+On the flow's final netlist with the kit's unit-delay cell models, sar_bench gives 0
+failures and sar_reset 5 unknown bits within 0.5 ns of reset, the reset's path through
+hold buffers (build/sar/gate).
+
+Failures met
+~~~~~~~~~~~~
+
+Testbench never reset the SAR
+   The first sar_bench run reported CODE as unknown. RST_N started low, so its first
+   assertion made no edge. It now starts high.
+
+Reset test sampled too early
+   sar_reset counted 7 unknown bits in the same time step as the reset assertion.
+   It now counts from 0.1 ns after assertion.
+
+Corner slack report
+   The first corner report stopped with STA-0562, because report_worst_slack of this
+   OpenROAD takes no corner. flow/corner_slack.tcl uses report_checks per scene.
+
+
+Calibration bench and start-up run
+----------------------------------
+
+The calibration bench runs the SAR in Icarus inside ngspice through d_cosim
+(tb/cosim/prescaler_cal_cosim.sv, one input and one output vector), with the bias
+block and the StrongARM as transistors and 5 pF on VBN for the other blocks' tail
+gates. CODE and CAL reach the bias block through sky130_fd_sc_hd__buf_2 cells. RST_N
+is released at 25 ns. After DONE, in the same transient, a counter takes over the
+code and steps it from 0 to 31 with CAL low, 25 ns a step, to find the code whose
+replica swing is nearest 400 mV. It takes about 11 CPU seconds a corner.
+
+==============  =========  ========  ==========  ===========  ======
+Corner          time (ns)  SAR code  sweep code  tie margin   LSB
+                                                 (LSB)        (mV)
+==============  =========  ========  ==========  ===========  ======
+tt              205.4      12        12          0.89         9.06
+ss_cold         205.4      10        10          0.21         9.24
+ss_hot          205.4      9         9           0.56         9.41
+ff_cold         205.4      17        17          0.50         8.09
+fs_lowres_cold  205.4      23        23          0.77         6.98
+==============  =========  ========  ==========  ===========  ======
+
+The tie margin is how much farther from 400 mV the second-nearest code lies than
+the nearest (0 is an exact tie). The runs are build/cal/run15, and the crossings
+ss_lowres_cold, ff_highres_hot and sf_highres_hot give code error 0 as well
+(build/cal/run04_*). With VREF moved 4 mV either way (`make calibration_vref`,
+build/cal/run06_vref), the SAR's code moves by one at tt, ss_cold, ff_cold and
+fs_lowres_cold and stays within one code of the sweep's everywhere. With CAL high
+the replica at tt sits 0.62 LSB under its CAL-low value rather than 0.5, so the
+decision point sits about 0.12 LSB above the midpoint between codes. No code
+changed because of it.
+
+The start-up run (`make startup_calibration CORNER=...`) starts the whole prescaler
+from its operating point at code 10000, with the input at 2.5 GHz and 0.5 Vpp and
+CAL_CLK running throughout, and drops MC at the second OUT edge after DONE. It takes
+9 CPU minutes at tt and about 20 at ss_cold and ff_cold.
+
+==========================================  =======  =======  =======  =======  ==============
+Figure                                      tt       ss_cold  ss_hot   ff_cold  fs_lowres_cold
+==========================================  =======  =======  =======  =======  ==============
+SAR code                                    12       10       9        17       23
+first OUT rising edge (ns)                  22.80    19.26    22.89    22.31    22.79
+OUT periods with MC high (input periods)    128.0    128.0    128.0    128.0    128.0
+OUT period after MC falls                   129.00   129.00   129.00   129.00   129.00
+VMID p-p at the comparator's edges (mV)     5.11     4.68     4.45     5.85     5.47
+VMID p-p at the same edges, dividing (mV)   5.23     4.57     4.64     5.64     5.86
+VREP p-p at the comparator's edges (mV)     18.3     14.4     13.9     23.8     15.9
+supply current while dividing (mA)          9.69     8.73     8.45     11.57    11.07
+==========================================  =======  =======  =======  =======  ==============
+
+The runs are build/cal/run11_startup_tt, ss_hot and fs_lowres_cold,
+run13_startup_ff_cold and run14_startup_ss_cold. The prescaler divides through the
+whole search, code steps included. The comparator's kick reaches VREP and settles
+before the next edge, but it does not show on VMID above the core's own ripple.
+After DONE the comparator is not clocked although CAL_CLK keeps running.
+
+Note that ivlng here hands every 1 from the logic to XSPICE as unknown, so the
+benches' bridges drive unknown high. The SAR is held in reset from time zero, so no
+real unknown reaches them. A d_cosim instance does not survive ngspice's reset, which
+is why the sweep runs in the same transient as the search rather than in an
+alterparam loop.
+
+Failures met
+~~~~~~~~~~~~
+
+Replica swing not monotonic at the top
+   At ss_hot the swept swing falls by 0.3 mV from code 30 to 31, where the replica
+   runs out of headroom far from 400 mV, and the first bench stopped there
+   (build/cal/run02_ss_hot). The bench now asks for one rising crossing of 400 mV.
+
+Sweep not settled
+   With 15 ns steps the swept swing still moved by 1.1 LSB in the last 5 ns
+   (build/cal/run01). A one-code step leaves 0.25 mV at 15 ns and 0.02 mV at 30 ns,
+   so the step is now 25 ns.
+
+Start-up run stopped on MC
+   At ss_hot ngspice stopped with "Timestep too small" at the moment an XSPICE
+   flip-flop chain dropped MC through a bridge (build/cal/run10_startup_ss_hot). MC
+   now comes from two sky130_fd_sc_hd__dfxtp_1 clocked by OUT.
+
+
+Real-number model
+-----------------
+
+model/prescaler_model.sv models the input buffer, the 4/5 core, the toggle, the
+converter, the /16 counter with its swallow decode and retime. Each CML latch is an
+equation: the clock sets the tail's share behind a lag, and the output settles toward
+the share-weighted data and hold drive with a time constant against code and supply.
+The OR master, the plain latch, the FF2 slave with Q2's fanout and the toggle latch
+have parameters of their own (design review DR4).
+
+The model bench (scripts/model_bench.py) takes every parameter from block decks at
+the corner that it runs: the code sweep of the bias block and one latch
+(benches/model_bias.sp) for the trim code, the latch swing, the currents and the
+clock's resting offset, DC replicas of the pairs for their steering voltages, the
+buffer's gain and pole into the drawn core (benches/model_buffer.sp), and the latch
+delays in the running drawn core at the trim code, code +-4 and VDD +-0.05 V
+(benches/model_delay.sp). It then finds the maximum toggle frequency of the drawn
+core (benches/model_fmax.sp) and of the model with the same bisection, 2 to 12 GHz
+in 7 steps, checking /4 and /5.
+
+==============  ====  ========  ==============  ===========  =========  ========  ===========
+Corner          Code  Swing     Transistor      Model fmax   Error (%)  Model     CPU (s)
+                      (mV)      fmax (GHz)      (GHz)                   idd (mA)
+==============  ====  ========  ==============  ===========  =========  ========  ===========
+tt              12    397.5     5.516           5.281        4.25       9.29      145
+ss_cold         10    402.8     5.281           4.891        7.40       8.51      141
+ss_hot          9     399.6     4.461           4.188        6.13       8.25      133
+ff_cold         17    401.5     7.430           7.234        2.63       10.79     170
+fs_lowres_cold  23    399.7     6.531           6.375        2.39       10.79     139
+==============  ====  ========  ==============  ===========  =========  ========  ===========
+
+The runs are build/model/run13_tt and run12_*. The model reads 2.4 to 7.4% low at
+every corner and divides by 128 and 129. At 5.8 GHz the drawn core fails on timing
+with full 0.4 V swings: FF1's OR master catches Q2's rise one clock late
+(build/model/t1). Three values are estimates rather than block-deck results:
+mode_buf's time constant (twice the latch's), the kit cells' delays (350 ps a
+flip-flop, 60 ps a gate) and their 0.3 mA.
+
+The planted fault fault_replica_load moves the model's swing (model.swing_mv, row
+model_swing) from 397.5 to 444.1 mV at tt and from 399.6 to 444.9 mV at ss_hot,
+because the trim code rises by 6 (build/model/fault04_tt, fault03_ss_hot). Its
+margin over 440 mV is 4 to 5 mV, set by where the nearest code falls.
+
+Long runs on the model
+~~~~~~~~~~~~~~~~~~~~~~
+
+These run outside CI as `make model_sequence`, `model_phase`, `model_ripple` and
+`model_sensitivity`, with tt's parameters (build/model/run12_tt) unless named.
+
+* Random MC over 10,001 OUT periods (seed 1): 0 wrong counts. 157 changes fell in
+  the swallow state, and each of those periods counted 128 or 129. About 22 minutes
+  of one core (build/model/long_sequence_tt.log).
+* MC changed at each of the 129 input periods after OUT rises, then in 2 ps steps:
+  a change up to 21.66 ns (54.2 input periods) after OUT's rising edge counts in that
+  period, a later one in the next, with 0 wrong counts at every phase. The model
+  decides sharply, so it shows no metastable window (build/model/long_phase2_tt.log).
+* Supply ripple, OUT's rising edge against a clean run, square ripple with 0.5 ns
+  edges: 1.23, 2.46 and 6.92 ps at 25, 50 and 100 mVpp at tt, and 3.77, 5.55 and
+  13.10 ps at ss_hot (build/model/long_ss_hot). The figures do not change from 10 to
+  300 MHz, because the model's delay against supply is static. The transistors read
+  12.5 ps at ss_hot and 50 mVpp, so the model has about half their supply
+  sensitivity. This is a miss of the model, recorded here.
+* Least input for both moduli at tt: 62.5, 78.1, 93.8, 117.2, 148.4, 187.5, 234.4,
+  296.9, 390.6 and 640.6 mVpp from 0.5 to 5 GHz in 0.5 GHz steps, and no division up
+  to 1 Vpp at 5.5 and 6 GHz. From 1 to 5 GHz this follows the transistors' sweep
+  (see "Sensitivity sweep" below) within its amplitude steps. At 0.5 GHz the model
+  reads 62.5 mVpp against 0.14 Vpp, because it does not model the core's free running
+  on a slow clock edge.
+
+Failures met
+~~~~~~~~~~~~
+
+Model fmax off by 17 to 54%
+   One time constant per latch kind, fitted to the 2.5 GHz delay, read 17% low at tt
+   (run03, run06), because the model's swing collapsed where the transistors fail on
+   timing. A clock transport delay with a time constant from the output slope read
+   24 to 30% high (run04, run05). One lag share for every kind, fitted at 4 GHz, met
+   at tt but missed by 54% at ff_cold, where 4 GHz is half of fmax (run08). The
+   bench now fits each kind's lag at 0.7 / (2 x OR delay) (run11, run12).
+
+Held latch at its metastable point
+   The first code sweep read a held swing of 0 mV, because a holding latch has two
+   DC solutions (run01). The sweep now reads I x R with the latch steered by a
+   full-swing input.
+
+Parameter name taken by ngspice
+   model_delay.sp stopped at ff_cold with "RHS last invalid": `last` is reserved by
+   ngspice's expression parser (run09_ff_cold). The parameters were renamed.
+
+
+Sensitivity sweep
+-----------------
+
+scripts/sensitivity_sweep.py runs core45_tt (the input buffer and the drawn core,
+with 20 fF for the toggle's input) at tt over 0.5 to 7 GHz and 0.05 to 1 Vpp, and
+takes the least amplitude above which both moduli are right
+(doc/data/sensitivity_tt.csv, build/sensitivity). It stops at the first frequency
+where no amplitude divides.
+
+=====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ========
+GHz    0.5   1.0   1.5   2.0   2.5   3.0   3.5   4.0   4.5   5.0
+=====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ========
+Vpp    0.14  0.07  0.10  0.14  0.14  0.20  0.30  0.30  0.50  1.0
+=====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ========
+
+At 5.5 GHz no amplitude up to 1 Vpp divides. At 0.5 GHz and 0.1 Vpp the core
+counts 1.4 and 2 input periods instead of 4 and 5: near its crossing the slow clock
+lets the core run free, as it does near 1.9 GHz with the clock held at the crossing.
