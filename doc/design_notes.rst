@@ -973,16 +973,16 @@ Input              Corner    ratio      ratio      run
    so CKP - CKN never crosses zero (0.036 to 0.355 V, layout run53). These are
    the attempts at holding both the idle core and the 0.1 Vpp stretch rows:
 
-   ============================  ==================  ==================  =========================
-   Offset                        0.1 Vpp at tt       idle core           run
-   ============================  ==================  ==================  =========================
-   2% of VDD (kept)              schematic divides,  still at every      run32, run39, build/me/sens01
+   ============================  ==================  ===================  =========================
+   Offset                        0.1 Vpp at tt       idle core            run
+   ============================  ==================  ===================  =========================
+   2% of VDD (kept)              schematic divides,  still at every       run32, run39, build/me/sens01
                                  extracted no edge   corner and crossing
-   2% + 6 mV                     schematic no edge   still               run31
-   1.55% (XROFF l=3.0)           extracted, two of   free-running at     project copy in /tmp,
-                                 three edges only    ff_highres_hot      extracted, not kept
+   2% + 6 mV                     schematic no edge   still                run31
+   1.55% (XROFF l=3.0)           extracted, two of   free-running at      project copy in /tmp,
+                                 three edges only    ff_highres_hot       extracted, not kept
                                                      (Q2 267 MHz)
-   ============================  ==================  ==================  =========================
+   ============================  ==================  ===================  =========================
 
    The 2% offset is kept, because it holds the core still at every corner and
    crossing, and the rows sensitivity_100mv_128 and _129 are listed as missed

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and hand calculation only. Each finding below is a case that failed in the plan, with its fix and the run that now covers it. The state column says what that run shows today. Figures of divide, sensitivity, swing, the drift rows and ripple come from `signoff run signoff/prescaler.toml` in .ci/run on commit b8b7455, the drift rows' figures without mismatch from `signoff sim` runs of the same circuit, and block figures from `make sim` runs of the named bench. All are from the schematic with estimated wire loads. Cases R2-1 and R2-2 come from a second reading of the plan.
+The plan was reviewed before any circuit was drawn, by reading and hand calculation only. Each finding below is a case that failed in the plan, with its fix and the run that now covers it. The state column says what that run shows today. Figures of divide, sensitivity, swing, the drift rows and ripple come from `signoff run signoff/prescaler.toml` in .ci/run on commit b8b7455, the drift rows' figures without mismatch from `signoff sim` runs of the same circuit, and block figures from `make sim` runs of the named bench. All are from the schematic with estimated wire loads. Cases R2-1 and R2-2 come from a second reading of the plan. A state marked CI comes from `.ci/run` on a clean clone of commit ee62832, with the 4/5 core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -21,17 +21,17 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - serious
      - A SAR that keeps a bit on CMP high ends on the largest code below 400 mV, not the nearest, which uses the whole 1 LSB allowance.
      - While CAL is high a half-LSB finger of the DAC is dumped instead of feeding VBN, so the replica carries half an LSB less than a core latch will once CAL falls, and the search rounds to the nearest code.
-     - bias_dac: the CAL shift is 0.50 to 0.52 LSB at tt, ss_cold and ff_cold. The swing bench's search through the comparator and the divide bench's sweep both give code 15 at tt and 12 at ss_hot. The calibration bench with the SAR is not built yet.
+     - bias_dac: the CAL shift is 0.50 to 0.52 LSB at tt, ss_cold and ff_cold. The swing bench's search through the comparator and the divide bench's sweep both give code 15 at tt and 12 at ss_hot. calibration (SAR through d_cosim, CI): code error 0 at the five corners and at three crossings, the tie margin 0.21 to 0.89 LSB (build/cal/run15, run04). With VREF moved 4 mV either way the code stays within one LSB of the sweep's (build/cal/run06_vref). sar_bench, thresholds 0.3 and 0.7 LSB above every code in both orders: 0 failures. Met.
    * - DR3
      - serious
      - The StrongARM's kick moves VREP, and a comparator clock left running kicks VMID during division.
      - Equal 2.5 kohm, 0.8 pF filters sit on both comparator inputs. The comparator clock is gated by EN, tied to CAL. VMID comes from a second leg that the comparator does not load.
-     - swing at tt, read from the search's waveform: at the comparator's clock edge VREP moves 16.2 to 17.8 mV peak to peak (vrep_kick_mv) and the comparator's side of the filter 56.9 to 60.6 mV (filtered_kick_mv). The search's code still equals the sweep's (15 at tt). The start-up run with CAL_CLK running is not built yet.
+     - swing at tt, read from the search's waveform: at the comparator's clock edge VREP moves 16.2 to 17.8 mV peak to peak (vrep_kick_mv) and the comparator's side of the filter 56.9 to 60.6 mV (filtered_kick_mv). The search's code still equals the sweep's (15 at tt). The start-up run with CAL_CLK running throughout (make startup_calibration, extracted core, build/cal/run11 to run14): the prescaler divides by 128 through the whole search and by 129 after MC falls at every corner, and VMID moves 4.5 to 5.9 mV peak to peak at the comparator's edges against 4.6 to 5.9 mV at the same edges once dividing. Met.
    * - DR4
      - serious
      - A model with one latch delay misses the OR masters and the loaded FF2 slave, so its fmax is 13 to 29% high.
      - The model takes cml_latch_or's delay apart from cml_latch's.
-     - Not built yet: the model and its bench.
+     - model (CI): the OR master, the plain latch, the FF2 slave with Q2's fanout and the toggle latch each take their own delay fit. The model's fmax is 2.4 to 7.4% below the drawn core's at the five corners (build/model/run12, run13). Met.
    * - DR5
      - serious
      - A patch to a drawn block's netlist never reaches its extracted view, so a circuit fault there has no check.
@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
 Review of the first landing
 ---------------------------
 
-The cases below come from a review of the first landing's runs. Figures named CI come from `signoff run signoff/prescaler.toml` in `.ci/run` on a clean clone of commit 1c6dd8c, with the 4/5 core extracted from its layout and the other blocks from their schematics. Other figures come from `signoff sim` runs on the schematic core, named by their folders under build/ as the design notes record them.
+The cases below come from a review of the first landing's runs. Figures named CI come from `signoff run signoff/prescaler.toml` in `.ci/run` on a clean clone of commit ee62832, with the 4/5 core extracted from its layout and the other blocks from their schematics. Other figures come from `signoff sim` runs on the schematic core, named by their folders under build/ as the design notes record them.
 
 .. list-table::
    :header-rows: 1
@@ -100,18 +100,18 @@ The cases below come from a review of the first landing's runs. Figures named CI
    * - RV1
      - serious
      - Slow transistors with low passives at 1.62 V and -40 C pushed the trim code to 31 and left core tails at 0.10 V at the clock crossing.
-     - Latch tails 34 um (mode_buf 17 um, the replica and VMID leg the same), the input buffer's common-mode resistor removed and its tail trimmed, so the clock's common mode rises to VDD - 0.60 to 0.65 V once trimmed. The replica's clock level is VDD - 0.37 V.
-     - Rows trim_range_low, trim_range_high and tail_headroom (20 samples, the four corners and fs_lowres_cold, CI): met at the four corners, trim codes 8 to 25 everywhere, tails 0.164 V or more at the four corners; tail_headroom missed at fs_lowres_cold (0.147 V in 2 of 20 samples), listed in signoff/pending. The other three crossings on the schematic: codes 5 to 26, tails 0.160 V or more (doc/design_notes.rst, build/front/run62 and run63).
+     - Latch tails 34 um (mode_buf 17 um, the replica and VMID leg the same), the input buffer's common-mode resistor removed and its tail trimmed, so the clock's common mode rises to VDD - 0.60 to 0.65 V once trimmed. The replica's clock level is VDD - 0.37 V. Clock devices 14 um wide, which takes 11 mV off their gate-source voltage.
+     - Rows trim_range_low, trim_range_high and tail_headroom (20 samples, the four corners and fs_lowres_cold, CI): met, trim codes 7 to 25, tails 0.159 V at worst (fs_lowres_cold) after the clock devices went from 12 to 14 um (attempt 2 in doc/design_notes.rst; 0.147 V before). The other three crossings on the schematic: codes 5 to 26, tails 0.160 V or more (doc/design_notes.rst, build/front/run62 and run63).
    * - RV2
      - serious
      - ripple at ss_hot was 15.2 ps against 15 ps.
      - The headroom of RV1, and the toggle's common-mode drop lowered to 1.33 kohm.
-     - ripple at ss_hot: 12.0 ps on the schematic (build/front/run70), 12.54 ps with the core extracted (CI), met.
+     - ripple at ss_hot: 12.0 ps on the schematic (build/front/run70), 12.88 ps with the core extracted and 14 um clock pairs (CI), met.
    * - RV3
      - serious
      - OUT was B4 after four ripple flip-flops and moved 230.7 ps peak to peak with supply ripple.
      - The block retime samples B4 with a CML flip-flop on B0's falling edge and converts it with a second cml2cmos. async16's last bit is clocked from B0N with a carry, so B4 moves 0.6 to 1.3 ns after B0.
-     - retime_tt (signoff sim, build/retime/run34, schematic): setup margin 1384 ps at ss_cold and 3 GHz, hold margin 577 ps at ff_cold. ripple reads B0 and OUT, edge_pp_ps is the worse of the two (12.54 ps in CI; OUT 9.8 ps on the schematic). divide_3g rows (CI): 128 and 129 at ss_cold and ss_hot, met.
+     - retime_tt (signoff sim, build/retime/run34, schematic): setup margin 1384 ps at ss_cold and 3 GHz, hold margin 577 ps at ff_cold. ripple reads B0 and OUT, edge_pp_ps is the worse of the two (12.88 ps in CI; OUT 9.8 ps on the schematic). divide_3g rows (CI): 128 and 129 at ss_cold and ss_hot, met.
    * - RV4
      - moderate
      - With no input the core ran free (Q2 1.2 to 1.9 GHz).
@@ -121,7 +121,7 @@ The cases below come from a review of the first landing's runs. Figures named CI
      - moderate
      - The swing bench held the clock at one level only.
      - The swing bench takes the clock's common mode from an idle input buffer and its amplitude from the parameter ckamp. The input pair got shared-drain fingers, which gives 5% more clock at 0.2 Vpp.
-     - Rows swing_clock_low and swing_clock_high at ss_hot, 20 samples, at 0.159 and 0.39 V a side (what 0.2 and 1 Vpp give into the drawn core): 360.7 and 433.6 mV, met (CI), with 0.7 mV left at the low end.
+     - Rows swing_clock_low and swing_clock_high at ss_hot, 20 samples, at 0.152 and 0.365 V a side (what 0.2 and 1 Vpp give into the drawn core with 14 um clock pairs): 360.3 and 434.5 mV, met (CI), with 0.3 mV left at the low end.
    * - RV6
      - minor
      - The comparator's NOR latch rested at a metastable 0.72 V while CAL was low.

@@ -30,7 +30,7 @@ endpackage
 
 
 // CML D latch: tail share steered by the clock between the data pair and the hold pair
-module cml_latch_model #(parameter string KIND = "latch") (
+module cml_latch_model #(parameter string KIND = "latch", parameter string STEER = "data_steer") (
   input  logic tick,
   input  real  ck,
   input  real  d,
@@ -51,7 +51,7 @@ module cml_latch_model #(parameter string KIND = "latch") (
   initial begin
     step = param("step", 1.0);
     clock_steer = param("clock_steer", 0.08);
-    data_steer = param("data_steer", 0.12);
+    data_steer = param(STEER, (STEER == "or_steer") ? 0.155 : 0.12);
     hold_gain = param("hold_gain", 2.0);
     tau0 = param({"tau_", KIND}, 20.0);
     tau_per_code = param({"tau_", KIND, "_per_code"}, 0.0);
@@ -86,6 +86,7 @@ endmodule
 
 
 // CML OR latch: inputs A and B against VMID, single-ended, in volts above VMID
+// The larger input steers against VMID, so the OR latch is the D latch on max(A, B) with its own fit.
 module cml_latch_or_model (
   input  logic tick,
   input  real  ck,
@@ -97,49 +98,11 @@ module cml_latch_or_model (
   input  real  preset,
   output real  q
 );
-  import prescaler_model_pkg::*;
-  real step, clock_steer, or_steer, hold_gain;
-  real tau0, tau_per_code, tau_per_volt, swing0, swing_per_code, code0, vdd0;
-  real share = 0.5;
-  real target, tau, swing, larger;
-  real state = 0.0;
-  real lag, raw_share;
+  real larger;
+  assign larger = (a > b) ? a : b;
 
-  initial begin
-    step = param("step", 1.0);
-    clock_steer = param("clock_steer", 0.08);
-    or_steer = param("or_steer", 0.155);
-    hold_gain = param("hold_gain", 2.0);
-    tau0 = param("tau_or", 20.0);
-    tau_per_code = param("tau_or_per_code", 0.0);
-    tau_per_volt = param("tau_or_per_volt", 0.0);
-    swing0 = param("swing", 0.4);
-    swing_per_code = param("swing_per_code", 0.0);
-    code0 = param("code", 13.0);
-    vdd0 = param("vdd", 1.8);
-    lag = param("clock_lag_or", 1.0);
-  end
-
-  always @(posedge tick) begin
-    // tail share of the track side, behind the lag of the clock pair's source node
-    raw_share = 0.5 * (1.0 + $tanh(ck / clock_steer));
-    share <= raw_share + (share - raw_share) * $exp(-step / lag);
-
-    if (preset_enable) begin
-      state <= preset;
-    end else begin
-      // swing and time constant against tail code and supply
-      swing = swing0 + swing_per_code * (code - code0);
-      tau = tau0 * clip(1.0 + tau_per_code * (code - code0) + tau_per_volt * (vdd - vdd0), 0.2, 5.0);
-
-      // the larger input steers against VMID
-      larger = (a > b) ? a : b;
-      target = swing * (share * $tanh(larger / or_steer) + (1.0 - share) * $tanh(hold_gain * state / swing));
-      state <= target + (state - target) * $exp(-step / tau);
-    end
-  end
-
-  assign q = state;
+  cml_latch_model #(.KIND("or"), .STEER("or_steer")) latch (.tick(tick), .ck(ck), .d(larger), .code(code), .vdd(vdd),
+      .preset_enable(preset_enable), .preset(preset), .q(q));
 endmodule
 
 

@@ -11,11 +11,11 @@ This IP divides the 2.4 GHz synthesizer's VCO (2.5 GHz and up) by 128 when MC is
          ^ CODE4..CODE0, CAL
 ```
 
-Every block is a hand-written SPICE subcircuit in `cells/`, one block a file. `cells/prescaler.spice` wires them with the ports INP INN MC OUT IREF VREF CAL_CLK CAL CMP CODE4..CODE0 VDD VSS. OUT is B4 resampled by the block retime, a CML flip-flop clocked by B0P/B0N, so its edges follow the CML clock and not the counter's ripple delay. The 4/5 core is drawn in Magic (`layout/core45.tcl`), and every whole-circuit bench simulates its extracted layout. The SAR logic, the real-number model and the datasheet are not built yet (see `signoff/pending`).
+Every block is a hand-written SPICE subcircuit in `cells/`, one block a file. `cells/prescaler.spice` wires them with the ports INP INN MC OUT IREF VREF CAL_CLK CAL CMP CODE4..CODE0 VDD VSS. OUT is B4 resampled by the block retime, a CML flip-flop clocked by B0P/B0N, so its edges follow the CML clock and not the counter's ripple delay. The 4/5 core is drawn in Magic (`layout/core45.tcl`), and every whole-circuit bench simulates its extracted layout. The calibration SAR is `rtl/prescaler_cal.sv`, and `model/prescaler_model.sv` is a timed real-number model of the whole prescaler for the chip's simulations. `doc/datasheet.rst` is the datasheet.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 1c6dd8c with an empty HOME (`build/signoff/prescaler/spec/values.csv` and `build/signoff/core45/spec/values.csv`). In every whole-circuit bench the 4/5 core is its extracted layout (Magic, capacitance only), and the other blocks are their schematics, with the kit cells from their extracted netlists. fs_lowres_cold is the worst crossing of the specification's ranges (fast pfets, slow nfets, low passives, 1.62 V, -40 C), kept as a corner of the project's configuration. A dash means the row is not run at that corner. A mismatch row gives the worst of its 20 samples.
+The figures below come from one run of `.ci/run` on a clean clone of commit ee62832 with an empty HOME (`build/signoff/prescaler/spec/values.csv` and `build/signoff/core45/spec/values.csv`), which ended SIGNOFF PASS for both configurations. In every whole-circuit bench the 4/5 core is its extracted layout (Magic, capacitance only), and the other blocks are their schematics, with the kit cells from their extracted netlists. The calibration bench simulates the bias block and the comparator as schematics with the SAR in Icarus, and model_fmax compares the model with the extracted core. fs_lowres_cold is the worst crossing of the specification's ranges (fast pfets, slow nfets, low passives, 1.62 V, -40 C), kept as a corner of the project's configuration. A dash means the row is not run at that corner. A mismatch row gives the worst of its 20 samples.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_lowres_cold | State |
 |---|---|---|---|---|---|---|---|
@@ -23,27 +23,32 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 1c6d
 | divide_129 | 128.5 to 129.5 input periods | 129.000 | 129.000 | 129.000 | 129.000 | 129.000 | met |
 | function_128, function_129 | as divide | 128.000, 129.000 | - | - | - | - | met |
 | sensitivity_128, _129 (0.2 Vpp) | as divide | 128.000, 129.000 | - | - | - | - | met |
-| swing_low | at least 360 mV | 399.0 | 400.8 | 399.9 | 401.3 | 398.5 | met |
-| swing_high | at most 440 mV | 402.7 | 404.6 | 405.3 | 404.1 | 401.9 | met |
-| swing_low_mismatch | at least 360 mV | 378.8 | 377.2 | 379.5 | 377.8 | - | met |
-| swing_high_mismatch | at most 440 mV | 425.8 | 422.5 | 427.2 | 421.9 | - | met |
-| calibration_time, calibration_code | as locked | - | - | - | - | - | not built, pending |
-| ripple | at most 15 ps | - | - | 12.54 | - | - | met |
-| supply_current | at most 12 mA | 9.69 | - | - | - | - | met |
-| model_fmax | at most 10% | - | - | - | - | - | not built, pending |
-| sar_bench, sar_reset, sar_route, sar_setup_slow, sar_hold_slow, sar_setup_fast, sar_hold_fast | as locked | - | - | - | - | - | not built, pending |
-| divide_3g_128, _129 (stretch, 3 GHz) | as divide | - | 128.000, 129.000 | 128.000, 129.000 | - | - | met |
+| swing_low | at least 360 mV | 399.9 | 402.1 | 401.4 | 402.1 | 400.4 | met |
+| swing_high | at most 440 mV | 403.7 | 406.1 | 406.9 | 405.1 | 404.0 | met |
+| swing_low_mismatch | at least 360 mV | 379.5 | 379.0 | 377.8 | 380.2 | - | met |
+| swing_high_mismatch | at most 440 mV | 429.9 | 430.0 | 430.7 | 427.9 | - | met |
+| calibration_time | at most 1000 ns | 205.36 | 205.39 | 205.36 | 205.36 | 205.39 | met |
+| calibration_code | at most 1 LSB | 0 | 0 | 0 | 0 | 0 | met |
+| ripple | at most 15 ps | - | - | 12.88 | - | - | met |
+| supply_current | at most 12 mA | 9.70 | - | - | - | - | met |
+| model_fmax (model against the extracted core) | at most 10% | 4.25 | 7.40 | 6.13 | 2.63 | 2.39 | met |
+| sar_bench, sar_reset (failures, unknown outputs) | 0 | 0, 0 | - | - | - | - | met |
+| sar_route (violations) | 0 | 0 | - | - | - | - | met |
+| sar_setup_slow, sar_hold_slow | at least 0 ns | 10.104, 0.732 | - | - | - | - | met |
+| sar_setup_fast, sar_hold_fast | at least 0 ns | 12.436, 0.096 | - | - | - | - | met |
+| divide_3g_128, _129 (stretch, 3 GHz) | as divide | - | 128.001, 129.000 | 128.000, 129.000 | - | - | met |
 | sensitivity_100mv_128, _129 (stretch, 0.1 Vpp) | as divide | no OUT period | - | - | - | - | missed, pending |
-| drift_low (trim at -40 C, read at 85 C) | at least 360 mV | 384.3 | 381.8 | - | 378.4 | - | met |
-| drift_high (trim at -40 C, read at 85 C) | at most 440 mV | 430.9 | 431.5 | - | 427.2 | - | met |
-| cal_half_lsb | 0.4 to 0.6 LSB | 0.501 | 0.499 | 0.501 | 0.503 | 0.516 | met |
-| trim_range_low, trim_range_high (codes) | 2 to 29 | 11 to 13 | 8 to 11 | 8 to 10 | 15 to 18 | 21 to 25 | met |
-| tail_headroom | at least 0.15 V | 0.379 | 0.164 | 0.196 | 0.580 | 0.147 | missed at fs_lowres_cold, pending |
-| swing_clock_low (0.159 and 0.39 V a side) | at least 360 mV | - | - | 360.7 | - | - | met |
-| swing_clock_high (0.159 and 0.39 V a side) | at most 440 mV | - | - | 433.6 | - | - | met |
+| drift_low (trim at -40 C, read at 85 C) | at least 360 mV | 388.6 | 386.4 | - | 382.9 | - | met |
+| drift_high (trim at -40 C, read at 85 C) | at most 440 mV | 434.8 | 439.7 | - | 435.1 | - | met |
+| cal_half_lsb | 0.4 to 0.6 LSB | 0.501 | 0.499 | 0.500 | 0.503 | 0.515 | met |
+| trim_range_low, trim_range_high (codes) | 2 to 29 | 11 to 13 | 8 to 11 | 7 to 10 | 15 to 18 | 21 to 25 | met |
+| tail_headroom | at least 0.15 V | 0.392 | 0.178 | 0.214 | 0.596 | 0.159 | met |
+| swing_clock_low (0.152 and 0.365 V a side) | at least 360 mV | - | - | 360.3 | - | - | met |
+| swing_clock_high (0.152 and 0.365 V a side) | at most 440 mV | - | - | 434.5 | - | - | met |
 | idle_static (Q2 crossings with no input) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| model_swing (model's swing at its trim code) | 360 to 440 mV | 397.5 | 402.8 | 399.6 | 401.5 | 399.7 | met |
 
-The project's own rows come after the locked ones. drift_low and drift_high trim at -40 C and read at 85 C with the code held (second review, case 1). swing_clock_low and swing_clock_high read the held swing at ss_hot with the clock amplitudes that 0.2 and 1 Vpp inputs give into the drawn core (core45_tt at ss_hot on the extraction). The swing's sigma over the 20 samples is 8 to 10 mV at every corner (signoff sim's mismatch summary of the swing bench). idle_static holds the core still with no input at every corner, so OUT does not run free. The three planted faults are caught: fault_replica_load by swing_high, fault_strongarm_inputs by swing_low, and fault_layout_cross by lvs.
+The project's own rows come after the locked ones. drift_low and drift_high trim at -40 C and read at 85 C with the code held (second review, case 1). swing_clock_low and swing_clock_high read the held swing at ss_hot with the clock amplitudes that 0.2 and 1 Vpp inputs give into the drawn core (core45_tt at ss_hot on the extraction). drift_high and swing_clock_low hold by less than a millivolt (design notes, "Tail headroom on the drawn core"). The swing's sigma over the 20 samples is 8 to 10 mV at every corner (signoff sim's mismatch summary of the swing bench). idle_static holds the core still with no input at every corner, so OUT does not run free. The SAR's slacks come from the stock flow at its slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty with a 5% derate. The five planted faults are caught: fault_replica_load by swing_high, fault_replica_load_model by model_swing (the model's swing moves from 397.5 to 444.1 mV at tt), fault_strongarm_inputs by swing_low, fault_sar_polarity by sar_bench, and fault_layout_cross by lvs.
 
 The drawn core passes DRC, LVS and extraction in `signoff/core45.toml`, and its row core_divide reads 1.5e-05, 2.75e-05, 3.75e-05 and 5e-06 input periods at tt, ss_cold, ss_hot and ff_cold (limit 0.25). Its area is 4715.6 um2 (core45.area_um2 from lvs, 90.0 x 52.0 um with the guard ring), with 474.9 fF of wiring.
 
@@ -53,7 +58,7 @@ The drawn core passes DRC, LVS and extraction in `signoff/core45.toml`, and its 
 
 ## Setting up and testing
 
-The project needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Magic, Netgen, KLayout and the SKY130 PDK under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs `signoff`, the project's sign-off tool, on the PATH, with ngspice (with d_cosim's ivlng), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Magic, Netgen, KLayout and the SKY130 PDK under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine, these two commands install the packages and run the whole check:
 
@@ -66,15 +71,30 @@ make test
 
 While you design, run one bench at one corner, for example `make swing CORNER=ss_hot` or `make sim BENCH=bias_dac CORNER=tt`. `make drift` trims the swing at the cold end of the temperature range and reads it at the hot end with the code held.
 
+These runs are outside CI, and their results are recorded in `doc/design_notes.rst`:
+
+| Target | What it runs |
+|---|---|
+| `make sar`, `make sar_reset`, `make flow` | the SAR's testbench, reset test and OpenROAD flow alone |
+| `make calibration_vref` | the calibration bench with VREF moved 4 mV either way, at every corner |
+| `make startup_calibration CORNER=tt` | the whole prescaler from reset through calibration into division, 9 to 20 CPU minutes |
+| `make model_sequence`, `model_phase`, `model_ripple`, `model_sensitivity` | the model's long MC sequence, MC at every phase, supply ripple and sensitivity sweeps |
+| `python3 scripts/sensitivity_sweep.py`, `scripts/swing_temperature.py`, `scripts/supply_current_code.py` | the datasheet's sweeps; `scripts/plots.py` draws them (it needs matplotlib) |
+
 ## Benches
 
 | Bench | What it runs | CPU minutes a run |
 |---|---|---|
-| divide | the whole prescaler: trim sweep, one OUT period with MC high and one with MC low, supply current | 3.3 (4.2 at most); seven runs, 23 in all |
-| sensitivity | the divide deck at 0.2 and 0.1 Vpp | 3.9; two runs, 7.8 in all |
-| swing | bias, strongarm, an idle input buffer for the clock level, core45, toggle and converter: trim search through the comparator, held swing with the clock stopped in each phase | 0.35; 205 runs with the mismatch samples, 72 in all |
-| ripple | two whole prescalers, on a clean and a rippled supply, at ss_hot, reading B0's and OUT's edges | 7.9 |
-| noinput | the whole prescaler with its inputs terminated and no signal | 1.6; five runs, 7.8 in all |
+| divide | the whole prescaler: trim sweep, one OUT period with MC high and one with MC low, supply current | 3.5 (4.7 at most); seven runs, 24 in all |
+| sensitivity | the divide deck at 0.2 and 0.1 Vpp | 3.2; two runs, 6.4 in all |
+| swing | bias, strongarm, an idle input buffer for the clock level, core45, toggle and converter: trim search through the comparator, held swing with the clock stopped in each phase | 0.33; 205 runs with the mismatch samples, 68 in all |
+| ripple | two whole prescalers, on a clean and a rippled supply, at ss_hot, reading B0's and OUT's edges | 7.1 |
+| noinput | the whole prescaler with its inputs terminated and no signal | 1.4; five runs, 6.8 in all |
+| calibration | the SAR in Icarus through d_cosim with bias and strongarm, then a code sweep in the same transient | 0.18; five runs, 0.9 in all |
+| model | block decks for the model's parameters, the drawn core's fmax and the model's (up to two ngspice runs at once) | 2.2 to 2.8; five runs, 10 to 14 in all |
+| sar_bench, sar_reset | the SAR's testbench and reset test in Icarus | 0.02 each |
+| sar_flow | the SAR through the stock OpenROAD flow | 1.1 to 1.5 |
+| startup_calibration | the whole prescaler from reset through calibration into division (no row) | 9 at tt, about 20 at ss_cold and ff_cold |
 | core45_divide | the drawn core alone from a 2.5 GHz clock at the input buffer's level, toggle as load (signoff/core45.toml) | 0.35 extracted, 0.08 schematic |
 | retime_tt | retime's setup and hold margins on B0 | 0.4 |
 | cml_latch_tt, cml_latch_hold, cml_latch_or_steer, inbuf_ac | one block each (`make sim`) | 0.02 each |
@@ -84,7 +104,7 @@ While you design, run one bench at one corner, for example `make swing CORNER=ss
 | conv_tt | toggle, converter and counter from a CML driver | 0.95 |
 | cml2cmos_ripple | the converter, clean and rippled | 0.15 |
 
-The CPU minutes are the times of single-threaded ngspice runs with the core extracted, from the run folders of the CI run above (8 runs at once on 8 cores). core45_divide and retime_tt come from `signoff sim` runs. That `.ci/run` took 17.8 minutes of wall time and about 120 CPU minutes, of which `signoff run signoff/core45.toml` took under a minute. `signoff run` runs only the benches that a row uses; the other block benches run with `make sim BENCH=... CORNER=...`.
+The CPU minutes are the wall times of the single-threaded ngspice runs in the run folders of the CI run above (8 runs at once on 8 cores), and for model and sar_flow the CPU times measured in their own runs. core45_divide and retime_tt come from `signoff sim` runs. That `.ci/run` took 22.2 minutes of wall time, of which the planted faults took 4.5 minutes and `signoff run signoff/core45.toml` under a minute. `signoff run` runs only the benches that a row uses; the other block benches run with `make sim BENCH=... CORNER=...`.
 
 ## Files
 
@@ -95,5 +115,9 @@ The CPU minutes are the times of single-threaded ngspice runs with the core extr
 | `signoff/` | the two configurations, the locked limits (unchanged copies of the lock) and the pending list |
 | `layout/` | the Magic Tcl script that draws the 4/5 core |
 | `tests/` | tests of `benches/measure.py`, and the planted faults (`tests/faults/`) |
-| `scripts/` | the drift run, and the layout picture (`make layout_png`) |
-| `doc/` | the design review table, the design notes and the layout picture |
+| `rtl/` | the calibration SAR in SystemVerilog |
+| `tb/` | the SAR's testbench, its reset test and the d_cosim wrapper |
+| `flow/` | the SAR through the stock OpenROAD flow (`make flow`) |
+| `model/` | the real-number model and its SystemVerilog benches |
+| `scripts/` | the drift run, the model bench and its long runs, the start-up run, the datasheet's sweeps and plots, the area estimate and the layout picture |
+| `doc/` | the datasheet, the design review table, the design notes, the plots, and the sweeps' results in `doc/data/` (generated by the scripts named in each file) |
