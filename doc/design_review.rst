@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - serious
      - A patch to a drawn block's netlist never reaches its extracted view, so a circuit fault there has no check.
      - core45 gets its own configuration of kind analog with the layout fault. Circuit faults go into blocks that stay schematic.
-     - signoff/core45.toml (CI): drc, lvs, pex and core_divide pass, and the planted crossed hold pair (fault_layout_cross) fails lvs. The circuit faults fault_replica_load and fault_strongarm_inputs sit in cells/bias.spice and cells/strongarm.spice, which stay schematic, and are caught by swing_high and swing_low.
+     - signoff/core45.toml (CI): drc, lvs, pex and core_divide pass, and the planted crossed hold pair (fault_layout_cross) fails lvs. The circuit faults fault_replica_load and fault_strongarm_inputs sit in cells/bias.spice and cells/strongarm.spice, which stay schematic, and are caught by swing_high and swing_low. fault_replica_load also moves the model's calibrated swing from 397.5 to 444.1 mV at tt (row model_swing), and fault_sar_polarity fails sar_bench (CI of ee62832).
    * - DR6
      - serious
      - Slow transistors with low passives at -40 C need about 1.21 Inom, and tails in triode would pin the code at 31.
