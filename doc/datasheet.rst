@@ -188,7 +188,8 @@ The prescaler divides during calibration, but its latch swing follows the code
 steps, so you should not use OUT until DONE is high. Recalibrate after a
 temperature change of 50 C. A code trimmed at -40 C and read at 85 C still keeps
 the swing within 360 to 440 mV over 20 mismatch samples (rows drift_low and
-drift_high), but with less than a millivolt to spare at ss.
+drift_high), but with less than a millivolt to spare at ss, and one sample
+exceeds 440 mV by 1.1 mV at the sf crossing (see Open items).
 
 Supply current
 --------------
@@ -242,6 +243,9 @@ Open items
 ----------
 
 signoff/pending lists what is not met. Today that is the stretch rows at 0.1 Vpp
-(sensitivity_100mv_128 and _129), with three recorded attempts. The model's supply
+(sensitivity_100mv_128 and _129), with three recorded attempts, and the held swing
+trimmed at -40 C and read at 85 C at the crossing of sf transistors with high
+passives at 1.62 V, where one of 20 samples reads 441.1 mV (extracted, run outside
+CI, build/hr/x). The model's supply
 sensitivity is about half the transistors' (5.55 ps against 12.88 ps at ss_hot), so
 use the transistor figure above for ripple.

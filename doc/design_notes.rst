@@ -1733,3 +1733,31 @@ Vpp    0.14  0.07  0.10  0.14  0.14  0.20  0.30  0.30  0.50  1.0
 At 5.5 GHz no amplitude up to 1 Vpp divides. At 0.5 GHz and 0.1 Vpp the core
 counts 1.4 and 2 input periods instead of 4 and 5: near its crossing the slow clock
 lets the core run free, as it does near 1.9 GHz with the clock held at the crossing.
+
+Crossings on the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the 14 um clock pairs, the three crossings that are not corners of the
+configuration were run again with the core extracted, from a scratch copy of the
+configuration with them added as corners (build/hr/x). swing ran with 20 samples,
+noinput and divide without mismatch.
+
+==========================  ===============  ===============  ===============
+Figure                      ss_lowres_cold   ff_highres_hot   sf_highres_hot
+==========================  ===============  ===============  ===============
+trim codes                  21 to 25         6 to 8           6 to 8
+tail_headroom (V)           0.163            0.311            0.309
+swing, 20 samples (mV)      380.4 to 426.4   385.2 to 433.4   383.6 to 431.3
+drift, 20 samples (mV)      383.4 to 428.4   387.3 to 438.0   386.5 to 441.1
+swing_clock low/high (mV)   366.5 / 435.0    365.4 / 436.3    366.4 / 434.0
+idle_static                 0                0                0
+divide, 2.5 and 3 GHz       128 / 129        128 / 129        128 / 129
+supply current (mA)         11.25            8.52             8.50
+==========================  ===============  ===============  ===============
+
+drift_high misses at sf_highres_hot: trimmed at -40 C with sf transistors and
+high passives at 1.62 V, and read at 85 C, sample 12 reads 441.1 mV against at
+most 440 mV. It is the same sample that sets drift_high at ss_cold (439.7 mV). The
+wider clock pairs raised the top of the spread by about 8 mV, and the low end of
+swing_clock_low leaves no room to trim the whole spread down. The case is listed
+in signoff/pending. No attempt to mend it has been made yet.

@@ -48,7 +48,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit ee62
 | idle_static (Q2 crossings with no input) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | model_swing (model's swing at its trim code) | 360 to 440 mV | 397.5 | 402.8 | 399.6 | 401.5 | 399.7 | met |
 
-The project's own rows come after the locked ones. drift_low and drift_high trim at -40 C and read at 85 C with the code held (second review, case 1). swing_clock_low and swing_clock_high read the held swing at ss_hot with the clock amplitudes that 0.2 and 1 Vpp inputs give into the drawn core (core45_tt at ss_hot on the extraction). drift_high and swing_clock_low hold by less than a millivolt (design notes, "Tail headroom on the drawn core"). The swing's sigma over the 20 samples is 8 to 10 mV at every corner (signoff sim's mismatch summary of the swing bench). idle_static holds the core still with no input at every corner, so OUT does not run free. The SAR's slacks come from the stock flow at its slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty with a 5% derate. The five planted faults are caught: fault_replica_load by swing_high, fault_replica_load_model by model_swing (the model's swing moves from 397.5 to 444.1 mV at tt), fault_strongarm_inputs by swing_low, fault_sar_polarity by sar_bench, and fault_layout_cross by lvs.
+The project's own rows come after the locked ones. drift_low and drift_high trim at -40 C and read at 85 C with the code held (second review, case 1). swing_clock_low and swing_clock_high read the held swing at ss_hot with the clock amplitudes that 0.2 and 1 Vpp inputs give into the drawn core (core45_tt at ss_hot on the extraction). drift_high and swing_clock_low hold by less than a millivolt (design notes, "Tail headroom on the drawn core"), and drift_high misses by 1.1 mV at the crossing sf_highres_hot, run outside CI (design notes, "Crossings on the drawn core", and signoff/pending). The swing's sigma over the 20 samples is 8 to 10 mV at every corner (signoff sim's mismatch summary of the swing bench). idle_static holds the core still with no input at every corner, so OUT does not run free. The SAR's slacks come from the stock flow at its slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty with a 5% derate. The five planted faults are caught: fault_replica_load by swing_high, fault_replica_load_model by model_swing (the model's swing moves from 397.5 to 444.1 mV at tt), fault_strongarm_inputs by swing_low, fault_sar_polarity by sar_bench, and fault_layout_cross by lvs.
 
 The drawn core passes DRC, LVS and extraction in `signoff/core45.toml`, and its row core_divide reads 1.5e-05, 2.75e-05, 3.75e-05 and 5e-06 input periods at tt, ss_cold, ss_hot and ff_cold (limit 0.25). Its area is 4715.6 um2 (core45.area_um2 from lvs, 90.0 x 52.0 um with the guard ring), with 474.9 fF of wiring.
 
