@@ -100,12 +100,17 @@ def logic_level(volts, vdd, name):
     raise BenchError(f"{name} at {volts:.3f} V is not at a logic level")
 
 
+def read_code(text, vdd):
+    # read the SAR's CODE pins as a number
+    bits = [logic_level(volts, vdd, "CODE") for volts in value(text, "code_v")]
+    return int("".join(str(bit) for bit in bits), 2)
+
+
 def measure(text, vdd):
     time_ns = value(text, "time_ns")[0]
 
     # read the SAR's code, with CAL low once it is done
-    bits = [logic_level(volts, vdd, "CODE") for volts in value(text, "code_v")]
-    sar_code = int("".join(str(bit) for bit in bits), 2)
+    sar_code = read_code(text, vdd)
     if logic_level(value(text, "cal_v")[0], vdd, "CAL") != 0:
         raise BenchError("CAL is still high after the search")
 
@@ -145,24 +150,29 @@ def measure(text, vdd):
     }
 
 
-def main():
+def run(deck, what, measure_run, log=log):
+    # compile the SAR, simulate the deck with it and print the figures that measure_run takes from the run
     root = os.getcwd()
     run_dir = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    params = deck_params(root, DECK)
     try:
+        params = deck_params(root, deck)
         log(f"compiling the SAR into {run_dir}")
         compile_logic(root, run_dir)
-        deck = write_deck(root, run_dir, DECK, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], params)
-        log(f"running ngspice at {os.environ.get('SIGNOFF_CORNER', '?')}")
-        text = run_ngspice(run_dir, deck)
-        figures = measure(text, vdd)
+        path = write_deck(root, run_dir, deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], params)
+        log(f"running {what} at {os.environ.get('SIGNOFF_CORNER', '?')}")
+        text = run_ngspice(run_dir, path)
+        figures = measure_run(text, run_dir, params, vdd)
     except (BenchError, OSError, KeyError, ValueError) as error:
         log(f"failed: {error}")
         return 1
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")
     return 0
+
+
+def main():
+    return run(DECK, "ngspice", lambda text, run_dir, params, vdd: measure(text, vdd))
 
 
 if __name__ == "__main__":

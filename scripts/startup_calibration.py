@@ -6,7 +6,7 @@ import sys
 import numpy
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
-from calibration import BenchError, compile_logic, deck_params, logic_level, run_ngspice, value, write_deck  # noqa: E402
+from calibration import BenchError, read_code, run, value  # noqa: E402
 
 DECK = "benches/startup_calibration.sp"
 COLUMNS = ["time", "out", "mc", "clk", "done", "vmid", "vrep", "vdd_pin", "vbn", "cmp"]
@@ -44,9 +44,7 @@ def kick(waves, edges, name):
 
 
 def measure(text, waves, vdd, fin):
-    figures = {"time_ns": value(text, "time_ns")[0]}
-    bits = [logic_level(volts, vdd, "CODE") for volts in value(text, "code_v")]
-    figures["sar_code"] = int("".join(str(bit) for bit in bits), 2)
+    figures = {"time_ns": value(text, "time_ns")[0], "sar_code": read_code(text, vdd)}
     t_done = rising(waves["time"], waves["done"], vdd / 2)
     if len(t_done) != 1:
         raise BenchError(f"DONE rose {len(t_done)} times")
@@ -86,25 +84,13 @@ def measure(text, waves, vdd, fin):
     return figures
 
 
-def main():
-    root = os.getcwd()
-    run_dir = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    params = deck_params(root, DECK)
+def measure_run(text, run_dir, params, vdd):
     fin = float(params.get("fin", 2.5e9))
-    try:
-        log(f"compiling the SAR into {run_dir}")
-        compile_logic(root, run_dir)
-        deck = write_deck(root, run_dir, DECK, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], params)
-        log(f"running the whole prescaler at {os.environ.get('SIGNOFF_CORNER', '?')}")
-        text = run_ngspice(run_dir, deck)
-        figures = measure(text, read_waves(os.path.join(run_dir, "startup.txt")), vdd, fin)
-    except (BenchError, OSError, KeyError, ValueError) as error:
-        log(f"failed: {error}")
-        return 1
-    for name, number in figures.items():
-        print(f"{name} = {number:.6g}")
-    return 0
+    return measure(text, read_waves(os.path.join(run_dir, "startup.txt")), vdd, fin)
+
+
+def main():
+    return run(DECK, "the whole prescaler", measure_run, log)
 
 
 if __name__ == "__main__":
