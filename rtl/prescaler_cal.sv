@@ -11,11 +11,25 @@ module prescaler_cal (
     output logic       DONE
 );
 
+    logic [1:0] reset_sync;
+    logic       reset_n;
     logic [4:0] trial_bit;
     logic       compare;
 
+    // Synchronise the release of reset
+    // RST_N clears both flops at once but leaves them through two CLK edges, so the first flop
+    // can go metastable on a release near an edge and has a whole period to settle.
     always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+        if (!RST_N)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
             CODE      <= 5'b10000;
             trial_bit <= 5'b10000;
             compare   <= 1'b0;

@@ -6,7 +6,9 @@ module sar_bench;
 
     localparam real PERIOD_NS = 20.0;
     localparam real DONE_LIMIT_NS = 1000.0;
-    localparam int DONE_EDGES = 11;
+    localparam int SYNC_EDGES = 2;
+    localparam int SEARCH_EDGES = 11;
+    localparam int DONE_EDGES = SYNC_EDGES + SEARCH_EDGES;
     localparam int EDGES_AFTER_DONE = 3;
     localparam real TARGET_MV = 400.0;
     localparam real COMPARATOR_DELAY_NS = 0.5;
@@ -135,9 +137,10 @@ module sar_bench;
             @(posedge CLK);
             seen = CMP;
 
-            // Decide a bit on every odd edge from the third, then set the next one
-            if (edge_count >= 3 && edge_count <= DONE_EDGES && edge_count % 2 == 1) begin
-                bit_index = 4 - (edge_count - 3) / 2;
+            // Decide a bit on every other edge from the third of the search, then set the next one
+            if (edge_count >= SYNC_EDGES + 3 && edge_count <= DONE_EDGES
+                    && (edge_count - SYNC_EDGES) % 2 == 1) begin
+                bit_index = 4 - (edge_count - SYNC_EDGES - 3) / 2;
                 if (seen !== 1'b1)
                     reference[bit_index] = 1'b0;
                 if (bit_index > 0)
@@ -147,8 +150,9 @@ module sar_bench;
             #1;
             if (CODE !== reference)
                 fail($sformatf("edge %0d: CODE %b, expected %b", edge_count, CODE, reference));
-            if (CAL !== (edge_count < DONE_EDGES))
-                fail($sformatf("edge %0d: CAL %b, expected %b", edge_count, CAL, edge_count < DONE_EDGES));
+            if (CAL !== (edge_count > SYNC_EDGES && edge_count < DONE_EDGES))
+                fail($sformatf("edge %0d: CAL %b, expected %b", edge_count, CAL,
+                               edge_count > SYNC_EDGES && edge_count < DONE_EDGES));
             if (DONE !== (edge_count >= DONE_EDGES))
                 fail($sformatf("edge %0d: DONE %b, expected %b", edge_count, DONE, edge_count >= DONE_EDGES));
             if (DONE === 1'b1 && done_edge == 0) begin

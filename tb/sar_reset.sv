@@ -7,7 +7,9 @@ module sar_reset;
     localparam real PERIOD_NS = 20.0;
     localparam real TARGET_MV = 400.0;
     localparam real THRESHOLD_CODE = 13.4;
-    localparam int SEARCH_EDGES = 16;
+    localparam int EXPECTED_CODE = 13;
+    localparam int SYNC_EDGES = 2;
+    localparam int SEARCH_EDGES = 11;
     localparam int REPORTED = 10;
 
     logic       CLK = 1'bx;
@@ -39,7 +41,7 @@ module sar_reset;
 
     // Count unknown output bits from reset on
     bit counting = 1'b0;
-    int unknown_outputs = 0;
+    int unknown_bits = 0;
     int samples = 0;
 
     task automatic sample();
@@ -52,17 +54,99 @@ module sar_reset;
                 unknown++;
         samples++;
         if (unknown > 0) begin
-            if (unknown_outputs < REPORTED)
+            if (unknown_bits < REPORTED)
                 $display("UNKNOWN t = %0.1f ns: CODE %b CAL %b DONE %b", $realtime, CODE, CAL, DONE);
-            unknown_outputs += unknown;
+            unknown_bits += unknown;
         end
     endtask
 
     always #0.5 if (counting) sample();
     always @(CODE, CAL, DONE) if (counting) sample();
 
+    // Count wrong states
+    int    wrong_states = 0;
+    int    releases = 0;
+    string case_name = "";
+
+    task automatic wrong(input string message);
+        if (wrong_states < REPORTED)
+            $display("WRONG %s, t = %0.3f ns: %s", case_name, $realtime, message);
+        wrong_states++;
+    endtask
+
+    // Check the state that reset gives at once, without a clock edge
+    task automatic check_idle(input string where);
+        if (CODE !== 5'b10000 || CAL !== 1'b0 || DONE !== 1'b0)
+            wrong($sformatf("%s: CODE %b CAL %b DONE %b, expected 10000 0 0", where, CODE, CAL, DONE));
+    endtask
+
+    // Follow the synchroniser and the search from a release of reset
+    // Zero-delay RTL has no metastability, so a release on the very edge reaches the SAR after
+    // either two or three edges, depending on the order of events. Both are accepted.
+    task automatic check_search(input real release_ns);
+        real cal_ns;
+        real latency_ns;
+        int  edges;
+
+        releases++;
+
+        // Hold the first code until CAL rises
+        cal_ns = -1.0;
+        edges = 0;
+        while (cal_ns < 0.0 && edges < SYNC_EDGES + 3) begin
+            @(posedge CLK);
+            edges++;
+            #1;
+            if (CAL === 1'b1)
+                cal_ns = $realtime - 1.0;
+            if (CODE !== 5'b10000 || DONE !== 1'b0)
+                wrong($sformatf("edge %0d after release: CODE %b DONE %b, expected 10000 0",
+                                edges, CODE, DONE));
+        end
+        if (cal_ns < 0.0) begin
+            wrong($sformatf("CAL still %b %0d edges after release", CAL, edges));
+            return;
+        end
+
+        // Check the time from release to the edge that raises CAL
+        latency_ns = cal_ns - release_ns;
+        if (latency_ns < SYNC_EDGES * PERIOD_NS - 0.001 || latency_ns > (SYNC_EDGES + 1) * PERIOD_NS + 0.001)
+            wrong($sformatf("CAL rose %0.3f ns after release, expected %0.1f to %0.1f ns", latency_ns,
+                            SYNC_EDGES * PERIOD_NS, (SYNC_EDGES + 1) * PERIOD_NS));
+
+        // Keep CAL high until DONE rises on the last edge of the search
+        for (int search_edge = 2; search_edge <= SEARCH_EDGES + 2; search_edge++) begin
+            @(posedge CLK);
+            #1;
+            if (CAL !== (search_edge < SEARCH_EDGES) || DONE !== (search_edge >= SEARCH_EDGES))
+                wrong($sformatf("search edge %0d: CAL %b DONE %b, expected %b %b", search_edge, CAL, DONE,
+                                search_edge < SEARCH_EDGES, search_edge >= SEARCH_EDGES));
+        end
+        if (CODE !== EXPECTED_CODE[4:0])
+            wrong($sformatf("final CODE %0d, expected %0d", CODE, EXPECTED_CODE));
+    endtask
+
+    // Release reset at an offset from a rising edge, then assert it again at the same phase
+    task automatic release_at(input real offset_ns);
+        real release_ns;
+        case_name = $sformatf("release %0.3f ns from an edge", offset_ns);
+
+        @(posedge CLK);
+        #(PERIOD_NS + offset_ns) RST_N = 1'b1;
+        release_ns = $realtime;
+        check_search(release_ns);
+
+        @(posedge CLK);
+        #(PERIOD_NS + offset_ns) RST_N = 1'b0;
+        #0.5 check_idle("reset asserted");
+        repeat (2) @(posedge CLK);
+    endtask
+
+    real offsets[$];
+    real near_edge_ns[12] = '{-0.2, -0.1, -0.05, -0.02, -0.01, -0.001, 0.001, 0.01, 0.02, 0.05, 0.1, 0.2};
+
     initial begin
-        $display("sar_reset: inputs unknown, then reset and a whole search");
+        $display("sar_reset: inputs unknown, then reset released at every phase of CLK");
 
         // Start with the clock, reset and comparator unknown
         #5 CLK = 1'b0;
@@ -79,31 +163,44 @@ module sar_reset;
         #3 RST_N = 1'b0;
         $display("sar_reset: reset asserted at %0.1f ns with CLK %b CMP %b", $realtime, CLK, CMP);
         #0.1 counting = 1'b1;
+        case_name = "first reset";
+        #0.4 check_idle("reset asserted");
         repeat (3) @(posedge CLK);
 
-        // Release reset and run the search past DONE
-        @(negedge CLK) #5 RST_N = 1'b1;
-        $display("sar_reset: reset released at %0.1f ns", $realtime);
-        repeat (SEARCH_EDGES) @(posedge CLK);
-        #(PERIOD_NS / 2.0);
-        $display("sar_reset: CODE %0d CAL %b DONE %b at %0.1f ns", CODE, CAL, DONE, $realtime);
-        if (DONE !== 1'b1)
-            $display("sar_reset: the search did not finish");
+        // Sweep the release across the period in 0.5 ns steps, and closely around the rising edge
+        for (int step = -20; step < 20; step++)
+            offsets.push_back(0.5 * step);
+        foreach (near_edge_ns[i])
+            offsets.push_back(near_edge_ns[i]);
+        foreach (offsets[i])
+            release_at(offsets[i]);
+        $display("sar_reset: released at %0d phases of CLK", offsets.size());
 
-        // Start a second search with a short pulse and cut it with reset
-        repeat (2) @(posedge CLK);
-        @(negedge CLK) #5 RST_N = 1'b0;
-        #5 RST_N = 1'b1;
-        repeat (7) @(posedge CLK);
-        #3 RST_N = 1'b0;
-        $display("sar_reset: second search cut at %0.1f ns", $realtime);
-        @(negedge CLK) #5 RST_N = 1'b1;
-        repeat (SEARCH_EDGES) @(posedge CLK);
-        #(PERIOD_NS / 2.0);
-        $display("sar_reset: CODE %0d CAL %b DONE %b after the second search", CODE, CAL, DONE);
+        // Cut the search with reset after each edge, then release 5 ns before an edge
+        for (int cut_edge = 1; cut_edge <= SYNC_EDGES + SEARCH_EDGES; cut_edge++) begin
+            case_name = $sformatf("cut after edge %0d", cut_edge);
+            @(negedge CLK) #5 RST_N = 1'b1;
+            repeat (cut_edge) @(posedge CLK);
+            #3 RST_N = 1'b0;
+            #0.5 check_idle("reset cutting the search");
+            @(negedge CLK) #5 RST_N = 1'b1;
+            check_search($realtime);
+            @(posedge CLK) #3 RST_N = 1'b0;
+        end
 
-        $display("sar_reset: %0d samples of 7 output bits", samples);
-        $display("unknown_outputs = %0d", unknown_outputs);
+        // Pulse reset for 1 ns across a rising edge in the middle of a search
+        case_name = "1 ns pulse across an edge";
+        @(negedge CLK) #5 RST_N = 1'b1;
+        repeat (SYNC_EDGES + 6) @(posedge CLK);
+        #(PERIOD_NS - 0.5) RST_N = 1'b0;
+        #0.5 check_idle("short reset pulse");
+        #0.5 RST_N = 1'b1;
+        check_search($realtime);
+
+        // Count wrong states into the figure, since it is the one that the sar_reset spec bars
+        $display("sar_reset: %0d releases, %0d wrong states, %0d unknown output bits in %0d samples",
+                 releases, wrong_states, unknown_bits, samples);
+        $display("unknown_outputs = %0d", unknown_bits + wrong_states);
         $finish;
     end
 
