@@ -9,11 +9,16 @@ set_clock_uncertainty 0.2 [get_clocks cal_clk]
 set_clock_transition 0.15 [get_clocks cal_clk]
 
 # Time the comparator and reset inputs
-# CMP comes from a comparator clocked by CAL_CLK itself, and RST_N has no synchroniser here,
-# so both are taken as changing right at the clock edge for hold, recovery and removal.
+# CMP comes from a comparator clocked by CAL_CLK itself, so it is taken as changing right at the
+# clock edge for hold.
 set_input_delay -max [expr {0.3 * $period}] -clock cal_clk [get_ports {CMP RST_N}]
 set_input_delay -min 0.0 -clock cal_clk [get_ports {CMP RST_N}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {CMP RST_N}]
+
+# Leave the release of RST_N untimed
+# RST_N is released at any phase of CAL_CLK and only clears the two synchroniser flops, whose
+# recovery and removal are left to the synchroniser. Its output to the SAR is timed as usual.
+set_false_path -from [get_ports RST_N]
 
 # Drive the DAC switches and the comparator's clock gate
 set_output_delay -max [expr {0.3 * $period}] -clock cal_clk [all_outputs]
