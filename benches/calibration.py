@@ -1,5 +1,6 @@
 """Calibration bench through d_cosim"""
 
+import math
 import os
 import re
 import subprocess
@@ -67,29 +68,54 @@ def write_deck(root, run_dir, deck, header, netlist, params):
     return path
 
 
-def run_ngspice(run_dir, deck):
-    # run in the folder that holds the compiled logic, with the start-up file that signoff gives
-    with open(os.path.join(run_dir, "run.log"), "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=output, stderr=subprocess.STDOUT)
-    with open(os.path.join(run_dir, "run.log")) as handle:
-        text = handle.read()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}, see {run_dir}/run.log")
+def read_log(path):
+    # read ngspice's output, and stop on any failure that it reports
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"cannot read the ngspice log {path}: {error}")
+    if not text.strip():
+        raise BenchError(f"the ngspice log {path} is empty")
+
     # accept a failed gmin stepping that a later stepping method completed
     recovered = re.search(r"stepping completed", text, re.IGNORECASE)
     for line in text.splitlines():
         if recovered and re.search(r"stepping failed", line, re.IGNORECASE):
             continue
         if re.search(r"\bfailed\b|^\s*error\b|timestep too small|singular matrix", line, re.IGNORECASE):
-            raise BenchError(f"ngspice: {line.strip()}")
+            raise BenchError(f"ngspice: {line.strip()} (in {path})")
     return text
 
 
-def value(text, name):
-    match = re.search(rf"^{name}\s*=\s*(.+)$", text, re.MULTILINE)
+def run_ngspice(run_dir, deck):
+    # run in the folder that holds the compiled logic, with the start-up file that signoff gives
+    path = os.path.join(run_dir, "run.log")
+    with open(path, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=output, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}, see {path}")
+    return read_log(path)
+
+
+def number(field, what):
+    try:
+        result = float(field)
+    except ValueError:
+        raise BenchError(f"{what} reads '{field}', not a number")
+    if not math.isfinite(result):
+        raise BenchError(f"{what} reads '{field}'")
+    return result
+
+
+def value(text, name, count=None):
+    match = re.search(rf"^{name}\s*=(.*)$", text, re.MULTILINE)
     if not match:
         raise BenchError(f"no {name} in the log")
-    return [float(field) for field in match.group(1).split()]
+    fields = match.group(1).split()
+    if not fields or (count is not None and len(fields) != count):
+        raise BenchError(f"{name} has {len(fields)} values in the log, expected {count or 'one or more'}")
+    return [number(field, name) for field in fields]
 
 
 def logic_level(volts, vdd, name):
@@ -102,22 +128,27 @@ def logic_level(volts, vdd, name):
 
 def read_code(text, vdd):
     # read the SAR's CODE pins as a number
-    bits = [logic_level(volts, vdd, "CODE") for volts in value(text, "code_v")]
+    bits = [logic_level(volts, vdd, "CODE") for volts in value(text, "code_v", 5)]
     return int("".join(str(bit) for bit in bits), 2)
 
 
 def measure(text, vdd):
-    time_ns = value(text, "time_ns")[0]
+    time_ns = value(text, "time_ns", 1)[0]
+    if time_ns <= 0:
+        raise BenchError(f"time_ns is {time_ns:g}, so DONE did not rise after the release of reset")
 
     # read the SAR's code, with CAL low once it is done
     sar_code = read_code(text, vdd)
-    if logic_level(value(text, "cal_v")[0], vdd, "CAL") != 0:
+    if logic_level(value(text, "cal_v", 1)[0], vdd, "CAL") != 0:
         raise BenchError("CAL is still high after the search")
 
     # collect the sweep's swing against code
     sweep = {}
     for match in re.finditer(r"^sweep (\d+) (\S+) (\S+)$", text, re.MULTILINE):
-        sweep[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
+        code = int(match.group(1))
+        if code in sweep:
+            raise BenchError(f"the sweep printed code {code} twice")
+        sweep[code] = (number(match.group(2), f"sweep code {code}"), number(match.group(3), f"sweep code {code}"))
     if sorted(sweep) != list(range(32)):
         raise BenchError(f"the sweep printed {len(sweep)} of 32 codes")
     swing = [sweep[code][0] for code in range(32)]
