@@ -148,6 +148,21 @@ bodies, scaled by the drawn core's ratio of layout area to device area (5.86),
 plus the MIM capacitors and the standard cells' footprints
 (scripts/area_estimate.py, doc/data/area_estimate.csv).
 
+The drawn core's outline is 90.0 um by 52.0 um with the ring. Its wiring comes from
+``signoff run signoff/core45.toml`` with 12 um clock pairs (build/signoff/core45, log
+build/layout_work/run55_full.log).
+
+=================================  ============
+Figure                             Value
+=================================  ============
+core45.area_um2                    4715.6
+core45.wiring_fF (all nets)        474.9
+CKP, CKN wiring                    21.0, 22.9 fF
+CKP to CKN                         3.6 fF
+latch outputs, wiring              12.7 to 27.8 fF
+VBN wiring                         47.9 fF
+=================================  ============
+
 .. image:: core45_layout.png
    :width: 480
 
@@ -171,6 +186,37 @@ above CKN, so the core stays still and OUT does not run free. The noinput bench
 counts no Q2 crossing at any corner (row idle_static, extracted). OUT then holds
 its last level.
 
+On the schematic, noinput (inputs terminated in 100 ohm, trimmed as divide does, Q2
+and OUT crossings counted from 5 to 35 ns) gives the figures below (build/retime/run33
+and run39).
+
+==================  ============  ==========  ===========  ===========  ========
+Corner              gate offset   clock at    q2_toggles   out_toggles  run
+                    (mV)          rest (mV)
+==================  ============  ==========  ===========  ===========  ========
+tt                  34.8          196         0            0            run33
+ss_cold             32.3          222         0            0            run33
+ss_hot              32.0          183         0            0            run33
+ff_cold             37.6          190         0            0            run33
+ss_lowres_cold      32.5          206         0            0            run39
+fs_lowres_cold      31.6          186         0            0            run39
+ff_highres_hot      30.3          136         0            0            run39
+sf_highres_hot      31.1          164         0            0            run39
+==================  ============  ==========  ===========  ===========  ========
+
+The offset's margin was read on the schematic by taking an ideal 2.5 to 20 mV back
+off it (build/retime/run29 and run41). The crossings with fast nfets at 1.62 V and
+85 C keep only 2.5 to 5 mV.
+
+===============  ===============  ==========================
+Corner           core holds at    core runs at
+===============  ===============  ==========================
+tt               19.8 mV          14.8 mV
+ss_hot           22.0 mV          17.0 mV
+ff_highres_hot   30.3 mV          27.8 mV
+sf_highres_hot   28.6 mV          26.1 mV
+===============  ===============  ==========================
+
 Calibration
 -----------
 
@@ -190,6 +236,61 @@ temperature change of 50 C. A code trimmed at -40 C and read at 85 C still keeps
 the swing within 360 to 440 mV over 20 mismatch samples (rows drift_low and
 drift_high), but with less than a millivolt to spare at ss, and one sample
 exceeds 440 mV by 1.1 mV at the sf crossing (see Open items).
+
+The calibration bench runs the SAR through d_cosim with the bias block and the
+comparator as transistors (schematic with logic, build/cal/run15). The tie margin is
+how much farther from 400 mV the second-nearest code lies than the nearest (0 is an
+exact tie).
+
+==============  =========  ========  ==========  ===========  ======
+Corner          time (ns)  SAR code  sweep code  tie margin   LSB
+                                                 (LSB)        (mV)
+==============  =========  ========  ==========  ===========  ======
+tt              205.4      12        12          0.89         9.06
+ss_cold         205.4      10        10          0.21         9.24
+ss_hot          205.4      9         9           0.56         9.41
+ff_cold         205.4      17        17          0.50         8.09
+fs_lowres_cold  205.4      23        23          0.77         6.98
+==============  =========  ========  ==========  ===========  ======
+
+The crossings ss_lowres_cold, ff_highres_hot and sf_highres_hot give code error 0 as
+well (build/cal/run04_*). With VREF moved 4 mV either way (build/cal/run06_vref) the
+SAR's code moves by one at tt, ss_cold, ff_cold and fs_lowres_cold and stays within
+one code of the sweep's everywhere.
+
+The start-up run (``make startup_calibration``) starts the whole prescaler with the
+core extracted from its operating point at code 10000, with the input at 2.5 GHz and
+0.5 Vpp and CAL_CLK running throughout, and drops MC at the second OUT edge after
+DONE (build/cal/run11_startup_tt, ss_hot and fs_lowres_cold, run13_startup_ff_cold
+and run14_startup_ss_cold). The prescaler divides through the whole search, code steps
+included.
+
+==========================================  =======  =======  =======  =======  ==============
+Figure                                      tt       ss_cold  ss_hot   ff_cold  fs_lowres_cold
+==========================================  =======  =======  =======  =======  ==============
+SAR code                                    12       10       9        17       23
+first OUT rising edge (ns)                  22.80    19.26    22.89    22.31    22.79
+OUT periods with MC high (input periods)    128.0    128.0    128.0    128.0    128.0
+OUT period after MC falls                   129.00   129.00   129.00   129.00   129.00
+VMID p-p at the comparator's edges (mV)     5.11     4.68     4.45     5.85     5.47
+VMID p-p at the same edges, dividing (mV)   5.23     4.57     4.64     5.64     5.86
+VREP p-p at the comparator's edges (mV)     18.3     14.4     13.9     23.8     15.9
+supply current while dividing (mA)          9.69     8.73     8.45     11.57    11.07
+==========================================  =======  =======  =======  =======  ==============
+
+The SAR's own checks use the stock sky130hd flow at 50 MHz with a 5% derate, timed
+with the ss_100C_1v60 and ff_n40C_1v95 Liberty (37 cells, 13 of them flip-flops).
+
+===============================  ====================================  =================
+Check                            Result                                Run
+===============================  ====================================  =================
+sar_bench                        0 failures in 192 searches, DONE      build/sar/run09
+                                 213 ns after release at most
+sar_reset                        0 unknown output bits                 build/sar/run08
+sar_flow, routing                0 DRC, 0 antenna violations           build/sar/run07
+sar_flow, slow corner            setup 10.10 ns, hold 0.73 ns          build/sar/run07
+sar_flow, fast corner            setup 12.44 ns, hold 0.096 ns         build/sar/run07
+===============================  ====================================  =================
 
 Supply current
 --------------
@@ -222,6 +323,354 @@ StrongARM comparator regenerate by design and are reset by their clocks. The
 calibration is a discrete search of 5 steps, not a continuous loop. None of these
 needs a stability or start-up check.
 
+Block characterisation
+----------------------
+
+The tables below come from block benches and ``signoff sim`` runs outside CI. Each
+names its runs, which are folders under build/, and its source: the schematic with
+estimated wire loads, the extracted 4/5 core, or the model. Several were taken on
+earlier sizes of the design, as the text above each table says, and there the
+electrical characteristics give the present figures.
+
+Input buffer and 4/5 core
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+core45_tt runs the input buffer and the 4/5 core for 52 input periods with a 2 ps
+step, with VBN made by a bench current. The first table is the schematic at the first
+landing's sizes (32 um tails, 12 um clock pairs). At tt the bench current is 0.5 mA.
+At ss_hot 0.43 mA stands in for the trim code, which holds I x R at 400 mV for the
+1.16 kohm load unit of that corner. The held swing is read in the running core an
+eighth of a period before each latch leaves its hold, and it is lowest in the OR
+masters at ss_hot.
+
+=====================================  ========  ========  =======
+Figure (core45_tt)                     tt        tt        ss_hot
+                                       0.5 Vpp   0.2 Vpp   0.5 Vpp
+=====================================  ========  ========  =======
+Q2 period with M low (input periods)   4.00      4.00      4.00
+Q2 period with M high (input periods)  5.00      5.00      5.00
+core45 supply current (mA)             2.48      2.44      2.01
+inbuf supply current (mA)              2.13      2.12      1.77
+clock common mode below VDD (V)        0.735     0.732     0.705
+clock amplitude, each side (V)         0.380     0.174     0.316
+lowest held latch swing (mV)           376       341       295
+lowest latch tail voltage (V)          0.32      0.32      0.19
+=====================================  ========  ========  =======
+
+At 3.0 GHz the core divides by 4 and 5 at tt (0.5 and 0.2 Vpp) and at ss_hot. At
+ss_hot it still divides at 4 GHz and fails near 6 GHz. With the clock stopped,
+cml_latch_hold reads 370 mV at tt with the clock at 0.15 V a side and 384 mV at 0.3 V
+a side, at the uncalibrated 0.5 mA. The OR latch, with its clock held at 0.15 V a
+side, steers 93% of its tail to the reference with both inputs low at tt and at
+ss_hot.
+
+After the headroom changes, with 12 um clock pairs, core45_tt gives these clock
+levels at the trimmed bench current (build/layout_work/cal/c_tt_CORNER, schematic).
+core45_divide drives the drawn core at the same levels.
+
+=========  ==========  ==========  ==========  ========
+Corner     Clock CM    Amplitude   Amplitude   VBN
+           below VDD   at core     open        current
+=========  ==========  ==========  ==========  ========
+tt         0.641 V     0.383 V     0.499 V     0.487 mA
+ss_cold    0.629 V     0.394 V     0.496 V     0.452 mA
+ss_hot     0.637 V     0.336 V     0.450 V     0.433 mA
+ff_cold    0.654 V     0.423 V     0.534 V     0.574 mA
+=========  ==========  ==========  ==========  ========
+
+core45_divide on the drawn core alone, extracted (build/signoff/core45, run55) against
+the schematic (build/layout_work/cal/c_div1_CORNER), 12 um clock pairs. The limit of
+modulus_error is 0.25 input periods. The clock amplitude at the core falls by 14% with
+the extraction.
+
+=========  =============  =============  ===============  ===============
+Corner     modulus_error  modulus_error  Clock amplitude  Core current
+           extracted      schematic      extr. / schem.   extr. / schem.
+=========  =============  =============  ===============  ===============
+tt         1.5e-05        3.3e-05        0.328 / 0.384 V  2.56 / 2.59 mA
+ss_cold    3.0e-05        5.3e-05        0.337 / 0.395 V  2.24 / 2.29 mA
+ss_hot     3.8e-05        3.8e-05        0.289 / 0.337 V  2.16 / 2.20 mA
+ff_cold    5.0e-06        5.0e-06        0.361 / 0.424 V  3.12 / 3.14 mA
+=========  =============  =============  ===============  ===============
+
+Bias block
+~~~~~~~~~~
+
+bias_dac, schematic with nominal devices, the replica carrying the first landing's
+12 um lvt clock device. The replica's rows of that run are left out, because its
+clock level and tails have changed since. The CAL shift is in the electrical
+characteristics. The code-13 current moves by 1.8% from 1.62 to 1.98 V, of which
+1.74% is the bench's 1 Mohm on IREF.
+
+.. list-table:: ``bias_dac``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - I at code 0, 13, 31 (mA)
+     - 0.351, 0.498, 0.702
+     - 0.351, 0.498, 0.701
+     - 0.344, 0.488, 0.688
+     - 0.360, 0.511, 0.719
+   * - LSB (uA), max DNL (LSB)
+     - 11.32, 0.001
+     - 11.30, 0.008
+     - 11.08, 0.007
+     - 11.60, 0.010
+   * - VMID - VDD at code 13 (mV)
+     - -191.1
+     - -198.0
+     - -193.5
+     - -172.4
+   * - supply current at code 13 (mA)
+     - 1.50
+     - 1.45
+     - 1.40
+     - 1.57
+   * - VBN time constant (ns), move on a 50 mV supply step (%)
+     - 2.50, 0.35
+     - 2.33, 0.36
+     - 3.14, 0.41
+     - 1.97, 0.35
+   * - filtered swing settled to 1 mV after a 1 LSB step (ns)
+     - 10.1
+     - 10.2
+     - 7.2
+     - 8.0
+
+Comparator
+~~~~~~~~~~
+
+strongarm_trip, schematic, before the EN-gated reset device was added. Its drain
+moved the rising delay at tt from 584 to 596 ps (build/retime/run42, in the crossings
+tables below).
+
+.. list-table:: ``strongarm_trip``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - trip point offset (mV), hysteresis (mV)
+     - 1.60, 0.31
+     - 1.50, 0.14
+     - 1.70, 0.12
+     - 1.20, 0.31
+   * - clock to OUT at 20 mV, fall and rise (ps)
+     - 481, 584
+     - 732, 931
+     - 711, 866
+     - 346, 432
+   * - kick on the unfiltered and filtered INP node (mV peak to peak)
+     - 27, 100
+     - 16, 63
+     - 17, 69
+     - 43, 139
+   * - average current at 50 MHz (mA)
+     - 0.014
+     - 0.012
+     - 0.013
+     - 0.016
+
+Counter and converter
+~~~~~~~~~~~~~~~~~~~~~
+
+conv_tt drives CP/CN at 625 MHz from a CML driver stage (0.4 mA tail, two load units)
+with 40 ps edges, loads M/MN with mode_buf and OUT with a dfxtp_1 clock pin, and runs
+64 ns. cml2cmos_ripple drives the converter at 312.5 MHz from sources referred to VDD
+through 1 kohm, loads it with the counter's B0 gates, and gives the peak-to-peak
+movement of OUT's edges under 50 mVpp, 100 MHz square ripple (0.5 ns edges) against a
+clean run. Both are schematic with the kit cells' extracted netlists and 0.5 mA on
+VBN. The table was run before the toggle's common-mode drop went to 1.67 kohm and the
+converter's pull-up mirror to 2.25x. After that change cml2cmos_ripple at ss_hot
+reads 5.6 ps rising and 1.5 ps falling.
+
+==========================================  =======  =======  =======  =======
+Figure                                      tt       ss_hot   ss_cold  ff_cold
+==========================================  =======  =======  =======  =======
+OUT period (CP periods, conv_tt)            32.00    32.00    32.00    32.00
+CP falling to B0 rising (ps)                191      237      238      125
+CP falling to B0 falling (ps)               284      387      359      258
+B0 rising to M rising (ps)                  81       135      177      59
+B0 rising to MN falling (ps)                56       98       127      38
+B0 falling to M falling (ps)                84       124      140      76
+B0 falling to MN rising (ps)                83       118      147      84
+M with MC high in the swallow state (V)     0.002    0.003    0.002    0.002
+toggle supply current (mA)                  1.04     0.86     0.91     1.09
+cml2cmos supply current (mA)                0.64     0.62     0.58     0.82
+async16 supply current (mA)                 0.039    0.035    0.035    0.043
+ripple edge movement, rising (ps)           3.96     4.86     7.45     4.21
+ripple edge movement, falling (ps)          0.95     1.06     2.80     2.11
+==========================================  =======  =======  =======  =======
+
+The OUT period reads 31.995 to 31.996 CP periods, because the toggle and the
+converter still settle from their .ic state at the first OUT edge. At ss_hot with
+0.43 mA on VBN, which stands in for the trim code, the rising edges move 5.08 ps.
+
+Output retiming
+~~~~~~~~~~~~~~~
+
+retime_tt drives the toggle from a CML stage at 750 MHz (a 3 GHz input), with the
+converter, async16 and retime behind it (build/retime/run34, schematic). Setup runs
+from the shifted B4's crossing to the capturing clock crossing, and hold from the
+launching clock crossing to the shifted B4. The latch needs the shifted B4 at most
+32 ps before the clock crossing at ss_cold, and at ff_cold data 8 ps after the
+crossing is no longer taken (scratch bench aperture, build/retime/run38), so its own
+setup and hold take at most 32 ps and 10 ps off the margins. At 2.5 GHz the setup
+margin grows by 533 ps and the hold margin does not change.
+
+================  =======  =======  ==========  ==========
+Corner            setup    hold     B0 to OUT   retime
+                  (ps)     (ps)     fall, rise  current
+                                    (ps)        (mA)
+================  =======  =======  ==========  ==========
+tt                1898     763      218, 192    1.78
+ss_cold           1384     1232     238, 230    1.67
+ss_hot            1510     1142     259, 234    1.64
+ff_cold           2087     577      181, 132    2.02
+ss_lowres_cold    1343     1271     241, 226    1.81
+fs_lowres_cold    1735     899      213, 197    1.69
+ff_highres_hot    1909     755      228, 198    1.71
+sf_highres_hot    1739     913      232, 214    1.73
+================  =======  =======  ==========  ==========
+
+Held swing at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+swing with 20 samples, with the core extracted and 14 um clock pairs (build/hr/a1,
+a2, b_ss_cold, b_tt, b_ff_cold). The clock columns are the held swing at 0.152 and
+0.365 V a side, which swing_clock_low and swing_clock_high judge at ss_hot. The
+fs_lowres_cold run read them at the earlier 0.159 and 0.39 V.
+
+================  =======  =========  ============  ============  ============  ============
+Corner            Codes    Tail (V)   Swing (mV)    Drift (mV)    Clock low     Clock high
+                                      20 samples    -40 to 85 C   (mV)          (mV)
+================  =======  =========  ============  ============  ============  ============
+tt                11-13    0.392      379.5-429.9   388.6-434.8   369.4         432.4
+ss_cold           8-11     0.178      379.0-430.0   386.4-439.7   367.1         434.2
+ss_hot            7-10     0.214      377.8-430.7   386.4-439.7   360.3         434.5
+ff_cold           15-18    0.596      380.2-427.9   382.9-435.1   374.0         429.9
+fs_lowres_cold    21-25    0.159      381.5-427.6   383.4-429.8   368.1         433.8
+================  =======  =========  ============  ============  ============  ============
+
+Crossings
+~~~~~~~~~
+
+The crossings are slow transistors (ss, fs) with low passives at 1.62 V and -40 C,
+and fast transistors (ff, sf) with high passives at 1.62 V and 85 C. fs_lowres_cold
+is a corner of the configuration, and the other three were run from scratch
+configurations outside CI.
+
+With the core extracted and 14 um clock pairs (build/hr/x), swing ran with 20 samples,
+and noinput and divide without mismatch. drift_high misses at sf_highres_hot (see Open
+items).
+
+==========================  ===============  ===============  ===============
+Figure                      ss_lowres_cold   ff_highres_hot   sf_highres_hot
+==========================  ===============  ===============  ===============
+trim codes                  21 to 25         6 to 8           6 to 8
+tail_headroom (V)           0.163            0.311            0.309
+swing, 20 samples (mV)      380.4 to 426.4   385.2 to 433.4   383.6 to 431.3
+drift, 20 samples (mV)      383.4 to 428.4   387.3 to 438.0   386.5 to 441.1
+swing_clock low/high (mV)   366.5 / 435.0    365.4 / 436.3    366.4 / 434.0
+idle_static                 0                0                0
+divide, 2.5 and 3 GHz       128 / 129        128 / 129        128 / 129
+supply current (mA)         11.25            8.52             8.50
+==========================  ===============  ===============  ===============
+
+On the schematic with 12 um clock pairs, before the input pair was fingered, swing
+with 20 samples gives the table below (build/front/run62 at the corners, run63 at the
+crossings). The code, tail and common-mode columns give the range over the samples,
+the swing columns the worst sample, and sigma the spread of ``min_mv`` and ``max_mv``.
+OR is the lowest tracking OR master. The drift rows read 365.4 mV (ff_cold) and
+437.3 mV (ss_cold) at worst (run62), and 369.1 and 437.2 mV at the crossings (run63).
+With the fingered input pair the corners read within 0.8 mV of the table (run69).
+
+================  =======  ==========  ============  ========  ========  ===========  =========
+Corner            Code     Tail (V)    CM drop (V)   Min (mV)  Max (mV)  Sigma (mV)   OR (mV)
+================  =======  ==========  ============  ========  ========  ===========  =========
+tt                9-15     0.389       0.60-0.65     368.8     428.6     10.4, 10.1   320.6
+ss_cold           6-12     0.181       0.59-0.63     367.8     428.7     9.3, 9.2     349.0
+ss_hot            6-11     0.210       0.60-0.65     373.3     429.2     9.6, 9.4     322.8
+ff_cold           14-21    0.593       0.60-0.64     373.4     425.1     9.8, 9.1     346.9
+ss_lowres_cold    19-26    0.165       0.59-0.64     372.8     427.3     8.5, 8.5     343.7
+fs_lowres_cold    19-26    0.160       0.59-0.64     374.3     429.2     9.1, 9.4     340.6
+ff_highres_hot    5-9      0.298       0.62-0.67     373.5     429.9     8.7, 9.1     306.9
+sf_highres_hot    5-9      0.296       0.61-0.66     373.7     428.3     9.1, 9.2     313.6
+================  =======  ==========  ============  ========  ========  ===========  =========
+
+The block benches at the crossings on the schematic (build/front). core45_tt runs
+with the bench current that the trim code gives there (0.60 mA with low passives at
+-40 C, 0.425 mA with high passives at 85 C, run65), the other blocks on their fixed
+0.5 mA.
+
+==================================  ==============  ==============  ==============  ==============
+Figure                              ss_lowres_cold  fs_lowres_cold  ff_highres_hot  sf_highres_hot
+==================================  ==============  ==============  ==============  ==============
+core45_tt Q2 period, 0.2 and 1 Vpp  4 and 5         4 and 5         4 and 5         4 and 5
+core45_tt clock a side at 0.2 Vpp   0.213 V         0.208 V         0.159 V         0.173 V
+core45_tt clock CM below VDD        0.62 V          0.62 V          0.65 V          0.64 V
+core45_tt lowest tail, running      0.172 V         0.169 V         0.296 V         0.287 V
+inbuf_ac gain at 2.5 GHz (run64)    3.76            3.63            3.04            3.29
+cml_latch_tt ratio, swing (run46)   2, 372 mV       2, 376 mV       2, 475 mV       2, 487 mV
+cml_latch_or_steer reference share  96.5%           96.5%           89.4%           90.5%
+bias_dac closest and SAR code       22, 22          22, 22          7, 7            7, 7
+bias_dac half-LSB ratio             0.499           0.510           0.504           0.491
+conv_tt OUT period (run58)          31.996          31.997          31.997          31.996
+==================================  ==============  ==============  ==============  ==============
+
+Further block benches at the crossings on the schematic (build/retime): divide run45
+(2.5 GHz), retime_tt run34, conv_tt run44, cml2cmos_ripple run43 and strongarm_trip
+run42. At tt strongarm_trip reads a 1.60 mV offset, 0.31 mV hysteresis and 481/596 ps
+(run42).
+
+=========================================  ========  ========  ========  ========
+Figure                                     ss_low    fs_low    ff_high   sf_high
+                                           res_cold  res_cold  res_hot   res_hot
+=========================================  ========  ========  ========  ========
+divide, code                               22        22        7         7
+divide, ratio MC high / MC low             128/129   128/129   128/129   128/129
+divide, supply current (mA)                11.16     11.00     8.51      8.49
+divide, CMP at the operating point (V)     0.000     0.000     0.000     0.000
+retime_tt, setup / hold margin (ps)        1343/     1735/     1909/     1739/
+                                           1271      899       755       913
+conv_tt, OUT period (CP periods)           32.00     32.00     32.00     32.00
+conv_tt, CP falling to B0 rise/fall (ps)   256/270   217/232   217/248   235/253
+conv_tt, B0 rising to M / MN (ps)          165/114   98/71     86/60     103/64
+cml2cmos_ripple, edge_pp_ps                9.00      6.38      5.02      6.06
+cml2cmos_ripple, delay rise/fall (ps)      169/176   144/158   124/160   146/169
+strongarm_trip, offset / hysteresis (mV)   0.60/     0.60/     1.80/     1.80/
+                                           0.33      0.32      0.32      0.32
+strongarm_trip, delay fall/rise (ps)       730/957   567/701   526/641   603/761
+strongarm_trip, current (mA)               0.0115    0.0117    0.0124    0.0120
+=========================================  ========  ========  ========  ========
+
+Real-number model
+~~~~~~~~~~~~~~~~~
+
+The model bench takes the model's parameters from block decks at each corner and
+bisects the maximum toggle frequency of the drawn core and of the model, 2 to 12 GHz
+in 7 steps, checking /4 and /5 (build/model/run13_tt and run12_*). The model divides
+by 128 and 129 at every corner. At 5.8 GHz the drawn core fails on timing with full
+0.4 V swings, because FF1's OR master catches Q2's rise one clock late
+(build/model/t1).
+
+==============  ====  ========  ==============  ===========  =========  ========
+Corner          Code  Swing     Transistor      Model fmax   Error (%)  Model
+                      (mV)      fmax (GHz)      (GHz)                   idd (mA)
+==============  ====  ========  ==============  ===========  =========  ========
+tt              12    397.5     5.516           5.281        4.25       9.29
+ss_cold         10    402.8     5.281           4.891        7.40       8.51
+ss_hot          9     399.6     4.461           4.188        6.13       8.25
+ff_cold         17    401.5     7.430           7.234        2.63       10.79
+fs_lowres_cold  23    399.7     6.531           6.375        2.39       10.79
+==============  ====  ========  ==============  ===========  =========  ========
+
 Plots
 -----
 
@@ -232,6 +681,33 @@ least input rises again.
 
 .. image:: sensitivity.png
    :width: 480
+
+The least input for both moduli at tt, from the sweep (doc/data/sensitivity_tt.csv,
+build/sensitivity, extracted core) and from the model (``make model_sensitivity``,
+tt's parameters from build/model/run12_tt):
+
+=====  ===========  ============
+GHz    Transistors  Model
+       (Vpp)        (mVpp)
+=====  ===========  ============
+0.5    0.14         62.5
+1.0    0.07         78.1
+1.5    0.10         93.8
+2.0    0.14         117.2
+2.5    0.14         148.4
+3.0    0.20         187.5
+3.5    0.30         234.4
+4.0    0.30         296.9
+4.5    0.50         390.6
+5.0    1.0          640.6
+5.5    none         none
+=====  ===========  ============
+
+At 5.5 GHz no amplitude up to 1 Vpp divides the transistors, nor the model at 5.5 and
+6 GHz. From 1 to 5 GHz the model follows the transistors
+within the sweep's amplitude steps. At 0.5 GHz and 0.1 Vpp the core counts 1.4 and 2
+input periods instead of 4 and 5, because the slow clock lets it run free near its
+crossing, which the model does not capture.
 
 Held swing after trim against temperature, trimmed and read at each temperature,
 no mismatch (scripts/swing_temperature.py, build/swing_temperature, extracted).
