@@ -153,6 +153,10 @@ let tails[4] = t3m
 let tails[5] = t3s
 let tail_min = vecmin(tails)
 echo "tail_min_v = $&tail_min"
+let replica_swing = v(VDD) - v(VREP)
+meas tran replica_at FIND replica_swing AT=1.9n
+let replica_mv = replica_at*1000
+echo "replica_mv = $&replica_mv"
 let clock_cm_drop = v(VDD) - 0.5*(v(REFP)+v(REFN))
 meas tran cm_drop FIND clock_cm_drop AT=1.9n
 echo "clock_cm_below_vdd_v = $&cm_drop"

@@ -80,23 +80,32 @@ XCVBN4 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRCLK VDD CLOCK_HIGH VSS sky130_fd_pr__res_high_po w=1 l=50
 XMCLK CLOCK_HIGH VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* replica latch, devices as in cml_latch, the tail in its four drawn fingers
-XMREPT1 REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
-XMREPT2 REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
-XMREPT3 REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
-XMREPT4 REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
+* replica latch, devices as in cml_latch, the tail in its six drawn fingers
+XMREPT1 REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMREPT2 REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMREPT3 REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMREPT4 REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMREPT5 REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMREPT6 REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
 XMREPC REP_SOURCE CLOCK_HIGH REP_TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMREPD VREP VDD REP_SOURCE VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * off side, its gate at the low level as in a latch that holds
 XMREPO REP_HIGH VREP REP_SOURCE VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XLREP VDD REP_MID VREP VSS cml_load
+* four load units, two in series a side and the sides in parallel, keep the core's resistance at
+* four times its area, because the replica's own mismatch shifts every core latch alike
+XLREP1 VDD REP_MID1 REP_SERIES1 VSS cml_load
+XLREP2 REP_SERIES1 REP_MID2 VREP VSS cml_load
+XLREP3 VDD REP_MID3 REP_SERIES2 VSS cml_load
+XLREP4 REP_SERIES2 REP_MID4 VREP VSS cml_load
 XLREPO VDD REP_HIGH_MID REP_HIGH VSS cml_load
 
 * VMID leg, same stack, unloaded
-XMMIDT1 MID_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
-XMMIDT2 MID_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
-XMMIDT3 MID_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
-XMMIDT4 MID_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMMIDT1 MID_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMMIDT2 MID_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMMIDT3 MID_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMMIDT4 MID_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMMIDT5 MID_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMMIDT6 MID_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
 XMMIDC MID_SOURCE CLOCK_HIGH MID_TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMMIDD MID_BOTTOM VDD MID_SOURCE VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XLMID VDD VMID MID_BOTTOM VSS cml_load
@@ -126,7 +135,8 @@ Cw_rep_tail REP_TAIL VSS 3f
 Cw_rep_source REP_SOURCE VSS 2f
 Cw_vrep VREP VSS 4f
 Cw_rep_high REP_HIGH VSS 4f
-Cw_rep_mid REP_MID VSS 1f
+Cw_rep_series1 REP_SERIES1 VSS 1f
+Cw_rep_series2 REP_SERIES2 VSS 1f
 Cw_rep_high_mid REP_HIGH_MID VSS 1f
 Cw_mid_tail MID_TAIL VSS 3f
 Cw_mid_source MID_SOURCE VSS 2f

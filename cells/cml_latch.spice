@@ -2,13 +2,16 @@
 .subckt cml_latch DP DN CKP CKN QP QN VBN VDD VSS
 
 * tail, 0.4 mA from VBN
-* 34 um against the 40 um VBN diode centres the trim code (8 to 24 over the corners and crossings),
-* and the smaller DAC current lifts the input buffer's common mode for the clock pair
-* written as the drawn 8.5 um fingers, which carry about 1% less than one wide device in the models
-XMT1 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
-XMT2 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
-XMT3 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
-XMT4 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
+* L = 1 halves the current's pull by the clock level, which moved the held swing 20 to 27 mV between
+* the smallest and largest clock, and with 51 um it has three times the old tail's area for matching.
+* At L = 1 the models give 36% more current per W/L than at 0.5, so 51 um keeps the trim code centred.
+* six drawn 8.5 um fingers
+XMT1 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMT2 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMT3 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMT4 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMT5 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XMT6 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
 
 * clock pair
 * lvt so the tail keeps 0.15 V at the clock crossing with slow transistors, low passives and -40 C
@@ -30,4 +33,9 @@ XMHN QP QN HOLD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 
 * loads
 XLP VDD MIDP QP VSS cml_load
 XLN VDD MIDN QN VSS cml_load
+
+* load dummies
+* the drawn end segments of the load row, both heads tied to VDD
+XRD1 VDD VDD VSS sky130_fd_pr__res_high_po_2p85 l=3.17
+XRD2 VDD VDD VSS sky130_fd_pr__res_high_po_2p85 l=3.17
 .ends cml_latch

@@ -4,12 +4,17 @@
 * gate bias divider
 * 0.65 VDD leaves the tail 0.42 V at tt and 0.25 V at ss_cold, for about 50 uA
 XRBT VDD VBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=14
-* GN is biased from a tap 0.8 kohm lower, about 2% of VDD below GP, so that with no input the
-* clock rests with CKP high and the core holds still instead of running free near 1.9 GHz.
-* The tap is 2 um wide, because at 0.35 um the resistor heads alone would be about 0.7 kohm.
-XROFF VBIAS VBIAS_LOW VSS sky130_fd_pr__res_high_po w=2 l=3.85
-XRBB VBIAS_LOW VSS VSS sky130_fd_pr__res_high_po w=0.35 l=26
+XRBB VBIAS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30.7
 XCB VBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* hold offset
+* GN is biased below GP by a VBN mirror current through a res_high_po, so that with no input the
+* clock rests with CKP high and the core holds still instead of running free near 1.9 GHz. The
+* current follows the calibrated I x R, so the offset stays near 38 mV at every corner and supply,
+* where a tap on the divider lost 10% at 1.62 V.
+XROFF VBIAS VBIAS_LOW VSS sky130_fd_pr__res_high_po w=1.41 l=28
+XMOFF VBIAS_LOW VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XCBL VBIAS_LOW VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * coupling and gate resistors
 * 1.8 pF against about 0.2 pF of gate keeps 87% of the input at 2.5 GHz
