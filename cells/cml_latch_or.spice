@@ -15,8 +15,9 @@ XMCT TRACK CKP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 
 XMCH HOLD CKN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * OR inputs against VMID
-* 12 um inputs against a 20 um reference steer 93% of the tail to the reference with both inputs low
-* (89% of the held swing) and 87% to the inputs with one high, at tt and at ss 85 C
+* 14 um inputs against a 28 um reference steer 95% of the tail to the reference with both inputs low
+* and 85% to the inputs with one high, at tt and at ss 85 C. The wide reference keeps the tracking
+* swing above 85% of the held swing over mismatch, where 12 um against 20 um fell to 325 mV.
 XMA QN A TRACK VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMB QN B TRACK VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMR QP VMID TRACK VSS sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58

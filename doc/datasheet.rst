@@ -48,7 +48,7 @@ CAL            in         from the SAR: enables the comparator and adds the half
 CMP            out        comparator decision, high while the replica swing is below 400 mV
 CODE4..CODE0   in         trim code from the SAR, CMOS
 VDD, VSS                  supply, 1.62 to 1.98 V
-RST_N          in (SAR)   SAR reset, active low, released in step with CAL_CLK
+RST_N          in (SAR)   SAR reset, active low, asserted asynchronously
 DONE           out (SAR)  high once the code is set
 =============  =========  ===========================================================
 
@@ -221,14 +221,20 @@ Calibration
 -----------
 
 1. Apply VDD, IREF and VREF, and run CAL_CLK at 50 MHz.
-2. Hold RST_N low, and release it in step with CAL_CLK (the SAR has no
-   synchroniser). CODE starts at 10000.
-3. CAL rises on the first clock edge. The SAR tries each bit from the MSB, two
-   edges a bit, and keeps a bit when CMP is high.
-4. On the eleventh edge CAL falls and DONE rises, 205.4 ns after the release at
-   every corner (extracted start-up run and the calibration bench).
+2. Hold RST_N low, then release it at any phase of CAL_CLK. CODE starts at 10000.
+3. CAL rises on the third CAL_CLK edge after the release. The SAR tries each bit
+   from the MSB, two edges a bit, and keeps a bit when CMP is high.
+4. Ten edges after CAL rose, CAL falls and DONE rises, within 14 periods (280 ns
+   at 50 MHz) of the release.
 5. The code then holds until the next reset. The comparator is not clocked once
    CAL is low, although CAL_CLK may keep running.
+
+RST_N is asserted asynchronously. While it is low, CODE is held at 10000 and CAL
+and DONE are low, whether CAL_CLK runs or not. The release of RST_N reaches the SAR
+through two flip-flops clocked by CAL_CLK, so you can release it at any phase of
+CAL_CLK, as a power-on reset does. CAL rises on the third CAL_CLK edge after the
+release, or on the fourth when the release falls too close to an edge for the first
+flip-flop to take it (sar_reset releases it at 52 phases of CAL_CLK).
 
 The prescaler divides during calibration, but its latch swing follows the code
 steps, so you should not use OUT until DONE is high. Recalibrate after a

@@ -514,8 +514,9 @@ Drawn core low after the trim
 Calibration logic
 -----------------
 
-RST_N of rtl/prescaler_cal.sv has no synchroniser, so the flow times it as an input
-of CAL_CLK. The testbench runs every threshold code, thresholds 0.3 and 0.7 LSB above
+RST_N of rtl/prescaler_cal.sv clears the SAR asynchronously, and its release reaches
+the SAR through two flip-flops on CLK, so the flow leaves the release untimed (a false
+path in flow/constraint.sdc). The testbench runs every threshold code, thresholds 0.3 and 0.7 LSB above
 each code in both orders, thresholds beyond both ends, CMP stuck at either level and a
 reset at each of the first 13 edges. RTL mutants (build/sar/mut) gave 774 to 4119
 failures, except one that cannot change an output. On the flow's netlist, sar_reset
@@ -536,6 +537,15 @@ Reset test sampled too early
 Corner slack report
    The corner report stopped with STA-0562, because report_worst_slack of this OpenROAD
    takes no corner. flow/corner_slack.tcl uses report_checks per scene.
+
+Reset released out of step with CAL_CLK
+   RST_N reached the SAR's flip-flops directly, so a release close to a CAL_CLK edge,
+   as a power-on reset gives, could violate their recovery time and start the search
+   from a wrong state. The reset now clears the SAR asynchronously and is released
+   through a two-flop synchroniser. sar_reset releases it at 52 phases of CLK and
+   checks the first code and CAL, with no unknown or wrong state (build/h1/make_sar_reset),
+   and the calibration bench reads 245.4 ns from release to DONE at tt, two edges later
+   than before (build/h1/cal_tt).
 
 
 Calibration bench and start-up run
