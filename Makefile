@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
 CONFIG := signoff/prescaler.toml
-CONFIGS := signoff/core45.toml signoff/prescaler.toml
+CONFIGS := signoff/core45.toml signoff/prescaler.toml signoff/crossings.toml
 CORNER ?= tt
 
 BENCHES := divide sensitivity swing ripple calibration

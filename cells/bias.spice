@@ -61,7 +61,9 @@ XMHALFS VBN CAL HALF_DRAIN VDD sky130_fd_pr__pfet_01v8 w=2.75 l=0.15 ad=0.7975 a
 XMHALFD VSS CALB HALF_DRAIN VDD sky130_fd_pr__pfet_01v8 w=2.75 l=0.15 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
 
 * VBN diode
-XMDIODE VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* L = 1 as in the core and replica tails, so the mirror ratio holds from -40 to 85 C. Against
+* L = 0.5 a code trimmed at -40 C read 18 mV low at 85 C (ff_cold).
+XMDIODE VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * VBN decoupling, 7 pF
 * enough to hold a 50 mV supply step's move under 1%, small enough for a time constant under 4 ns

@@ -444,15 +444,43 @@ not run LVS, so run lvs before you trust an extracted figure.
 .. image:: core45_layout.png
    :width: 100%
 
-The latches sit at a 12.5 um pitch in the order F2M, F1S, F1M, F2S, F3M, F3S, so no
-data track exceeds 40 um. Every pair is common-centroid along its row, and the OR row
-puts the VMID reference between its inputs. CKP, VBN and CKN run below the row in
-metal4, VBN between the phases, and each clock net reaches three latches from the
-upper bus and three from the lower, so both couple equally into VBN. The clock wiring
-adds about 30 fF a side to some 80 fF of gates behind 667 ohm, which costs 14% of the
-clock amplitude at the core. Tails are drawn as fingers of at least 8 um, and the
-schematic writes the same fingers, which LVS merges. Runs below are from a scratch
-configuration, build/layout_work/prescaler.toml.
+Each latch is drawn as rows of devices under its load row. The load row holds the two
+load units' four 2.85 um res_high_po segments in the order A B B A, with a dummy
+segment at each end whose heads sit on VDD, so both loads share one centroid and see
+the same neighbours. A VDD strip runs in every gap between segments. Every pair is
+common-centroid along its row, with every second device turned round so that each
+output column sits over a source stripe, and the TRACK and HOLD columns run outside the
+devices. The OR row is A R R B B R R A, with the 28 um VMID reference in four 7 um
+devices, which keeps the row within a tap's reach. The two clock tracks run below the
+latches and swap places between the third and fourth latch, each gate column stops at
+its own track, and VBN runs as a bus under the tails, fed at the mode buffer. Tails are
+drawn as fingers of 8.5 um, and the schematic writes the same fingers, which LVS merges.
+
+scripts/pair_caps.py reads the extraction and prints the capacitance of each
+differential pair's two nets (build/signoff/core45/netlists/core45.spice). Before is
+the layout of c97c69b with its cells, after is the layout of 7c8a19b (scratch copies of
+the project, each through ``signoff run signoff/core45.toml`` and then the script):
+
+==========================  ===============  ========  ===============  ========
+Pair                        before (fF)      differ    after (fF)       differ
+==========================  ===============  ========  ===============  ========
+m1p / m1n                   27.83 / 24.96    10.9%     30.55 / 29.59    3.2%
+q1p / q1n                   18.45 / 20.45    -10.3%    22.21 / 21.92    1.3%
+m2p / m2n                   22.57 / 23.41    -3.6%     25.12 / 24.75    1.5%
+q2p / q2n                   18.88 / 18.36    2.8%      25.31 / 25.09    0.9%
+m3p / m3n                   25.06 / 22.70    9.9%      29.31 / 29.18    0.4%
+q3p / q3n                   22.95 / 12.74    57.2%     27.77 / 20.18    31.6%
+load middle joints          3.0 / 3.4        14%       4.6 / 5.0        9%
+CKP / CKN                   21.23 / 23.17    -8.7%     21.26 / 21.25    0.0%
+==========================  ===============  ========  ===============  ========
+
+q3 stays uneven because only Q3P drives a gate (FF1's OR input B), as the schematic
+has it. The middle joints keep 9%, because unit B's two segments lie side by side in
+the A B B A row. The outline grew from 90.25 x 52.25 um (4715.6 um2) to 74.84 x
+78.65 um (5886.2 um2), and the wiring from 482.6 to 670.1 fF, because the taller cells
+lengthen every output column. CKP to CKN coupling rose from 3.4 to 6.3 fF, so each
+clock phase carries 27.5 fF counting the coupling twice, against 24.6 and 26.6 fF
+before.
 
 Failures met
 ~~~~~~~~~~~~
@@ -500,6 +528,28 @@ Clock wiring
    order, spacing and gate taps give 21.0 and 22.9 fF, 3.6 fF between them and 3.9 and
    4.0 fF to VBN (build/signoff/core45, run55). A 2.0 um VBN spacing saved only 0.5 fF
    for 72 um2.
+
+Load row too close to the ring
+   The top load segment sat 0.3 um from the ring's tap strip, and poly.9 asks for
+   0.48 um (28 errors). The cell's top now sits 0.6 um above the segment.
+
+OR reference out of a tap's reach
+   The 28 um reference drawn as two 14 um halves made the data row 14 um tall, and
+   Magic found 8 LU.2 errors. Four 7 um devices take 7 um off the row.
+
+Outputs 5 to 7% apart
+   Mirroring each row's right half put one output's two drains together in the middle
+   and left the other's under the TRACK and HOLD columns. Every second device is now
+   turned round instead, with the output columns over source stripes.
+
+Matched clock buses too heavy
+   Running every clock column down to the deepest track matched CKP and CKN but added
+   6 to 8 fF a net. The tracks now swap places between the third and fourth latch,
+   each column stops at its own track and the inner CKN gates share one column.
+
+Middle joints 19% apart
+   QP's column now covers the whole third segment, and VDD strips fill the gaps
+   between segments, which leaves 9%.
 
 Drawn core low after the trim
    swing_low_mismatch at ss_cold read 358.3 mV extracted against 367.8 mV, and the
