@@ -18,8 +18,8 @@ Core and input buffer
 Every core latch stacks a 0.4 mA tail, an lvt clock pair and a data or OR input stage
 beside a hold pair, under two load units. The OR masters of FF1 and FF3 are
 cml_latch_or with their outputs swapped, so they give the NOR without a fourth stacked
-device, which would not fit under 1.62 V. Their 12 um inputs face a 20 um VMID
-reference, which takes 93% of the tail with both inputs low. mode_buf makes MB from M
+device, which would not fit under 1.62 V. Their 14 um inputs face a 28 um VMID
+reference, which takes 95% of the tail with both inputs low. mode_buf makes MB from M
 and MN with half a latch tail into two load units in series, so MB drops 0.4 V.
 
 The input buffer's gain at 0.2 Vpp is limited by the load of the clock pairs on CKP
@@ -92,11 +92,70 @@ Attempt 2, 14 um clock devices (kept)
    The extracted core now keeps 9 mV to spare at fs_lowres_cold (build/hr/a1, a2,
    b_ss_cold, b_tt, b_ff_cold).
 
-The wider pair lifts the highest samples, so drift_high (439.7 mV, sample 12, ss) and
-swing_clock_low (360.3 mV, sample 13, ss_hot) now hold by less than a millivolt,
-against 8.5 and 0.7 mV before. The spread (sigma 8 to 10 mV) and the half-LSB
-rounding use most of the +-40 mV, so more headroom must come from the mismatch of the
-replica and the input buffer.
+The wider pair lifted the highest samples, so drift_high (439.7 mV, sample 12, ss)
+and swing_clock_low (360.3 mV, sample 13, ss_hot) held by less than a millivolt. The
+next section takes that spread apart.
+
+Spread of the held swing
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+scripts/swing_parts.py splits every held swing that the swing bench reads into four
+parts: the replica's own swing (the comparator's offset and the DAC step), the mean of
+the six core latches less the replica (the replica's tail and load against the
+core's), each latch's mean less that mean, and each read less its latch's mean (side
+and state). It also prints each latch's systematic offset. Both columns below are
+``signoff sim`` runs of the swing bench on the schematic at tt with 20 samples: before
+is commit d230878 (scratch run old_tt), after is 0a88a40 with the VBN diode at L = 1
+(scratch run sw).
+
+===================================  ==============  ==============
+Part, sigma over 20 samples (mV)     before          after
+===================================  ==============  ==============
+replica (mean 398.7 and 398.6 mV)    3.89            3.63
+core less replica                    6.47            3.42
+latch to latch                       5.04            2.26
+side and state within a latch        3.12            2.22
+every held read                      9.33            5.84
+lowest read of a sample (min_mv)     8.91            6.02
+===================================  ==============  ==============
+
+The DAC step is 9.2 mV at tt (bias_dac), so rounding alone gives 2.7 mV of the
+replica's sigma and the comparator about 2.5 mV. The largest parts were the core
+against the replica and latch to latch, both set by the tails' and loads' area. These
+changes cut them:
+
+- Core and replica tails at L = 1 in six 8.5 um fingers (51 um, three times the old
+  area). The models give 36% more current per W/L at L = 1, so 51 um keeps the trim
+  codes (6 to 24 over 100 samples of the five corners, scratch run sw).
+- The replica's load is four load units, two in series a side, with the sides in
+  parallel, so its resistance equals one unit at four times the area.
+- The load unit is the kit's characterized 2.85 um res_high_po, two 3.17 um segments
+  (504 ohm each, as before), drawn A B B A with end dummies.
+- The VBN diode at L = 1 (60 um), matching the tails' length, see "Drift with a
+  short VBN diode" below.
+
+Three systematic parts add to the random spread. The mean held swing sits 1.3 to 2.9
+mV above 400 mV (a core latch holds a little more than the replica, 2.7 to 5.8 mV at
+the five corners). The code trimmed at -40 C and read at 85 C adds -2 to +10 mV to the
+mean (ff_cold to ss_cold). The smallest clock amplitude (0.152 V a side) reads 13.7 mV
+less than 0.3 V at ss_hot, and 0.365 V 2.3 mV more, against 20 to 27 mV between the two
+ends before: L = 1 halved the tail's pull by the clock's high level, and what remains
+is the off clock device's leakage at 85 C, which also doubles the side-to-side sigma
+at 0.152 V (4.4 against 2.4 mV). The worst samples of scratch run sw (schematic, 20
+samples, each corner of the rows):
+
+========================  ===================  ============  =========
+Row                       worst (mV)           sample        sigma
+========================  ===================  ============  =========
+swing_low_mismatch        375.9, ss_hot        19            6.42
+swing_high_mismatch       416.6, ss_cold       18            4.20
+drift_low                 376.7, ff_cold       16            7.43
+drift_high                426.8, ss_cold       18            4.88
+swing_clock_low           362.3, ss_hot        19            5.71
+swing_clock_high          418.7, ss_hot        18            5.73
+or_track                  346.1, tt            19            6.75
+drift_high_crossing       429.2, sf_highres    18            -
+========================  ===================  ============  =========
 
 Failures met
 ~~~~~~~~~~~~
@@ -156,7 +215,16 @@ Wider input pair
 Longer core tails
    L = 1 um tails (W = 45 and 48 um) kept the same knee in the drain current. At
    W = 48 um a code trimmed at -40 C read 352 mV at 85 C (slow transistors, low
-   passives, run32), so they were not kept.
+   passives, run32), so they were not kept at first. The cause was the VBN diode,
+   which stayed at L = 0.5, see the next note.
+
+Drift with a short VBN diode
+   With the tails at L = 1 and the 40/0.5 VBN diode, a code trimmed at -40 C read 18 to
+   19 mV low at 85 C without mismatch (ff_cold 381.2 against 399.4 mV, fs_lowres_cold
+   379.2 against 398.4 mV, scratch run d40drift), and drift_low fell to 360.4 mV over
+   20 samples (scratch run swing20). A diode of another length than the tails it feeds
+   changes the mirror ratio with temperature. A 60/1 diode keeps the codes and reads
+   399.9 and 398.7 mV in the same cases (scratch run d60drift).
 
 Latch bench clocked at the old level
    cml_latch_tt divided by one with slow transistors and low passives at -40 C
@@ -167,9 +235,15 @@ Held swing after drift with a large input (open, no row)
    Trimmed at -40 C and read at 85 C with the clock of a 1 Vpp input, the highest
    sample reads 445.4 mV at ss_hot (run56, run74).
 
-Tracking OR swing (open, no row)
-   The tracking OR master reads 322.8 mV at worst at ss_hot and 306.9 mV at
-   ff_highres_hot (run62, run63), against the plan's 340 mV (85% of the held swing).
+Tracking OR swing
+   The tracking OR master read 322.8 mV at worst at ss_hot and 306.9 mV at
+   ff_highres_hot (run62, run63), against the plan's 340 mV (85% of the held swing),
+   with 12 um inputs against a 20 um reference. Without mismatch at ss_hot, 12/20, 12/24,
+   14/24, 14/28 and 10/24 um read 341.7, 356.3, 349.4, 360.4 and 363.4 mV (scratch runs
+   or_*). 14/28 was kept, because wider inputs keep the one-high case steering: 85% of
+   the tail goes to the inputs with one high (cml_latch_or_steer at tt and ss_hot). The
+   row or_track now holds at 346.1 mV at worst over 20 samples at the five corners
+   (scratch run sw).
 
 Clock common mode (open, no row)
    The trimmed common mode sits up to 50 mV above the plan's window of
