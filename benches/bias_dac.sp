@@ -40,7 +40,7 @@ Xdut IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL VBN VMID VREP VDD 0 bias
 * sense mirror with its drain held at VBN, reads the diode current
 Esense SENSE 0 VBN 0 1
 Vsense SENSE SENSE_DRAIN 0
-XMsense SENSE_DRAIN VBN 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMsense SENSE_DRAIN VBN 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.75 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * tails of the other blocks (7.3 mA at nominal), drains 1.4 V below VDD
 Etails TAILS 0 VDD 0 1

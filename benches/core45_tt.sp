@@ -11,7 +11,7 @@ Viin VDD VDDI 0
 * VBN from a bench current into the diode
 * Set ibias per corner to stand in for the trim code, since this bench has no calibration.
 Iref VDD VBN {ibias}
-XMB VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMB VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.75 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XCB1 VBN 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCB2 VBN 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

@@ -5,7 +5,7 @@
 Vdd VDDP 0 {vdd}
 Rdd VDDP VDD 0.5
 Iref VDD VBN 0.5m
-XMB VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMB VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.75 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XLM VDD VMID VMBOT 0 cml_load
 Imid VMBOT 0 0.4m
 Vm M 0 0

@@ -61,9 +61,10 @@ XMHALFS VBN CAL HALF_DRAIN VDD sky130_fd_pr__pfet_01v8 w=2.75 l=0.15 ad=0.7975 a
 XMHALFD VSS CALB HALF_DRAIN VDD sky130_fd_pr__pfet_01v8 w=2.75 l=0.15 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
 
 * VBN diode
-* L = 1 as in the core and replica tails, so the mirror ratio holds from -40 to 85 C. Against
-* L = 0.5 a code trimmed at -40 C read 18 mV low at 85 C (ff_cold).
-XMDIODE VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* A code trimmed at -40 C and read at 85 C moves the core's swing by the mirror ratio's drift. With
+* the diode at the tails' L = 1 the swing rose 10 mV at ss_cold, and at L = 0.5 it fell 18 mV at
+* ff_cold. L = 0.75 leaves +4.5 mV at ss_cold and -3.4 mV at ff_cold, and 50 um keeps the codes.
+XMDIODE VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.75 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * VBN decoupling, 7 pF
 * enough to hold a 50 mV supply step's move under 1%, small enough for a time constant under 4 ns
@@ -80,7 +81,7 @@ XCVBN4 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * A VBN mirror into poly from VDD makes the level follow VDD and I x R, as the input buffer's
 * output common mode does, so the replica's tail sits at a core tail's drain voltage.
 XRCLK VDD CLOCK_HIGH VSS sky130_fd_pr__res_high_po w=1 l=50
-XMCLK CLOCK_HIGH VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMCLK CLOCK_HIGH VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * clock low level, VDD - 0.70 V, for the replica's off clock device
 * With 0.152 V of clock a side at 85 C the off clock device of a holding latch leaks part of the tail,
@@ -88,7 +89,7 @@ XMCLK CLOCK_HIGH VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=
 * low level of a 0.165 V clock leaks a like share at 85 C and next to none when cold, so the trim
 * raises the core's held swing at 85 C by about 8 mV and leaves a cold trim as it was.
 XRCLKL VDD CLOCK_LOW VSS sky130_fd_pr__res_high_po w=1 l=95
-XMCLKL CLOCK_LOW VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMCLKL CLOCK_LOW VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * replica latch, devices as in cml_latch, the tail in its six drawn fingers
 XMREPT1 REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58

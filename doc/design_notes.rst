@@ -31,70 +31,24 @@ folder is named.
 Core headroom and clock levels
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The latch stack is tightest at 1.62 V and -40 C with slow transistors and low
-passives, where calibration asks for the most current. Every tail must keep 0.15 V
-there with the clock at its crossing, and the first landing left 0.10 V. These sizes
-changed:
-
-================  ==============================  ================  ================
-Cell              Device                          Before            Now
-================  ==============================  ================  ================
-cml_latch         tail XMT                        w=32 l=0.5        w=34 l=0.5
-cml_latch_or      tail XMT                        w=32 l=0.5        w=34 l=0.5
-mode_buf          tail XMT                        w=16 l=0.5        w=17 l=0.5
-bias              replica and VMID tails          w=32 l=0.5        w=34 l=0.5
-bias              clock level resistor XRCLK      l=60 (VDD-0.45)   l=50 (VDD-0.37)
-inbuf             tail sections XMT1 to XMT4      w=44 l=0.5        w=41 l=0.5
-inbuf             common-mode resistor XRCM       14 ohm            removed
-inbuf             input pair XMP, XMN             w=64 l=0.15       w=72 l=0.15 nf=8
-toggle            common-mode drop                1.67 kohm         1.33 kohm
-================  ==============================  ================  ================
-
-The wider tail carries 6% more current for the same DAC current, so the codes move
-down by 2 to 4, and the trimmed clock common mode rises from VDD - 0.70 to 0.77 V to
-VDD - 0.60 to 0.65 V. The replica's clock device sits at VDD - 0.37 V, near the middle
-of the clock's high level over the input range at ss_hot (VDD - 0.47 V at 0.2 Vpp,
-VDD - 0.21 V at 1 Vpp).
+The latch stack is tightest at 1.62 V and -40 C with slow nfets and low passives,
+where calibration asks for the most current. Every tail must keep 0.15 V there with
+the clock at its crossing (row tail_headroom), and the first landing left 0.10 V. The
+input buffer's common-mode resistor was removed and its tail sections cut from 44 to
+41 um, so the trimmed clock common mode rose from VDD - 0.70 to 0.77 V to VDD - 0.60
+to 0.65 V. The replica's clock device sits at VDD - 0.37 V (XRCLK l=50), near the
+middle of the clock's high level over the input range at ss_hot (VDD - 0.47 V at
+0.2 Vpp, VDD - 0.21 V at 1 Vpp).
 
 Tail headroom on the drawn core
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The row tail_headroom asks for at least 0.15 V on each core tail at the clock
-crossing, over 20 samples.
-
-Attempt 1, 12 um clock pairs
-   The design above missed the row in the first CI run with the core extracted, with
-   0.147 V at fs_lowres_cold (0.1469 V in build/hr/a0, 0.1517 V on the schematic in
-   build/hr/sw12). The lowest tail follows the clock's common mode, which spreads with
-   a 13 mV sigma. The clock device is in strong inversion (0.84 V gate-source at
-   0.25 mA, fs and -40 C, build/hr/dc), so its width is the cheapest lever.
-
-Attempt 2, 14 um clock devices (kept)
-   Every clock device went from 12 to 14 um, in both latch cells and in the replica
-   and VMID leg. core45 keeps 4715.6 um2 and passes DRC, LVS and core_divide
-   (build/hr/c45.log). The runs below are build/hr/sw12, sw14, sw16 (swing), wt12,
-   wt14, wt16 (core45_tt), ck02 and ck10.
-
-   ========================================  ========  ========  ========
-   Clock device width                        12 um     14 um     16 um
-   ========================================  ========  ========  ========
-   gate-source at 0.25 mA, fs, -40 C (V)     0.843     0.832     0.823
-   tail_headroom at fs_lowres_cold,          0.1517    0.1638    0.1703
-   schematic core, 20 samples (V)
-   clock a side at 0.2 Vpp, ss_hot,          0.1779    0.1709    0.1643
-   schematic core (V)
-   clock a side at 0.2 Vpp, ss_hot,          0.159     0.152     -
-   extracted core (V)
-   clock a side at 1 Vpp, ss_hot,            0.39      0.365     -
-   extracted core (V)
-   ========================================  ========  ========  ========
-
-   The extracted core now keeps 9 mV to spare at fs_lowres_cold (build/hr/a1, a2,
-   b_ss_cold, b_tt, b_ff_cold).
-
-The wider pair lifted the highest samples, so drift_high (439.7 mV, sample 12, ss)
-and swing_clock_low (360.3 mV, sample 13, ss_hot) held by less than a millivolt. The
-next section takes that spread apart.
+   With 12 um clock devices the extracted core kept 0.147 V at fs_lowres_cold (build/hr/a0).
+   The clock device is in strong inversion there (0.84 V gate-source at 0.25 mA), so
+   its width is the cheapest lever: 14 um takes 11 mV off its gate-source voltage and
+   gave 0.164 V on the schematic, at a cost of 4% of the clock at 0.2 Vpp (0.152 against
+   0.159 V a side at ss_hot, extracted). 16 um would cost 8%. 14 um was kept in every
+   latch, the replica and the VMID leg (build/hr/sw12, sw14, sw16, wt12 to wt16). The
+   wider pair lifted the highest samples, so drift_high (439.7 mV, sample 12, ss) and
+   swing_clock_low (360.3 mV, sample 13, ss_hot) held by less than a millivolt.
 
 Spread of the held swing
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -141,21 +95,7 @@ mean (ff_cold to ss_cold). The smallest clock amplitude (0.152 V a side) reads 1
 less than 0.3 V at ss_hot, and 0.365 V 2.3 mV more, against 20 to 27 mV between the two
 ends before: L = 1 halved the tail's pull by the clock's high level, and what remains
 is the off clock device's leakage at 85 C, which also doubles the side-to-side sigma
-at 0.152 V (4.4 against 2.4 mV). The worst samples of scratch run sw (schematic, 20
-samples, each corner of the rows):
-
-========================  ===================  ============  =========
-Row                       worst (mV)           sample        sigma
-========================  ===================  ============  =========
-swing_low_mismatch        375.9, ss_hot        19            6.42
-swing_high_mismatch       416.6, ss_cold       18            4.20
-drift_low                 376.7, ff_cold       16            7.43
-drift_high                426.8, ss_cold       18            4.88
-swing_clock_low           362.3, ss_hot        19            5.71
-swing_clock_high          418.7, ss_hot        18            5.73
-or_track                  346.1, tt            19            6.75
-drift_high_crossing       429.2, sf_highres    18            -
-========================  ===================  ============  =========
+at 0.152 V (4.4 against 2.4 mV). The README gives each row's worst sample with its sigma from the CI run.
 
 Failures met
 ~~~~~~~~~~~~
@@ -183,34 +123,30 @@ OR steering against the held swing
    inputs and a 20 um reference give 89%.
 
 Core tails at the clock crossing
-   With the clock at VDD - 0.77 V the 12 um clock devices need 0.77 V of gate-source
-   voltage for half the tail at -40 C, so the tails sat at 0.10 V (ss_cold, run15) and
-   0.097 V with slow transistors and low passives (run05), and the 20-sample swing run
-   picked codes 23 to 31 (run04). With the higher common mode the tails keep 0.160 V or
-   more at every corner and crossing, with codes 5 to 26 (run62, run63).
+   With the clock at VDD - 0.77 V the tails sat at 0.10 V at ss_cold (run15) and the
+   trim picked codes 23 to 31 (run04). The higher common mode above fixed both (run62).
 
 Clock amplitude lost to headroom changes
-   A 16 um clock pair lifted the crossing tail by 11 mV but took the clock at 0.2 Vpp
-   and ss_hot to 0.145 V a side (run18), as did 14 um (run26). 38 um buffer tail
-   sections left 0.150 V (run24), and a 48 um input pair lost more gain than its
-   smaller drain saved (run28). 41 um sections keep 0.169 V (run42). 14 um was later
-   taken as attempt 2 above.
+   38 um buffer tail sections left 0.150 V of clock a side at 0.2 Vpp and ss_hot
+   (run24), and a 48 um input pair lost more gain than its smaller drain saved (run28).
+   41 um sections keep 0.169 V (run42).
 
 Held swing over the input range
-   At ss_hot the nominal held swing is 382, 398 and 404 mV at 0.17, 0.3 and 0.43 V a
+   At ss_hot the held swing read 382, 398 and 404 mV at 0.17, 0.3 and 0.43 V of clock a
    side (run39), because at 0.17 V the off clock device still carries a few percent of
-   the tail at 85 C. With 20 samples at ``ckamp`` 0.17 and 0.43, the replica clock at
-   VDD - 0.35 V (XRCLK l=47) read 359.5 and 436.4 mV (run49, run53), and at
-   VDD - 0.37 V (l=50) 359.4 and 436.5 mV (run55, run56). Neither moved the low sample,
-   whose code sits at a rounding edge. The input pair as eight shared-drain fingers,
-   which was kept, raises the clock from 0.169 to 0.1775 V a side (run66) and reads
-   361.0 and 436.4 mV at 0.177 and 0.44 (run74).
+   the tail at 85 C. Moving the replica's clock from VDD - 0.37 to 0.35 V did not move
+   the low sample (run49, run55). After the spread was cut, swing_clock_low still read
+   362.3 mV at 0.152 V a side (schematic, 20 samples, scratch run sw). The replica now
+   has an off clock device of its own at VDD - 0.70 V (XMREPK), the low level of a
+   0.165 V clock, which leaks a like share when hot and none when cold. At ss_hot the
+   row reads 373.2 mV, swing_clock_high 425.6 mV and drift_high 430.8 mV (scratch run
+   sh). An offset that only lifts the trim code's target would have raised the cold
+   trim too and pushed drift_high at the sf crossing (429.2 mV) towards its limit.
 
 Wider input pair
-   Single-stripe pairs of 80 and 96 um gave 0.166 and 0.161 V a side at 0.2 Vpp and
-   ss_hot against 0.169 V, because their drains load the clock. Shared-drain fingers
-   of 64 to 96 um gave 0.1776 to 0.1725 V, and 72 um (0.1774 V) was kept for its lower
-   amplitude at 1 Vpp (0.437 against 0.442 V at 64 um, build/front/f2x).
+   Single-stripe pairs of 80 and 96 um gave less clock than 64 um, because their drains
+   load it. Shared-drain fingers of 72 um give 0.1774 V a side at 0.2 Vpp and ss_hot
+   (build/front/f2x).
 
 Longer core tails
    L = 1 um tails (W = 45 and 48 um) kept the same knee in the drain current. At
@@ -286,11 +222,9 @@ Half LSB injected into the replica
 
 Replica swing folds at high codes
    The replica's clock level falls as the code rises, and at high codes its tail goes
-   into triode. At VDD - 0.55 V the replica peaked at 385 mV (code 15) at ss_hot, so the
-   search ran to code 31, and at 396 mV and 384 mV at two crossings (bias_dac). A 20 um
-   clock device gave a 411 mV peak and a 40 um one 440 mV. VDD - 0.45 V (res_high_po
-   from 73 to 60 um) reached 400 mV at code 12 at ss_hot with a 443 mV peak, and the
-   level is now VDD - 0.37 V.
+   into triode. At VDD - 0.55 V the replica peaked at 385 mV at ss_hot, so the search
+   ran to code 31 (bias_dac). VDD - 0.45 V reached 400 mV at code 12 with a 443 mV
+   peak, and the level is now VDD - 0.37 V.
 
 Comparator decided against its input
    The first trip runs gave a 10 mV wrong-polarity band, because the default timestep
@@ -408,12 +342,35 @@ Idle input
 ~~~~~~~~~~
 
 With no input the AC-coupled buffer rests at its crossing and the core runs free. GN
-is therefore biased from a tap 0.8 kohm below GP's node in the gate divider, about 2%
-of VDD, so the clock rests with CKP above CKN. The margin is only 2.5 to 5 mV at the
-crossings with fast nfets at 1.62 V and 85 C (run29, run41), against an estimated
-2 mV sigma of mismatch, because the offset follows VDD. An offset from a VBN mirror
-current would follow the swing instead, but it also moves the gates' common mode,
-which the headroom work sets, so it was not tried.
+is biased below GP, so the clock rests with CKP above CKN. The offset comes from a
+VBN mirror (XMOFF, 1.3/2 um, about 5 uA) through a 1.41 um res_high_po (XROFF) between
+GP's and GN's bias nodes, so it follows the calibrated I x R and the buffer's gain over
+process and temperature, where the earlier tap on the VDD divider lost 10% at 1.62 V.
+
+The noinput bench runs the input buffer, the core, the toggle and the converter on
+the trimmed VBN. It counts Q2 crossings from 5 to 205 ns with the inputs at rest, then
+drives a slow parabola into the inputs, which ramps the gate offset down by about
+0.15 mV/ns, and reads the gate offset at Q2's first crossing (gate_start_mv). The hold
+margin is the gate offset at rest less that figure. A core whose start offset was
+On the earlier divider tap the bench read 2.6 mV of margin at ff_highres_hot, where
+an ideal offset taken off the gates had found 2.5 mV, and with the tap cut until the
+core ran free it read about 0 (scratch runs). The margin is least
+with fast nfets at 1.62 V and 85 C, where the core starts at the largest offset.
+
+Schematic, without mismatch, XROFF l=30 (scratch runs idle_nom and idle_ffhh):
+
+================  ===========  ===========  ===========
+Corner            gate offset  core starts  margin
+                  (mV)         at (mV)      (mV)
+================  ===========  ===========  ===========
+tt                38.9         19.4         19.5
+ss_cold           34.6         11.3         23.2
+ss_hot            38.7         21.5         17.2
+ff_cold           37.6         16.6         21.0
+fs_lowres_cold    35.1         15.4         19.7
+ff_highres_hot    43.2         30.9         12.4
+sf_highres_hot    42.0         24.3         17.7
+================  ===========  ===========  ===========
 
 Failures met
 ~~~~~~~~~~~~
@@ -431,8 +388,25 @@ OUT moved 230.7 ps with supply ripple
 Core free-running with no input
    With the inputs at rest Q2 ran at 1900 MHz at tt (scratch noinput_off, run10). An
    ideal offset of 3, 6 and 10 mV on the gates still let it run, and 20 mV held it at
-   tt and 25 mV at ss_hot (run11). The built-in offset is 30 to 38 mV over the corners
-   and crossings, and the core holds at every one of them (run33, run39).
+   tt and 25 mV at ss_hot (run11).
+
+Hold margin at the crossing (design review RV7)
+   The divider tap's 2% of VDD left 2.5 mV of margin at ff with high passives, 1.62 V
+   and 85 C, and 3 of 10 samples ran free there. Three attempts with the VBN mirror
+   offset, each 20 samples at that crossing on the schematic:
+
+   ==========  ==========  =====================  ===================  ==========
+   XROFF l     gate        core starts at,        margin, least and    state
+               offset      mean and sigma         mean
+   ==========  ==========  =====================  ===================  ==========
+   25.3 um     37.9 mV     31.8 mV nominal        6.1 mV nominal       too small
+   28 um       40.3 mV     30.8 and 2.88 mV       5.8 and 9.4 mV       3.3 sigma
+   30 um       43.0 mV     30.8 and 2.78 mV       9.1 and 12.2 mV      kept, 4.4
+   ==========  ==========  =====================  ===================  ==========
+
+   Every sample held still at 28 and 30 um (scratch runs idle_ffhh20 and idle_ffhh).
+   The 30 um run has the VBN diode at L = 1. A longer XROFF costs sensitivity one for
+   one, so the offset stays near four sigma of the core's own start offset.
 
 0.1 Vpp on the drawn core (open, sensitivity_100mv_128 and _129)
    With the core extracted, 0.1 Vpp at tt gives no OUT period (build/me/sens01). At DC
@@ -455,9 +429,12 @@ Core free-running with no input
                                                         (Q2 267 MHz)
    =======  ======================  ==================  ===================  =========================
 
-   The 2% offset is kept because it holds the core still everywhere, and the rows are
-   listed in signoff/pending. The offset and the drawn core's clock load must be set
-   together.
+   The 2% offset was kept then, because it held the core still everywhere. The VBN
+   mirror hold that replaced it needs more, 35 to 43 mV at the gates over the corners
+   and crossings, to keep four sigma of the core's start offset at ff_highres_hot. A
+   0.1 Vpp input gives about 43 mV peak at the gates at 2.5 GHz (87% through the
+   coupling), so it would not even cancel the offset, and no fourth attempt was made.
+   The rows stay in signoff/pending with that analysis.
 
 
 Whole circuit
@@ -482,30 +459,22 @@ First phase of the swing read
    edge are read now.
 
 Supply ripple on the whole circuit
-   The ripple row asks for at most 15 ps at ss_hot. In the first landing, attempt 1
-   read 38.5 ps, because the toggle's 2 kohm drop left its tails at 0.16 V and a 1.5x
-   pull-up mirror let the falling OUT edge follow the converter's input. Attempt 2
-   (drop 1.67 kohm, mirror 2.25x) read 15.2 ps. In attempt 3 no converter sizing went
-   below 7.9 ps, and twice the VBN decoupling (14.0 ps) doubles VBN's time constant
-   (3.2 ns at ss_hot) past the plan's 4 ns. The cause was the tails' headroom at ss_hot
-   (0.18 to 0.32 V), near triode. In build/front the headroom changes gave 12.43 ps
-   (run43), 26 um toggle and converter tails 13.14 ps (run54, not kept), a 1.33 kohm
-   toggle drop 11.97 ps (run57, kept) and the fingered input pair 12.01 ps (run70). The
-   CI run of ee62832 reads 12.88 ps with the core extracted.
+   The ripple row (at most 15 ps at ss_hot) read 38.5 ps in the first landing, because
+   the toggle's 2 kohm drop left its tails at 0.16 V and a 1.5x pull-up mirror let the
+   falling OUT edge follow the converter's input, and 15.2 ps with a 1.67 kohm drop and
+   a 2.25x mirror. No converter sizing went below 7.9 ps, and doubling VBN's
+   decoupling would double its time constant. The tails' headroom at ss_hot was the
+   cause: the headroom changes gave 12.43 ps (run43) and a 1.33 kohm toggle drop
+   11.97 ps (run57, kept).
 
 Crossings on the drawn core
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The three crossings that are not corners of the configuration were run with the core
-extracted and 14 um clock pairs (build/hr/x). Their table is in the datasheet, section
-"Block characterisation". Every row holds but one.
-
-drift_high at sf_highres_hot (open, drift_high_crossing)
-   Trimmed at -40 C and read at 85 C, sample 12 of 20 reads 441.1 mV against at most
-   440 mV (build/hr/x/sf_highres_hot).
-   It is the sample that sets drift_high at ss_cold (439.7 mV). The 14 um clock pairs
-   raised the top of the spread by about 8 mV, and swing_clock_low leaves no room to
-   trim the whole spread down. No attempt to mend it has been recorded yet.
+The three crossings that are not corners of the configuration were run once with the
+core extracted (build/hr/x), and drift_high read 441.1 mV at sf_highres_hot (sample
+12), the sample that also set drift_high at ss_cold (439.7 mV). signoff/crossings.toml
+now runs the drift rows at that crossing and the no-input rows at ff_highres_hot, with
+20 samples each, in CI.
 
 
 4/5 core layout
@@ -586,22 +555,13 @@ Stale cells read back in
    deletes the .mag files first.
 
 Extracted swing 27 mV low
-   swing at tt read 373 mV extracted against 401 mV on the schematic (run12 against
-   run13), because the layout still drew XMT at 32 um. With the table matched the
-   difference fell to 3.4 mV (run32 against run33).
+   swing at tt read 373 mV extracted against 401 mV on the schematic (run12, run13),
+   because the layout still drew XMT at 32 um.
 
 Mode level too high
-   With the mode tail in four 4 um fingers, MB sat 352 mV below VDD extracted against
-   384 mV (run18 against run19), and the OR tracking swing read 317 against 337 mV. In
-   the kit's models four 4 um fingers carry 9% less than one 16 um device. Two 8.5 um
-   fingers give 404.9 against 407.2 mV (run32 against run33).
-
-Clock wiring
-   With adjacent clock tracks and the latches in logical order, CKP and CKN had 31.8
-   and 37.3 fF, 12.5 fF between them and 9.5 fF from CKN alone to VBN. The present
-   order, spacing and gate taps give 21.0 and 22.9 fF, 3.6 fF between them and 3.9 and
-   4.0 fF to VBN (build/signoff/core45, run55). A 2.0 um VBN spacing saved only 0.5 fF
-   for 72 um2.
+   With the mode tail in four 4 um fingers MB sat 32 mV low extracted (run18, run19),
+   because four 4 um fingers carry 9% less than one 16 um device. Two 8.5 um fingers
+   fixed it (run32, run33).
 
 Load row too close to the ring
    The top load segment sat 0.3 um from the ring's tap strip, and poly.9 asks for
@@ -626,14 +586,10 @@ Middle joints 19% apart
    between segments, which leaves 9%.
 
 Drawn core low after the trim
-   swing_low_mismatch at ss_cold read 358.3 mV extracted against 367.8 mV, and the
-   corner's own run 392.2 against 401.0 mV (run37 against run38). The schematic with
-   XMT split into four 8.5 um instances reads 393.2 mV (run39 against run40), so the
-   fingers, which carry 0.9% less than one 34 um device at tt, were the whole cause,
-   unseen by the one-device replica. With the replica's tail fingered the extracted
-   core reads 400.9 mV (run43 against run44). With every tail written as fingers it
-   reads 399.0 to 405.3 mV at the four corners without mismatch (swing, build/me/sw0).
-
+   swing_low_mismatch at ss_cold read 358.3 mV extracted against 367.8 mV (run37,
+   run38), because four 8.5 um tail fingers carry 0.9% less than one 34 um device, which
+   the one-device replica did not see. The schematics now write every tail as its
+   drawn fingers (run43, run44, build/me/sw0).
 
 Calibration logic
 -----------------

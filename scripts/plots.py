@@ -16,14 +16,33 @@ def rows(path):
 
 
 def sensitivity():
-    data = [row for row in rows("doc/data/sensitivity_tt.csv") if row["least_vpp"]]
+    # take the core's netlist and the swept amplitudes from the sweep's header
+    path = "doc/data/sensitivity_tt.csv"
+    with open(path) as handle:
+        header = [line.split()[1:] for line in handle if line.startswith("# ")]
+    netlists = [words[1] for words in header if words[0] == "core45"]
+    amplitudes = [float(a) for words in header if words[0] == "amplitudes" for a in words[1:-1]]
+    if len(netlists) != 1 or not amplitudes:
+        sys.exit(f"plots: {path} lacks its core45 or amplitudes header line")
+
+    # draw the least input, and name the frequency where no amplitude divides
+    data = rows(path)
+    passing = [row for row in data if row["least_vpp"]]
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axes.semilogy([float(row["frequency_ghz"]) for row in data],
-                  [float(row["least_vpp"]) for row in data], "o-")
+    axes.semilogy([float(row["frequency_ghz"]) for row in passing],
+                  [float(row["least_vpp"]) for row in passing], "o-")
+    for row in data:
+        if not row["least_vpp"]:
+            axes.annotate(f"none up to {amplitudes[-1]:g} Vpp at {row['frequency_ghz']} GHz",
+                          xy=(0.98, 0.04), xycoords="axes fraction", ha="right", fontsize=7)
+    axes.set_yticks(amplitudes)
+    axes.yaxis.set_major_formatter(plt.FormatStrFormatter("%g"))
+    axes.yaxis.set_minor_formatter(plt.NullFormatter())
+    axes.set_ylim(amplitudes[0] * 0.9, amplitudes[-1] * 1.1)
     axes.set_xlabel("Input frequency (GHz)")
     axes.set_ylabel("Least input (Vpp differential)")
-    axes.set_title("Sensitivity, tt, input buffer and extracted core", fontsize=9)
-    axes.grid(True, which="both", alpha=0.3)
+    axes.set_title(f"Sensitivity, tt, calibrated bias, input buffer and {netlists[0]} core", fontsize=9)
+    axes.grid(True, which="major", alpha=0.3)
     figure.tight_layout()
     figure.savefig("doc/sensitivity.png")
 
