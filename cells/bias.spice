@@ -83,14 +83,6 @@ XCVBN4 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRCLK VDD CLOCK_HIGH VSS sky130_fd_pr__res_high_po w=1 l=50
 XMCLK CLOCK_HIGH VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* clock low level, VDD - 0.70 V, for the replica's off clock device
-* With 0.152 V of clock a side at 85 C the off clock device of a holding latch leaks part of the tail,
-* and the held swing fell 14 mV below its value at 0.3 V a side. The replica's own off device at the
-* low level of a 0.165 V clock leaks a like share at 85 C and next to none when cold, so the trim
-* raises the core's held swing at 85 C by about 8 mV and leaves a cold trim as it was.
-XRCLKL VDD CLOCK_LOW VSS sky130_fd_pr__res_high_po w=1 l=95
-XMCLKL CLOCK_LOW VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * replica latch, devices as in cml_latch, the tail in its six drawn fingers
 XMREPT1 REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
 XMREPT2 REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
@@ -99,7 +91,6 @@ XMREPT4 REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465
 XMREPT5 REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
 XMREPT6 REP_TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
 XMREPC REP_SOURCE CLOCK_HIGH REP_TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMREPK VDD CLOCK_LOW REP_TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMREPD VREP VDD REP_SOURCE VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * off side, its gate at the low level as in a latch that holds
 XMREPO REP_HIGH VREP REP_SOURCE VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -143,7 +134,6 @@ Cw_calb CALB VSS 2f
 Cw_half HALF_DRAIN VSS 1f
 Cw_vbn VBN VSS 30f
 Cw_clock CLOCK_HIGH VSS 3f
-Cw_clock_low CLOCK_LOW VSS 3f
 Cw_rep_tail REP_TAIL VSS 3f
 Cw_rep_source REP_SOURCE VSS 2f
 Cw_vrep VREP VSS 4f

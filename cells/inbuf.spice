@@ -11,9 +11,10 @@ XCB VBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * GN is biased below GP by a VBN mirror current through a res_high_po, so that with no input the
 * clock rests with CKP high and the core holds still instead of running free near 1.9 GHz. The
 * current follows the calibrated I x R, so the offset grows where the core's start offset does
-* (35 mV at ss_cold, 43 mV at ff with high passives at 1.62 V and 85 C), where a tap on the
-* divider lost 10% at 1.62 V. l = 30 keeps four sigma of the core's own start offset there.
-XROFF VBIAS VBIAS_LOW VSS sky130_fd_pr__res_high_po w=1.41 l=30
+* (about 33 mV at ss_cold, 42 mV at ff with high passives at 1.62 V and 85 C), where a tap on
+* the divider lost 10% at 1.62 V. Every mV of offset costs a mV of sensitivity, so l = 28 keeps
+* three sigma of the schematic core's own start offset at that crossing and no more.
+XROFF VBIAS VBIAS_LOW VSS sky130_fd_pr__res_high_po w=1.41 l=28
 XMOFF VBIAS_LOW VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XCBL VBIAS_LOW VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

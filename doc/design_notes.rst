@@ -85,8 +85,7 @@ changes cut them:
   parallel, so its resistance equals one unit at four times the area.
 - The load unit is the kit's characterized 2.85 um res_high_po, two 3.17 um segments
   (504 ohm each, as before), drawn A B B A with end dummies.
-- The VBN diode at L = 1 (60 um), matching the tails' length, see "Drift with a
-  short VBN diode" below.
+- The VBN diode at L = 0.75 (50 um), see "Drift with a short VBN diode" below.
 
 Three systematic parts add to the random spread. The mean held swing sits 1.3 to 2.9
 mV above 400 mV (a core latch holds a little more than the replica, 2.7 to 5.8 mV at
@@ -158,9 +157,14 @@ Drift with a short VBN diode
    With the tails at L = 1 and the 40/0.5 VBN diode, a code trimmed at -40 C read 18 to
    19 mV low at 85 C without mismatch (ff_cold 381.2 against 399.4 mV, fs_lowres_cold
    379.2 against 398.4 mV, scratch run d40drift), and drift_low fell to 360.4 mV over
-   20 samples (scratch run swing20). A diode of another length than the tails it feeds
-   changes the mirror ratio with temperature. A 60/1 diode keeps the codes and reads
-   399.9 and 398.7 mV in the same cases (scratch run d60drift).
+   20 samples (scratch run swing20), because a diode of another length than the tails
+   it feeds changes the mirror ratio with temperature. A 60/1 diode turned the drift
+   round: +0.5 mV at ff_cold but +10.1 mV at ss_cold (scratch runs d60drift, ndrift),
+   and drift_high at ss_cold reached 430.8 mV over 20 samples. A 50/0.75 diode leaves
+   +4.5 mV at ss_cold, -3.4 mV at ff_cold and -4.3 mV at fs_lowres_cold with the same
+   codes (scratch runs ndrift and nnom, schematic, nominal), and was kept. The clock
+   level mirrors stay at L = 0.5 with the input buffer's tails, whose common mode they
+   follow. Every block bench's stand-in diode is the chip's 50/0.75.
 
 Latch bench clocked at the old level
    cml_latch_tt divided by one with slow transistors and low passives at -40 C
