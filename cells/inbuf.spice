@@ -11,7 +11,7 @@ XCB VBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * GN is biased below GP by a VBN mirror current through a res_high_po, so that with no input the
 * clock rests with CKP high and the core holds still instead of running free near 1.9 GHz. The
 * current follows the calibrated I x R, so the offset grows where the core's start offset does
-* (about 33 mV at ss_cold, 42 mV at ff with high passives at 1.62 V and 85 C), where a tap on
+* (33 mV at ss_cold, 40 mV at ff with high passives at 1.62 V and 85 C), where a tap on
 * the divider lost 10% at 1.62 V. Every mV of offset costs a mV of sensitivity, so l = 28 keeps
 * three sigma of the schematic core's own start offset at that crossing and no more.
 XROFF VBIAS VBIAS_LOW VSS sky130_fd_pr__res_high_po w=1.41 l=28

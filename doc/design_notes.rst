@@ -134,13 +134,15 @@ Held swing over the input range
    At ss_hot the held swing read 382, 398 and 404 mV at 0.17, 0.3 and 0.43 V of clock a
    side (run39), because at 0.17 V the off clock device still carries a few percent of
    the tail at 85 C. Moving the replica's clock from VDD - 0.37 to 0.35 V did not move
-   the low sample (run49, run55). After the spread was cut, swing_clock_low still read
-   362.3 mV at 0.152 V a side (schematic, 20 samples, scratch run sw). The replica now
-   has an off clock device of its own at VDD - 0.70 V (XMREPK), the low level of a
-   0.165 V clock, which leaks a like share when hot and none when cold. At ss_hot the
-   row reads 373.2 mV, swing_clock_high 425.6 mV and drift_high 430.8 mV (scratch run
-   sh). An offset that only lifts the trim code's target would have raised the cold
-   trim too and pushed drift_high at the sf crossing (429.2 mV) towards its limit.
+   the low sample (run49, run55). After the spread was cut, swing_clock_low read
+   362.3 mV at 0.152 V a side (schematic, 20 samples, scratch run sw, diode 60/1). An off
+   clock device in the replica, gated at VDD - 0.70 V (l=95) or VDD - 0.79 V (l=110),
+   was meant to leak like the core's when hot. It lifted the trim by 0.35 to 0.9 codes
+   cold as well as hot and added its own mismatch: at l=95 the highest held swing read
+   434.1 mV at ss_hot on the schematic and 436.9 mV extracted (CI run of 5299f90), and
+   at l=110 it was a plain 3 to 4 mV offset (scratch runs vA, vB). It was taken out.
+   With the 50/0.75 diode and no such device swing_clock_low reads 367.1 mV and
+   drift_high 421.3 mV on the schematic (scratch run vC).
 
 Wider input pair
    Single-stripe pairs of 80 and 96 um gave less clock than 64 um, because their drains
@@ -361,7 +363,11 @@ an ideal offset taken off the gates had found 2.5 mV, and with the tap cut until
 core ran free it read about 0 (scratch runs). The margin is least
 with fast nfets at 1.62 V and 85 C, where the core starts at the largest offset.
 
-Schematic, without mismatch, XROFF l=30 (scratch runs idle_nom and idle_ffhh):
+Schematic, without mismatch, XROFF l=30 and the 60/1 diode (scratch runs idle_nom and
+idle_ffhh). The CI run of 5851b79 (XROFF l=28, extracted core) reads 32.9 to 36.3 mV
+of offset and 15.9 to 22.1 mV of margin at the five corners, and 40.3 mV and 12.9 mV
+on average over 20 samples at ff_highres_hot, where the drawn core starts at
+27.4 mV with a 2.49 mV sigma.
 
 ================  ===========  ===========  ===========
 Corner            gate offset  core starts  margin
@@ -405,12 +411,16 @@ Hold margin at the crossing (design review RV7)
    ==========  ==========  =====================  ===================  ==========
    25.3 um     37.9 mV     31.8 mV nominal        6.1 mV nominal       too small
    28 um       40.3 mV     30.8 and 2.88 mV       5.8 and 9.4 mV       3.3 sigma
-   30 um       43.0 mV     30.8 and 2.78 mV       9.1 and 12.2 mV      kept, 4.4
+   30 um       43.0 mV     30.8 and 2.78 mV       9.1 and 12.2 mV      4.4 sigma
    ==========  ==========  =====================  ===================  ==========
 
-   Every sample held still at 28 and 30 um (scratch runs idle_ffhh20 and idle_ffhh).
-   The 30 um run has the VBN diode at L = 1. A longer XROFF costs sensitivity one for
-   one, so the offset stays near four sigma of the core's own start offset.
+   Every sample held still at 28 and 30 um (scratch runs idle_ffhh20 and idle_ffhh,
+   the second with the VBN diode at L = 1). The drawn core starts at a smaller offset
+   than its schematic: at 30 um the CI run of 5299f90 read 26.9 mV mean with a 2.48 mV
+   sigma and 17.8 mV of mean margin. A longer XROFF costs sensitivity one for one (at
+   30 um 0.2 Vpp no longer divided at 3 GHz, scratch sensitivity sweep), so 28 um was
+   kept: 12.9 mV mean margin extracted, five sigma, and 8.9 mV in the worst sample
+   (CI run of 5851b79).
 
 0.1 Vpp on the drawn core (open, sensitivity_100mv_128 and _129)
    With the core extracted, 0.1 Vpp at tt gives no OUT period (build/me/sens01). At DC
@@ -682,6 +692,15 @@ Model fmax off by 17 to 54%
    clock transport delay read 24 to 30% high (run04, run05). One lag share fitted at
    4 GHz missed by 54% at ff_cold (run08). Each kind's lag is now fitted at
    0.7 / (2 x OR delay) (run11, run12).
+
+Model fmax off by 10.5% on the redrawn core
+   With the redrawn core and the L = 1 tails the transistor core's toggle limit fell
+   from 5.52 to 4.85 GHz at tt, and the model read 4.34 GHz, 10.47% low (CI run of
+   5851b79). Three attempts at tt and ss_hot (scratch runs m1 to m4): eight lag-share
+   bisection steps in place of five changed nothing (10.47%); a finer frequency search
+   (9 steps) gave 10.43%; fitting the lag at 0.8 / (2 x OR delay) gave 13.7% at tt and
+   3.0% at ss_hot. At 0.75 / (2 x OR delay) the errors are 6.7 to 9.0% at the five
+   corners (scratch run m4), and that share was kept.
 
 Held latch at its metastable point
    The first code sweep read a held swing of 0 mV, because a holding latch has two DC

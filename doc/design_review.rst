@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - serious
      - Slow transistors with low passives at -40 C need about 1.21 Inom, and tails in triode would pin the code at 31.
      - The headroom table applies at that crossing too, with a trim code of 2 to 29.
-     - See RV1 below: fs_lowres_cold is a corner of the project's configuration, and the other crossings were run once on the schematic (doc/design_notes.rst).
+     - See RV1 below: fs_lowres_cold is a corner of the project's configuration, and the other crossings were run once on the schematic (doc/datasheet.rst, section "Crossings"); signoff/crossings.toml now runs ff_highres_hot and sf_highres_hot in CI (RV7, RV8).
    * - DR7
      - serious
      - A single-ended amplifier and two inverters move their edge about 12 ps with 50 mVpp ripple, against an 8 ps share.
@@ -128,3 +128,44 @@ The cases below come from a review of the first landing's runs. Figures named CI
      - A 4 um pfet gated by EN pulls OUT_B high, so CMP sits low while CAL is low.
      - divide at tt: CMP at 0.000 V, supply current 9.7610 mA against 9.7612 mA before (build/retime/run16 and run17, schematic core).
 
+
+
+Review of the drawn core and the calibration logic
+--------------------------------------------------
+
+The cases below come from a review of the drawn core and the calibration logic at commit d230878. Figures named CI come from `.ci/run` on a clean clone of commit 5851b79 with an empty HOME, with the 4/5 core extracted from its layout; signoff/crossings.toml holds the two crossings. Other figures come from `signoff sim` runs on the schematic, named by their scratch runs as the design notes record them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and its state
+   * - RV7
+     - serious
+     - With no input, 3 of 10 mismatch samples ran free at ff with high passives, 1.62 V and 85 C. The VDD-divider offset left 2.5 mV of hold margin there, and idle_static ran without samples over 30 ns.
+     - GN's bias sits below GP's by a VBN mirror current (XMOFF) through a 1.41 um res_high_po (XROFF, l=30), so the offset follows I x R and the buffer's gain. It gives 35 to 43 mV at the gates, about four sigma of the core's own start offset at that crossing. The noinput bench is now the input buffer, core, toggle and converter on the trimmed VBN, with 200 ns at rest and then a slow input that reads the hold margin.
+     - Row idle_static (CI): no Q2 crossing in 200 ns at the five corners; idle_hold 15.9 to 22.1 mV (at least 9 mV). signoff/crossings.toml at ff_highres_hot, 20 samples (CI): no Q2 crossing, hold margin 8.9 mV in the worst sample and 12.9 mV on average against a 2.49 mV sigma of the core's start offset. fault_idle_hold (XMOFF removed) is caught by idle_static. sensitivity at 0.2 Vpp divides at tt (CI) and at the other four corners (scratch run sens). The 0.1 Vpp stretch rows stay pending: the offset leaves 0.1 Vpp no room. Met.
+   * - RV8
+     - serious
+     - The swing rows held by less than a millivolt at their fixed seeds (drift_high 439.7 mV, swing_clock_low 360.3 mV), and drift_high read 441.1 mV at sf with high passives, 1.62 V. The random spread was 8 to 10 mV sigma.
+     - The spread was taken apart (scripts/swing_parts.py, design notes "Spread of the held swing"). Tails at L = 1 in six 8.5 um fingers, the VBN diode at L = 0.75 so that a cold trim drifts least, a replica load of four units, and the load unit in the characterized 2.85 um res_high_po. An off clock device in the replica was tried and taken out.
+     - CI, 20 samples, worst sample and sigma: swing_low_mismatch 378.9 mV (5.7), swing_high_mismatch 422.1 mV (6.8), drift_low 380.9 mV (5.8), drift_high 422.6 mV (6.2), swing_clock_low 365.4 mV (5.0), swing_clock_high 424.1 mV (7.0); crossings.toml at sf_highres_hot 390.3 and 423.6 mV. Every row keeps at least 5 mV from its limit, which closes drift_high_crossing. The random sigma of a held read fell from 9.3 to 5.8 mV at tt on the schematic. Met.
+   * - RV9
+     - moderate
+     - The tracking OR masters reached 322.8 mV at ss_hot and 306.9 mV at ff with high passives, 85 C, against 340 mV, and no row read them.
+     - OR inputs 14 um against a 28 um VMID device, which keep 85% of the tail on the inputs with one high.
+     - Row or_track (CI, 20 samples, five corners): 347.7 mV at worst (ss_hot, sample 6, sigma 8.5). Met.
+   * - RV10
+     - moderate
+     - The drawn loads were A B A B without dummies in a 2 um width that the generator had to be forced to, with the outputs tapped differently and the clock phases on different buses (m1 10.9%, q1 10.3%, CKP/CKN 8.7% apart).
+     - Loads A B B A with a dummy at each end in 2.85 um res_high_po, every second device turned round so both outputs sit over source stripes, and clock tracks that swap places between the third and fourth latch. scripts/pair_caps.py prints the pairs' capacitances from the extraction.
+     - scripts/pair_caps.py on the extraction: CKP/CKN 21.26/21.25 fF, m1 3.2%, q1 1.3%, m3 0.4% apart (10.9%, 10.3% and 9.9% before); q3 stays 31.6% apart because only Q3P drives a gate. signoff/core45.toml (CI): DRC, LVS, extraction and core_divide pass, fault_layout_cross caught, 5886.2 um2. Met.
+   * - RV11
+     - minor
+     - The sensitivity curve came from an ideal 0.5 mA and 20 fF in place of the toggle, and benches/calibration.py's measurement had no test.
+     - The sweep runs the bench sensitivity_core: the bias block trimmed as the chip trims, the input buffer, the core and the toggle with its converter. tests/test_calibration.py tests the calibration bench's reading with known answers and bad files.
+     - scripts/sensitivity_sweep.py on the extracted core at tt: {SWEEP}. tests/test_calibration.py runs in `make unit`. Met.

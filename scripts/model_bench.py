@@ -21,7 +21,7 @@ setcs sourcepath = ( $sourcepath '{root}' )
 
 CLOCK_AMPLITUDE = 0.3
 BENCH_FREQUENCY = 2.5e9
-SECOND_SHARE = 0.7
+SECOND_SHARE = 0.75
 CODE_STEP = 4
 VDD_STEP = 0.05
 SEARCH = {"search_low": 2e9, "search_high": 12e9, "search_steps": 7}

@@ -15,46 +15,57 @@ Every block is a hand-written SPICE subcircuit in `cells/`, one block a file. `c
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit ee62832 with an empty HOME (`build/signoff/prescaler/spec/values.csv` and `build/signoff/core45/spec/values.csv`), which ended SIGNOFF PASS for both configurations. In every whole-circuit bench the 4/5 core is its extracted layout (Magic, capacitance only), and the other blocks are their schematics, with the kit cells from their extracted netlists. The calibration bench simulates the bias block and the comparator as schematics with the SAR in Icarus, and model_fmax compares the model with the extracted core. fs_lowres_cold is the worst crossing of the specification's ranges (fast pfets, slow nfets, low passives, 1.62 V, -40 C), kept as a corner of the project's configuration. A dash means the row is not run at that corner. A mismatch row gives the worst of its 20 samples.
+The transistor figures below come from one run of `.ci/run` on a clean clone of commit 5851b79 with an empty HOME (`build/signoff/*/spec/values.csv` and the spread table that `.ci/run` prints), the model rows from `signoff sim` of the model bench on the same circuit with the model bench of the final commit, whose `.ci/run` reproduced them. In every whole-circuit bench the 4/5 core is its extracted layout (Magic, capacitance only), and the other blocks are their schematics, with the kit cells from their extracted netlists. The calibration bench simulates the bias block and the comparator as schematics with the SAR in Icarus, and model_fmax compares the model with the extracted core. fs_lowres_cold is the worst crossing of the specification's ranges for headroom (fast pfets, slow nfets, low passives, 1.62 V, -40 C), kept as a corner of the project's configuration. A dash means the row is not run at that corner. A mismatch row gives the worst of its 20 samples, with the sample's number and the sigma of that figure over the 20 samples.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_lowres_cold | State |
 |---|---|---|---|---|---|---|---|
-| divide_128 | 127.5 to 128.5 input periods | 128.000 | 128.000 | 128.000 | 128.000 | 128.000 | met |
+| divide_128 | 127.5 to 128.5 input periods | 128.000 | 128.001 | 128.001 | 128.000 | 128.000 | met |
 | divide_129 | 128.5 to 129.5 input periods | 129.000 | 129.000 | 129.000 | 129.000 | 129.000 | met |
 | function_128, function_129 | as divide | 128.000, 129.000 | - | - | - | - | met |
 | sensitivity_128, _129 (0.2 Vpp) | as divide | 128.000, 129.000 | - | - | - | - | met |
-| swing_low | at least 360 mV | 399.9 | 402.1 | 401.4 | 402.1 | 400.4 | met |
-| swing_high | at most 440 mV | 403.7 | 406.1 | 406.9 | 405.1 | 404.0 | met |
-| swing_low_mismatch | at least 360 mV | 379.5 | 379.0 | 377.8 | 380.2 | - | met |
-| swing_high_mismatch | at most 440 mV | 429.9 | 430.0 | 430.7 | 427.9 | - | met |
-| calibration_time | at most 1000 ns | 205.36 | 205.39 | 205.36 | 205.36 | 205.39 | met |
+| swing_low | at least 360 mV | 402.1 | 401.5 | 395.6 | 397.9 | 399.5 | met |
+| swing_high | at most 440 mV | 407.2 | 407.1 | 402.2 | 401.6 | 404.8 | met |
+| swing_low_mismatch | at least 360 mV | 386.0 (19, 4.2) | 385.6 (19, 4.6) | 378.9 (19, 5.7) | 383.4 (19, 4.9) | - | met |
+| swing_high_mismatch | at most 440 mV | 417.7 (18, 4.9) | 418.3 (18, 5.4) | 422.1 (18, 6.8) | 419.7 (18, 5.8) | - | met |
+| calibration_time | at most 1000 ns | 245.36 | 245.37 | 245.37 | 245.38 | 245.36 | met |
 | calibration_code | at most 1 LSB | 0 | 0 | 0 | 0 | 0 | met |
-| ripple | at most 15 ps | - | - | 12.88 | - | - | met |
-| supply_current | at most 12 mA | 9.70 | - | - | - | - | met |
-| model_fmax (model against the extracted core) | at most 10% | 4.25 | 7.40 | 6.13 | 2.63 | 2.39 | met |
+| ripple | at most 15 ps | - | - | 12.93 | - | - | met |
+| supply_current | at most 12 mA | 9.78 | - | - | - | - | met |
+| model_fmax (model against the extracted core) | at most 10% | 7.25 | 6.71 | 8.98 | 7.18 | 8.77 | met |
 | sar_bench, sar_reset (failures, unknown outputs) | 0 | 0, 0 | - | - | - | - | met |
 | sar_route (violations) | 0 | 0 | - | - | - | - | met |
-| sar_setup_slow, sar_hold_slow | at least 0 ns | 10.104, 0.732 | - | - | - | - | met |
-| sar_setup_fast, sar_hold_fast | at least 0 ns | 12.436, 0.096 | - | - | - | - | met |
-| divide_3g_128, _129 (stretch, 3 GHz) | as divide | - | 128.001, 129.000 | 128.000, 129.000 | - | - | met |
+| sar_setup_slow, sar_hold_slow | at least 0 ns | 10.707, 0.718 | - | - | - | - | met |
+| sar_setup_fast, sar_hold_fast | at least 0 ns | 12.902, 0.092 | - | - | - | - | met |
+| divide_3g_128, _129 (stretch, 3 GHz) | as divide | - | 128.001, 129.000 | 128.001, 129.000 | - | - | met |
 | sensitivity_100mv_128, _129 (stretch, 0.1 Vpp) | as divide | no OUT period | - | - | - | - | missed, pending |
-| drift_low (trim at -40 C, read at 85 C) | at least 360 mV | 388.6 | 386.4 | - | 382.9 | - | met |
-| drift_high (trim at -40 C, read at 85 C) | at most 440 mV | 434.8 | 439.7 | - | 435.1 | - | met |
-| cal_half_lsb | 0.4 to 0.6 LSB | 0.501 | 0.499 | 0.500 | 0.503 | 0.515 | met |
-| trim_range_low, trim_range_high (codes) | 2 to 29 | 11 to 13 | 8 to 11 | 7 to 10 | 15 to 18 | 21 to 25 | met |
-| tail_headroom | at least 0.15 V | 0.392 | 0.178 | 0.214 | 0.596 | 0.159 | met |
-| swing_clock_low (0.152 and 0.365 V a side) | at least 360 mV | - | - | 360.3 | - | - | met |
-| swing_clock_high (0.152 and 0.365 V a side) | at most 440 mV | - | - | 434.5 | - | - | met |
-| idle_static (Q2 crossings with no input) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| model_swing (model's swing at its trim code) | 360 to 440 mV | 397.5 | 402.8 | 399.6 | 401.5 | 399.7 | met |
+| drift_low (trim at -40 C, read at 85 C) | at least 360 mV | 380.9 (19, 5.8) | 388.7 (19, 4.7) | - | 383.5 (19, 5.1) | - | met |
+| drift_high (trim at -40 C, read at 85 C) | at most 440 mV | 422.6 (18, 6.2) | 422.1 (18, 5.0) | - | 421.5 (18, 5.6) | - | met |
+| cal_half_lsb | 0.4 to 0.6 LSB | 0.501 | 0.498 | 0.499 | 0.503 | 0.509 | met |
+| trim_range_low, trim_range_high (codes) | 2 to 29 | 10 to 14 | 6 to 10 | 6 to 9 | 16 to 20 | 19 to 24 | met |
+| tail_headroom | at least 0.15 V | 0.406 | 0.225 | 0.237 | 0.599 | 0.193 | met |
+| swing_clock_low (0.152 and 0.365 V a side) | at least 360 mV | - | - | 365.4 (19, 5.0) | - | - | met |
+| swing_clock_high (0.152 and 0.365 V a side) | at most 440 mV | - | - | 424.1 (18, 7.0) | - | - | met |
+| idle_static (Q2 crossings with no input, 5 to 205 ns) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| model_swing (model's swing at its trim code) | 360 to 440 mV | 400.1 | 402.5 | 395.1 | 397.8 | 399.2 | met |
+| idle_hold (hold margin with no input) | at least 9 mV | 18.4 | 22.1 | 15.9 | 18.8 | 17.7 | met |
+| or_track (tracking OR masters) | at least 340 mV | 355.2 (19, 6.9) | 365.2 (5, 6.9) | 347.7 (6, 8.5) | 366.7 (19, 6.7) | 364.3 (19, 6.1) | met |
 
-The project's own rows come after the locked ones. drift_low and drift_high trim at -40 C and read at 85 C with the code held (second review, case 1). swing_clock_low and swing_clock_high read the held swing at ss_hot with the clock amplitudes that 0.2 and 1 Vpp inputs give into the drawn core (core45_tt at ss_hot on the extraction). drift_high and swing_clock_low hold by less than a millivolt (design notes, "Tail headroom on the drawn core"), and drift_high misses by 1.1 mV at the crossing sf_highres_hot, run outside CI (design notes, "Crossings on the drawn core", and signoff/pending). The swing's sigma over the 20 samples is 8 to 10 mV at every corner (signoff sim's mismatch summary of the swing bench). idle_static holds the core still with no input at every corner, so OUT does not run free. The SAR's slacks come from the stock flow at its slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty with a 5% derate. The five planted faults are caught: fault_replica_load by swing_high, fault_replica_load_model by model_swing (the model's swing moves from 397.5 to 444.1 mV at tt), fault_strongarm_inputs by swing_low, fault_sar_polarity by sar_bench, and fault_layout_cross by lvs.
+`signoff/crossings.toml` holds the project's rows at two crossings, each with 20 samples and the core extracted:
 
-The drawn core passes DRC, LVS and extraction in `signoff/core45.toml`, and its row core_divide reads 1.5e-05, 2.75e-05, 3.75e-05 and 5e-06 input periods at tt, ss_cold, ss_hot and ff_cold (limit 0.25). Its area is 4715.6 um2 (core45.area_um2 from lvs, 90.0 x 52.0 um with the guard ring), with 474.9 fF of wiring.
+| Row | Limit | Crossing | Worst (sample, sigma) | State |
+|---|---|---|---|---|
+| idle_static_crossing | 0 Q2 crossings | ff_highres_hot (ff, high passives, 1.62 V, 85 C) | 0 | met |
+| idle_hold_crossing | at least 0 mV | ff_highres_hot | 8.9 mV (6, 2.45), mean 12.9 mV | met |
+| drift_low_crossing | at least 360 mV | sf_highres_hot (sf, high passives, 1.62 V, trim at -40 C, read at 85 C) | 390.3 mV (19, 5.0) | met |
+| drift_high_crossing | at most 440 mV | sf_highres_hot | 423.6 mV (18, 5.1) | met |
+
+The project's own rows come after the locked ones. drift_low and drift_high trim at -40 C and read at 85 C with the code held (second review, case 1). swing_clock_low and swing_clock_high read the held swing at ss_hot with the clock amplitudes that 0.2 and 1 Vpp inputs give into the drawn core. Every swing row keeps at least 5 mV from its limit, the closest being swing_clock_low (5.4 mV). The noinput bench runs the input buffer, the core, the toggle and the converter on the trimmed VBN, counts Q2 crossings for 200 ns with the inputs at rest, and then reads the hold margin, the gate offset at rest less the offset at which the core starts on a slow input. At ff_highres_hot the drawn core's start offset has a sigma of 2.49 mV over 20 samples, so the mean margin of 12.9 mV is five sigma. The SAR's slacks come from the stock flow at its slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty with a 5% derate. The six planted faults are caught: fault_replica_load by swing_high, fault_replica_load_model by model_swing, fault_strongarm_inputs by swing_low, fault_sar_polarity by sar_bench, fault_idle_hold by idle_static, and fault_layout_cross by lvs.
+
+The drawn core passes DRC, LVS and extraction in `signoff/core45.toml`, and its row core_divide reads 4e-05, 7.75e-05, 6.5e-05 and 5e-06 input periods at tt, ss_cold, ss_hot and ff_cold (limit 0.25). Its area is 5886.2 um2 (core45.area_um2 from lvs, 74.8 x 78.7 um with the guard ring), with 670.1 fF of wiring. Each latch's loads are drawn A B B A with an end dummy a side, and `scripts/pair_caps.py` prints every differential pair's two net capacitances from the extraction (design notes, "4/5 core layout").
 
 ![4/5 core layout](doc/core45_layout.png)
 
-`signoff/pending` lists every row that is not met or not built, with its reason. The attempts behind each open row are in `doc/design_notes.rst`, with the crossings that were run once on the schematic outside CI.
+`signoff/pending` lists every row that is not met or not built, with its reason. The attempts behind each open row are in `doc/design_notes.rst`.
 
 ## Setting up and testing
 
@@ -71,7 +82,7 @@ make test
 
 While you design, run one bench at one corner, for example `make swing CORNER=ss_hot` or `make sim BENCH=bias_dac CORNER=tt`. `make drift` trims the swing at the cold end of the temperature range and reads it at the hot end with the code held.
 
-These runs are outside CI, and their results are recorded in `doc/design_notes.rst`:
+These runs are outside CI, and their results are recorded in `doc/datasheet.rst` and `doc/design_notes.rst`:
 
 | Target | What it runs |
 |---|---|
@@ -80,6 +91,9 @@ These runs are outside CI, and their results are recorded in `doc/design_notes.r
 | `make startup_calibration CORNER=tt` | the whole prescaler from reset through calibration into division, 9 to 20 CPU minutes |
 | `make model_sequence`, `model_phase`, `model_ripple`, `model_sensitivity` | the model's long MC sequence, MC at every phase, supply ripple and sensitivity sweeps |
 | `python3 scripts/sensitivity_sweep.py`, `scripts/swing_temperature.py`, `scripts/supply_current_code.py` | the datasheet's sweeps; `scripts/plots.py` draws them (it needs matplotlib) |
+| `python3 scripts/swing_parts.py FOLDER` | the held swing's spread split into replica, core against replica, latch and side, from a swing run folder |
+| `python3 scripts/pair_caps.py` | each differential pair's two net capacitances from the core's extraction |
+| `python3 scripts/spread.py FOLDER FIGURE...` | each group's worst sample and sigma from a bench's run folder, as `.ci/run` prints it |
 
 ## Benches
 
