@@ -62,12 +62,15 @@ Supply VDD                           1.62      1.8       1.98      V
 Temperature                          -40       27        85        C
 Input frequency (0.2 Vpp at tt)      0.5       2.5       3.0       GHz
 Input amplitude, differential        0.2                 1.0       Vpp
+Input amplitude at ss, 85 C          0.3                 1.0       Vpp
 Source resistance, each side                   100                 ohm
 IREF                                           20                  uA
 CAL_CLK                                        50                  MHz
 ===================================  ========  ========  ========  ======
 
-The sensitivity plot below gives the least input at other frequencies.
+The sensitivity plot below gives the least input at other frequencies at tt. At
+2.5 GHz 0.2 Vpp divides at tt, ss_cold, ff_cold and fs_lowres_cold, and at ss_hot
+the least input is 0.3 Vpp (see Open items).
 
 Electrical characteristics
 --------------------------
@@ -88,8 +91,9 @@ Division ratio, MC high                 2.5 GHz,    128.000   128.000   128.001 
                                         0.5 Vpp                                   periods
 Division ratio, MC low                  2.5 GHz,    129.000   129.000   129.000   input    extracted
                                         0.5 Vpp                                   periods
-Division at 0.2 Vpp, 2.5 GHz            every       128, 129  128, 129  128, 129           extracted
-                                        corner
+Division at 0.2 Vpp, 2.5 GHz            every       no at     128, 129  128, 129           extracted
+                                        corner      ss_hot
+Division at 0.3 Vpp, 2.5 GHz            ss_hot      128, 129                                   extracted
 Division at 3.0 GHz (stretch)           ss, 1.62 V  128, 129            128, 129           extracted
 Division at 0.1 Vpp, 2.5 GHz (stretch)  tt          none      none      none               extracted
 Held latch swing after trim             no          395.6     402.1     407.2     mV       extracted
@@ -128,7 +132,9 @@ built-in offset, which holds the core still without an input, leaves a 0.1 Vpp
 input no room. Every held-swing row keeps at least 5 mV from its limit. The fmax
 figures are the model bench's on the circuit of 5851b79 (scratch run m4, which the
 final CI run reproduces). Division at 0.2 Vpp at ss_cold, ss_hot, ff_cold and
-fs_lowres_cold comes from the sensitivity bench run outside CI (scratch run sens).
+fs_lowres_cold and at 0.3 Vpp at ss_hot comes from the sensitivity bench run outside
+CI (scratch runs sens and sens03). At ss_hot 0.2 Vpp gives 160 input periods with MC
+high, because the core misses an input edge in every cycle.
 
 Area
 ----
@@ -687,40 +693,40 @@ fs_lowres_cold  23    399.7     6.531           6.375        2.39       10.79
 Plots
 -----
 
-Sensitivity, least input for both moduli against frequency, input buffer and
-drawn core at tt (scripts/sensitivity_sweep.py, build/sensitivity, extracted).
+Sensitivity, least input for both moduli against frequency at tt, with the bias
+block trimmed as the chip trims it, the input buffer, the extracted 4/5 core and the
+toggle with its converter as the core's load (sensitivity_core through
+scripts/sensitivity_sweep.py, build/sensitivity/extracted, on the circuit of 5851b79).
 Below 1 GHz the slow clock edge lets the core run free near its crossing, so the
 least input rises again.
 
 .. image:: sensitivity.png
    :width: 480
 
-The least input for both moduli at tt, from the sweep (doc/data/sensitivity_tt.csv,
-build/sensitivity, extracted core) and from the model (``make model_sensitivity``,
-tt's parameters from build/model/run12_tt):
+The least input for both moduli at tt, from the sweep (doc/data/sensitivity_tt.csv)
+and from the model (``make model_sensitivity``, tt's parameters from
+build/model/run12_tt, on the circuit of ee62832):
 
 =====  ===========  ============
 GHz    Transistors  Model
        (Vpp)        (mVpp)
 =====  ===========  ============
 0.5    0.14         62.5
-1.0    0.07         78.1
+1.0    0.10         78.1
 1.5    0.10         93.8
 2.0    0.14         117.2
-2.5    0.14         148.4
+2.5    0.20         148.4
 3.0    0.20         187.5
 3.5    0.30         234.4
-4.0    0.30         296.9
+4.0    0.50         296.9
 4.5    0.50         390.6
-5.0    1.0          640.6
-5.5    none         none
+5.0    none         640.6
 =====  ===========  ============
 
-At 5.5 GHz no amplitude up to 1 Vpp divides the transistors, nor the model at 5.5 and
-6 GHz. From 1 to 5 GHz the model follows the transistors
-within the sweep's amplitude steps. At 0.5 GHz and 0.1 Vpp the core counts 1.4 and 2
-input periods instead of 4 and 5, because the slow clock lets it run free near its
-crossing, which the model does not capture.
+At 5.0 GHz no amplitude up to 1 Vpp divides the transistors. The model's column comes
+from the earlier circuit and reads below the present transistors' by one or two
+amplitude steps, and the model was not swept again. At 0.5 GHz and 0.1 Vpp the core miscounts, because the slow clock
+lets it run free near its crossing, which the model does not capture.
 
 Held swing after trim against temperature, trimmed and read at each temperature,
 no mismatch, on the circuit of ee62832 (scripts/swing_temperature.py,
@@ -735,6 +741,9 @@ Open items
 signoff/pending lists what is not met. Today that is the stretch rows at 0.1 Vpp
 (sensitivity_100mv_128 and _129): the no-input hold's offset leaves a 0.1 Vpp input
 no room, and three attempts with the earlier hold are recorded in the design notes.
+At ss_hot 0.2 Vpp does not divide and 0.3 Vpp does. The hold offset that keeps the
+core still with no input at fast transistors and 85 C leaves too little of a 0.2 Vpp
+input at slow transistors and 85 C on the drawn core; three attempts are recorded.
 The model's supply sensitivity is about half the transistors' (5.55 ps against
 12.88 ps at ss_hot, on the circuit of ee62832), so use the transistor figure above for
 ripple.

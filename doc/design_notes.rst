@@ -422,6 +422,32 @@ Hold margin at the crossing (design review RV7)
    kept: 12.9 mV mean margin extracted, five sigma, and 8.9 mV in the worst sample
    (CI run of 5851b79).
 
+0.2 Vpp at ss_hot on the redrawn core (open, signoff/pending)
+   With the VBN-mirror hold at l=28 and the redrawn core, 0.2 Vpp at ss_hot gives 160
+   input periods with MC high and no MC-low period (sensitivity bench, extracted,
+   scratch run sens), because the core misses an input edge in every cycle. It divides
+   at the other four corners. The hold and the core's start offset pull apart here:
+   0.2 Vpp at ss_hot needs at most about 28.5 mV at the gates, and the hold at
+   ff_highres_hot needs 27.4 mV plus three sigma (2.49 mV). Three attempts, extracted:
+
+   ==============================  =====================  ===============================
+   Hold                            0.2 Vpp at ss_hot      hold margin
+   ==============================  =====================  ===============================
+   XROFF l=25 (32.4 mV at ss_hot)  128 and 130            not run
+   XROFF l=22 (28.5 mV)            128 and 129            about 4 mV mean at ff_highres_hot
+                                                          (1.7 sigma, from the offset's
+                                                          scale), not run
+   XMOFF 0.5/0.5 um, XROFF l=26    128 and 129 at the     ff_highres_hot 12.6 mV nominal,
+   (27.6 mV at ss_hot, 40.2 mV     five corners           ss_hot 1.4 mV worst and 6.5 mV
+   at ff_highres_hot)                                     mean over 20 samples, offset
+                                                          sigma 3.3 mV
+   ==============================  =====================  ===============================
+
+   The short mirror tracks the core's start offset from ss to ff (its offset grows 45%
+   against 11% for the 1.3/2 um device), but its small area spreads the offset (scratch
+   runs o25, o22, xfin). A larger short device with a shorter resistor is the next
+   step. The l=28 hold is kept.
+
 0.1 Vpp on the drawn core (open, sensitivity_100mv_128 and _129)
    With the core extracted, 0.1 Vpp at tt gives no OUT period (build/me/sens01). At DC
    the buffer amplifies the gate offset to about 0.2 V on CKP - CKN, and the drawn

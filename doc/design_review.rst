@@ -148,7 +148,7 @@ The cases below come from a review of the drawn core and the calibration logic a
      - serious
      - With no input, 3 of 10 mismatch samples ran free at ff with high passives, 1.62 V and 85 C. The VDD-divider offset left 2.5 mV of hold margin there, and idle_static ran without samples over 30 ns.
      - GN's bias sits below GP's by a VBN mirror current (XMOFF) through a 1.41 um res_high_po (XROFF, l=30), so the offset follows I x R and the buffer's gain. It gives 35 to 43 mV at the gates, about four sigma of the core's own start offset at that crossing. The noinput bench is now the input buffer, core, toggle and converter on the trimmed VBN, with 200 ns at rest and then a slow input that reads the hold margin.
-     - Row idle_static (CI): no Q2 crossing in 200 ns at the five corners; idle_hold 15.9 to 22.1 mV (at least 9 mV). signoff/crossings.toml at ff_highres_hot, 20 samples (CI): no Q2 crossing, hold margin 8.9 mV in the worst sample and 12.9 mV on average against a 2.49 mV sigma of the core's start offset. fault_idle_hold (XMOFF removed) is caught by idle_static. sensitivity at 0.2 Vpp divides at tt (CI) and at the other four corners (scratch run sens). The 0.1 Vpp stretch rows stay pending: the offset leaves 0.1 Vpp no room. Met.
+     - Row idle_static (CI): no Q2 crossing in 200 ns at the five corners; idle_hold 15.9 to 22.1 mV (at least 9 mV). signoff/crossings.toml at ff_highres_hot, 20 samples (CI): no Q2 crossing, hold margin 8.9 mV in the worst sample and 12.9 mV on average against a 2.49 mV sigma of the core's start offset. fault_idle_hold (XMOFF removed) is caught by idle_static. sensitivity at 0.2 Vpp divides at tt (CI), ss_cold, ff_cold and fs_lowres_cold, but not at ss_hot, where 0.3 Vpp divides (scratch runs sens, sens03); that miss is in signoff/pending with three attempts. The 0.1 Vpp stretch rows stay pending: the offset leaves 0.1 Vpp no room. Met for the hold; open for 0.2 Vpp at ss_hot.
    * - RV8
      - serious
      - The swing rows held by less than a millivolt at their fixed seeds (drift_high 439.7 mV, swing_clock_low 360.3 mV), and drift_high read 441.1 mV at sf with high passives, 1.62 V. The random spread was 8 to 10 mV sigma.
@@ -168,4 +168,4 @@ The cases below come from a review of the drawn core and the calibration logic a
      - minor
      - The sensitivity curve came from an ideal 0.5 mA and 20 fF in place of the toggle, and benches/calibration.py's measurement had no test.
      - The sweep runs the bench sensitivity_core: the bias block trimmed as the chip trims, the input buffer, the core and the toggle with its converter. tests/test_calibration.py tests the calibration bench's reading with known answers and bad files.
-     - scripts/sensitivity_sweep.py on the extracted core at tt: {SWEEP}. tests/test_calibration.py runs in `make unit`. Met.
+     - scripts/sensitivity_sweep.py on the extracted core at tt: 0.2 Vpp at 2.5 and 3.0 GHz, 0.3 Vpp at 3.5 GHz, no division at 5.0 GHz (build/sensitivity/extracted on the circuit of 5851b79), redrawn in doc/sensitivity.png; the clock at 3 GHz and 0.2 Vpp is 0.159 V a side against the old plot's 0.165 V. tests/test_calibration.py runs in `make unit`. Met.

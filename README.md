@@ -59,7 +59,7 @@ The transistor figures below come from one run of `.ci/run` on a clean clone of 
 | drift_low_crossing | at least 360 mV | sf_highres_hot (sf, high passives, 1.62 V, trim at -40 C, read at 85 C) | 390.3 mV (19, 5.0) | met |
 | drift_high_crossing | at most 440 mV | sf_highres_hot | 423.6 mV (18, 5.1) | met |
 
-The project's own rows come after the locked ones. drift_low and drift_high trim at -40 C and read at 85 C with the code held (second review, case 1). swing_clock_low and swing_clock_high read the held swing at ss_hot with the clock amplitudes that 0.2 and 1 Vpp inputs give into the drawn core. Every swing row keeps at least 5 mV from its limit, the closest being swing_clock_low (5.4 mV). The noinput bench runs the input buffer, the core, the toggle and the converter on the trimmed VBN, counts Q2 crossings for 200 ns with the inputs at rest, and then reads the hold margin, the gate offset at rest less the offset at which the core starts on a slow input. At ff_highres_hot the drawn core's start offset has a sigma of 2.49 mV over 20 samples, so the mean margin of 12.9 mV is five sigma. The SAR's slacks come from the stock flow at its slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty with a 5% derate. The six planted faults are caught: fault_replica_load by swing_high, fault_replica_load_model by model_swing, fault_strongarm_inputs by swing_low, fault_sar_polarity by sar_bench, fault_idle_hold by idle_static, and fault_layout_cross by lvs.
+The project's own rows come after the locked ones. drift_low and drift_high trim at -40 C and read at 85 C with the code held (second review, case 1). swing_clock_low and swing_clock_high read the held swing at ss_hot with the clock amplitudes that 0.2 and 1 Vpp inputs give into the drawn core. Every swing row keeps at least 5 mV from its limit, the closest being swing_clock_low (5.4 mV). Outside CI, 0.2 Vpp divides at 2.5 GHz at every corner but ss_hot, where 0.3 Vpp divides (signoff/pending). The noinput bench runs the input buffer, the core, the toggle and the converter on the trimmed VBN, counts Q2 crossings for 200 ns with the inputs at rest, and then reads the hold margin, the gate offset at rest less the offset at which the core starts on a slow input. At ff_highres_hot the drawn core's start offset has a sigma of 2.49 mV over 20 samples, so the mean margin of 12.9 mV is five sigma. The SAR's slacks come from the stock flow at its slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty with a 5% derate. The six planted faults are caught: fault_replica_load by swing_high, fault_replica_load_model by model_swing, fault_strongarm_inputs by swing_low, fault_sar_polarity by sar_bench, fault_idle_hold by idle_static, and fault_layout_cross by lvs.
 
 The drawn core passes DRC, LVS and extraction in `signoff/core45.toml`, and its row core_divide reads 4e-05, 7.75e-05, 6.5e-05 and 5e-06 input periods at tt, ss_cold, ss_hot and ff_cold (limit 0.25). Its area is 5886.2 um2 (core45.area_um2 from lvs, 74.8 x 78.7 um with the guard ring), with 670.1 fF of wiring. Each latch's loads are drawn A B B A with an end dummy a side, and `scripts/pair_caps.py` prints every differential pair's two net capacitances from the extraction (design notes, "4/5 core layout").
 
