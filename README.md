@@ -15,7 +15,7 @@ Every block is a hand-written SPICE subcircuit in `cells/`, one block a file. `c
 
 ## Results
 
-The transistor figures below come from one run of `.ci/run` on a clean clone of commit 5851b79 with an empty HOME (`build/signoff/*/spec/values.csv` and the spread table that `.ci/run` prints), the model rows from `signoff sim` of the model bench on the same circuit with the model bench of the final commit, whose `.ci/run` reproduced them. In every whole-circuit bench the 4/5 core is its extracted layout (Magic, capacitance only), and the other blocks are their schematics, with the kit cells from their extracted netlists. The calibration bench simulates the bias block and the comparator as schematics with the SAR in Icarus, and model_fmax compares the model with the extracted core. fs_lowres_cold is the worst crossing of the specification's ranges for headroom (fast pfets, slow nfets, low passives, 1.62 V, -40 C), kept as a corner of the project's configuration. A dash means the row is not run at that corner. A mismatch row gives the worst of its 20 samples, with the sample's number and the sigma of that figure over the 20 samples.
+The transistor figures below come from one run of `.ci/run` on a clean clone of commit 5851b79 with an empty HOME (`build/signoff/*/spec/values.csv` and the spread table that `.ci/run` prints), the model rows from `signoff sim` of the model bench on the same circuit with the model bench of the final commit. The final `.ci/run`, on a clean clone of b684738, reproduced every figure and ended SIGNOFF PASS for the three configurations. In every whole-circuit bench the 4/5 core is its extracted layout (Magic, capacitance only), and the other blocks are their schematics, with the kit cells from their extracted netlists. The calibration bench simulates the bias block and the comparator as schematics with the SAR in Icarus, and model_fmax compares the model with the extracted core. fs_lowres_cold is the worst crossing of the specification's ranges for headroom (fast pfets, slow nfets, low passives, 1.62 V, -40 C), kept as a corner of the project's configuration. A dash means the row is not run at that corner. A mismatch row gives the worst of its 20 samples, with the sample's number and the sigma of that figure over the 20 samples.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_lowres_cold | State |
 |---|---|---|---|---|---|---|---|
@@ -78,7 +78,7 @@ apt-get update && apt-get install -y make python3 python3-pytest
 make test
 ```
 
-`make test` runs the tests of the bench measurement script (`tests/`), draws the core (`make layout`, which writes `build/layout/core45.gds`), and then runs `signoff run` on `signoff/core45.toml` and on `signoff/prescaler.toml`. The first checks the drawn core alone (DRC, LVS, extraction and its row core_divide), the second every row of the specification with the core extracted. CI runs `.ci/run`, which does the same and prints `signoff/pending`.
+`make test` runs the unit tests of the scripts (`tests/`), draws the core (`make layout`, which writes `build/layout/core45.gds`), and then runs `signoff run` on `signoff/core45.toml`, `signoff/prescaler.toml` and `signoff/crossings.toml`. The first checks the drawn core alone (DRC, LVS, extraction and its row core_divide), the second every row of the specification with the core extracted, and the third the project's rows at two crossings. CI runs `.ci/run`, which does the same, prints each mismatch row's worst sample with its sigma (`scripts/spread.py`) and prints `signoff/pending`.
 
 While you design, run one bench at one corner, for example `make swing CORNER=ss_hot` or `make sim BENCH=bias_dac CORNER=tt`. `make drift` trims the swing at the cold end of the temperature range and reads it at the hot end with the code held.
 
@@ -99,17 +99,19 @@ These runs are outside CI, and their results are recorded in `doc/datasheet.rst`
 
 | Bench | What it runs | CPU minutes a run |
 |---|---|---|
-| divide | the whole prescaler: trim sweep, one OUT period with MC high and one with MC low, supply current | 3.5 (4.7 at most); seven runs, 24 in all |
-| sensitivity | the divide deck at 0.2 and 0.1 Vpp | 3.2; two runs, 6.4 in all |
-| swing | bias, strongarm, an idle input buffer for the clock level, core45, toggle and converter: trim search through the comparator, held swing with the clock stopped in each phase | 0.33; 205 runs with the mismatch samples, 68 in all |
-| ripple | two whole prescalers, on a clean and a rippled supply, at ss_hot, reading B0's and OUT's edges | 7.1 |
-| noinput | the whole prescaler with its inputs terminated and no signal | 1.4; five runs, 6.8 in all |
-| calibration | the SAR in Icarus through d_cosim with bias and strongarm, then a code sweep in the same transient | 0.18; five runs, 0.9 in all |
-| model | block decks for the model's parameters, the drawn core's fmax and the model's (up to two ngspice runs at once) | 2.2 to 2.8; five runs, 10 to 14 in all |
+| divide | the whole prescaler: trim sweep, one OUT period with MC high and one with MC low, supply current | 5.3 (7.6 at most); seven runs, 37 in all |
+| sensitivity | the divide deck at 0.2 and 0.1 Vpp | 5.2; two runs, 10.4 in all |
+| swing | bias, strongarm, an idle input buffer for the clock level, core45, toggle and converter: trim search through the comparator, held swing with the clock stopped in each phase | 0.45; 205 runs with the mismatch samples, 92 in all, and 20 at sf_highres_hot in signoff/crossings.toml, 100 in all |
+| ripple | two whole prescalers, on a clean and a rippled supply, at ss_hot, reading B0's and OUT's edges | 8.7 |
+| noinput | input buffer, core45, toggle and converter on the trimmed VBN: 200 ns with the inputs at rest, then a slow input that starts the core (hold margin) | 0.62; five runs, 3.1 in all, and 20 at ff_highres_hot in signoff/crossings.toml, 15 in all; about 1.5 when the core runs free (fault_idle_hold) |
+| noinput_chip | the whole prescaler with its inputs terminated and no signal (no row) | 1.4 |
+| sensitivity_core | bias trimmed as the chip trims, inbuf, core45, toggle and converter, for scripts/sensitivity_sweep.py (no row) | 0.25 to 1.6 extracted, by frequency; the whole sweep about 49 |
+| calibration | the SAR in Icarus through d_cosim with bias and strongarm, then a code sweep in the same transient | 0.28; five runs, 1.4 in all |
+| model | block decks for the model's parameters, the drawn core's fmax and the model's (up to two ngspice runs at once) | 3.0 to 3.4 of wall time; five runs, 16 in all |
 | sar_bench, sar_reset | the SAR's testbench and reset test in Icarus | 0.02 each |
-| sar_flow | the SAR through the stock OpenROAD flow | 1.1 to 1.5 |
+| sar_flow | the SAR through the stock OpenROAD flow | 2.0 |
 | startup_calibration | the whole prescaler from reset through calibration into division (no row) | 9 at tt, about 20 at ss_cold and ff_cold |
-| core45_divide | the drawn core alone from a 2.5 GHz clock at the input buffer's level, toggle as load (signoff/core45.toml) | 0.35 extracted, 0.08 schematic |
+| core45_divide | the drawn core alone from a 2.5 GHz clock at the input buffer's level, toggle as load (signoff/core45.toml) | 0.37 extracted |
 | retime_tt | retime's setup and hold margins on B0 | 0.4 |
 | cml_latch_tt, cml_latch_hold, cml_latch_or_steer, inbuf_ac | one block each (`make sim`) | 0.02 each |
 | core45_tt | input buffer and 4/5 core on a bench VBN | 0.1 |
@@ -118,7 +120,7 @@ These runs are outside CI, and their results are recorded in `doc/datasheet.rst`
 | conv_tt | toggle, converter and counter from a CML driver | 0.95 |
 | cml2cmos_ripple | the converter, clean and rippled | 0.15 |
 
-The CPU minutes are the wall times of the single-threaded ngspice runs in the run folders of the CI run above (8 runs at once on 8 cores), and for model and sar_flow the CPU times measured in their own runs. core45_divide and retime_tt come from `signoff sim` runs. That `.ci/run` took 22.2 minutes of wall time, of which the planted faults took 4.5 minutes and `signoff run signoff/core45.toml` under a minute. `signoff run` runs only the benches that a row uses; the other block benches run with `make sim BENCH=... CORNER=...`.
+The CPU minutes are the wall times of the single-threaded ngspice runs in the run folders of the final `.ci/run` (commit b684738, 8 runs at once on 8 cores); for model, sar_flow and the sweep they are the wall times of the whole command. retime_tt and the block benches come from `signoff sim` runs. That `.ci/run` took 35 minutes of wall time, of which the planted faults of signoff/prescaler.toml took 10.7 minutes, signoff/crossings.toml about 4 minutes and `signoff run signoff/core45.toml` under a minute, and it ended SIGNOFF PASS for all three configurations. `signoff run` runs only the benches that a row uses; the other block benches run with `make sim BENCH=... CORNER=...`.
 
 ## Files
 
