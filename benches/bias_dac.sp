@@ -35,7 +35,7 @@ Vcal CAL_LEVEL 0 0
 Bcal CAL_SOURCE 0 V = v(vdd) * v(cal_level)
 Rcal CAL_SOURCE CAL 1k
 
-Xdut IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL VBN VMID VREP VDD 0 bias
+Xdut IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL VDD VBN VMID VREP VDD 0 bias
 
 * sense mirror with its drain held at VBN, reads the diode current
 Esense SENSE 0 VBN 0 1

@@ -70,7 +70,7 @@ XBCAL LCAL 0 0 VDD VDD CAL sky130_fd_sc_hd__buf_2
 Cdone DONE 0 5f
 
 * bias and comparator, as in the swing bench
-XBIAS IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL VBN VMID VREP VDD 0 bias
+XBIAS IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL VDD VBN VMID VREP VDD 0 bias
 XCMP VREP VREF CAL_CLK CAL CMP VDD 0 strongarm
 XCMPLOAD CAL_CLK CMP 0 0 VDD VDD CMPQ sky130_fd_sc_hd__dfxtp_1
 

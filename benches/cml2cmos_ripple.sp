@@ -20,7 +20,7 @@ Cinp INP 0 5f
 Cinn INN 0 5f
 
 * converter
-XDUT INP INN OUT VBN VDD 0 cml2cmos
+XDUT INP INN VDD OUT VBN VDD 0 cml2cmos
 
 * next stage load: the counter's clock inverter and decode gates
 XLOAD1 OUT 0 0 VDD VDD LOADA sky130_fd_sc_hd__inv_1

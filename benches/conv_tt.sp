@@ -32,8 +32,8 @@ Rmc MCS MC 1k
 .include cells/toggle.spice
 .include cells/async16.spice
 XTOGGLE CP CN B0P B0N VBN VDD_TOGGLE 0 toggle
-XCONV B0P B0N B0 VBN VDD_CONV 0 cml2cmos
-XCOUNT B0 MC M MN OUT VDD_ASYNC 0 async16
+XCONV B0P B0N VDD_CONV B0 VBN VDD_CONV 0 cml2cmos
+XCOUNT B0 MC VDD_ASYNC M MN OUT VDD_ASYNC 0 async16
 
 * loads: mode buffer and a flip-flop clock pin
 XMODE M MN MB VBN VDD 0 mode_buf
@@ -41,11 +41,11 @@ XLOAD OUT 0 0 0 VDD VDD QLOAD sky130_fd_sc_hd__dfxtp_1
 
 * start with B0 low and B1..B4 = 0111, two core cycles ahead of the swallow state
 .ic v(B0P)={vdd-0.4} v(B0N)={vdd} v(xtoggle.mp)={vdd} v(xtoggle.mn)={vdd-0.4}
-.ic v(xcount.b1)=0 v(xcount.b1n)={vdd} v(xcount.xff1.a_891_413)=0 v(xcount.xff1.a_1059_315)={vdd} v(xcount.xff1.a_1490_369)=0 v(xcount.xff1.a_634_159)=0 v(xcount.xff1.a_466_413)={vdd}
-.ic v(xcount.b2)={vdd} v(xcount.b2n)=0 v(xcount.xff2.a_891_413)={vdd} v(xcount.xff2.a_1059_315)=0 v(xcount.xff2.a_1490_369)={vdd} v(xcount.xff2.a_634_159)={vdd} v(xcount.xff2.a_466_413)=0
-.ic v(xcount.b3)={vdd} v(xcount.b3n)=0 v(xcount.xff3.a_891_413)={vdd} v(xcount.xff3.a_1059_315)=0 v(xcount.xff3.a_1490_369)={vdd} v(xcount.xff3.a_634_159)=0 v(xcount.xff3.a_466_413)={vdd}
+.ic v(xcount.b1)=0 v(xcount.b1n)={vdd} v(xcount.xff1.a_1108_47)=0 v(xcount.xff1.a_1283_21)={vdd} v(xcount.xff1.a_1847_47)=0 v(xcount.xff1.a_761_289)=0 v(xcount.xff1.a_543_47)={vdd}
+.ic v(xcount.b2)={vdd} v(xcount.b2n)=0 v(xcount.xff2.a_1108_47)={vdd} v(xcount.xff2.a_1283_21)=0 v(xcount.xff2.a_1847_47)={vdd} v(xcount.xff2.a_761_289)={vdd} v(xcount.xff2.a_543_47)=0
+.ic v(xcount.b3)={vdd} v(xcount.b3n)=0 v(xcount.xff3.a_1108_47)={vdd} v(xcount.xff3.a_1283_21)=0 v(xcount.xff3.a_1847_47)={vdd} v(xcount.xff3.a_761_289)=0 v(xcount.xff3.a_543_47)={vdd}
 * the last flip-flop is clocked from B0N, which is high here
-.ic v(xcount.b4)={vdd} v(xcount.b4n)=0 v(xcount.xff4.a_891_413)={vdd} v(xcount.xff4.a_1059_315)=0 v(xcount.xff4.a_1490_369)={vdd} v(xcount.xff4.a_634_159)={vdd} v(xcount.xff4.a_466_413)=0
+.ic v(xcount.b4)={vdd} v(xcount.b4n)=0 v(xcount.xff4.a_1108_47)={vdd} v(xcount.xff4.a_1283_21)=0 v(xcount.xff4.a_1847_47)={vdd} v(xcount.xff4.a_761_289)={vdd} v(xcount.xff4.a_543_47)=0
 
 .csparam vddc={vdd}
 .csparam fcpc={fcp}

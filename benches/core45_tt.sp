@@ -34,7 +34,7 @@ Rmn MNS MN 1k
 
 .include cells/core45.spice
 
-XIN INP INN CKP CKN VBN VDDI 0 inbuf
+XIN INP INN CKP CKN VDDI VBN VDDI 0 inbuf
 XCORE CKP CKN M MN Q2P Q2N VMID VBN VDDC 0 core45
 
 * toggle stage input buffer

@@ -18,7 +18,7 @@ Rinp INPS INP 100
 Rinn INNS INN 100
 
 .include cells/core45.spice
-XIN INP INN CKP CKN VBN VDD 0 inbuf
+XIN INP INN CKP CKN VDD VBN VDD 0 inbuf
 XCORE CKP CKN M MN Q2P Q2N VMID VBN VDD 0 core45
 Cq2p Q2P 0 20f
 Cq2n Q2N 0 20f

@@ -120,7 +120,38 @@ def held_swings(data, guard=0.2e-9):
     return figures
 
 
+def enable_figures(data, ratio=8, tolerance=0.25, least=8, settle=0.01):
+    # time from EN's rise to the first B0 period of the run of exact periods that ends the record
+    time = data["time"]
+    enable_level = [v - 0.5 * s for v, s in zip(data["en"], data["vdd"])]
+    rises = [when for when, way in crossings(time, enable_level) if way > 0]
+    if not rises:
+        raise MeasureError("EN never rises")
+    start = rises[0]
+    b0_level = [v - 0.5 * s for v, s in zip(data["b0"], data["vdd"])]
+    edges = [when for when, way in crossings(time, b0_level) if way > 0 and when > start]
+    if len(edges) < least + 1:
+        raise MeasureError(f"only {len(edges)} B0 rising edges after EN rises")
+    period = value_at(time, data["input_period"], start)
+    exact = [abs((later - earlier) / period - ratio) <= tolerance for earlier, later in zip(edges, edges[1:])]
+
+    # count back from the end over the exact periods
+    settled = len(exact)
+    while settled > 0 and exact[settled - 1]:
+        settled -= 1
+    if len(exact) - settled < least:
+        raise MeasureError(f"only {len(exact) - settled} exact B0 periods end the record")
+
+    # VBN within settle of its last value
+    final = data["vbn"][-1]
+    far = [when for when, level in zip(time, data["vbn"]) if abs(level - final) > settle * final]
+    vbn_time = (far[-1] if far else start) - start
+    return {"enable_time_ns": (edges[settled] - start) * 1e9, "exact_periods": len(exact) - settled,
+            "periods": len(exact), "vbn_settle_ns": vbn_time * 1e9}
+
+
 SWING_COLUMNS = ["time", "ckp", "ckn", "vdd", "mb", "m1", "m2", "m3", "s1", "s2", "s3"]
+ENABLE_COLUMNS = ["time", "b0", "vdd", "vbn", "en", "input_period"]
 RIPPLE_COLUMNS = ["time", "b0_clean", "out_clean", "vdd_clean", "b0_ripple", "out_ripple", "vdd_ripple"]
 
 
@@ -141,14 +172,17 @@ def ripple_figures(data, start):
 
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("swing", "ripple"):
-        print("usage: measure.py swing|ripple [folder]", file=sys.stderr)
+    if len(argv) < 2 or argv[1] not in ("swing", "ripple", "enable"):
+        print("usage: measure.py swing|ripple|enable [folder]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
     try:
         if argv[1] == "swing":
             print("measure: reading held latch swings", file=sys.stderr)
             figures = held_swings(read_columns(os.path.join(folder, "swing.txt"), SWING_COLUMNS))
+        elif argv[1] == "enable":
+            print("measure: reading B0's periods after EN rises", file=sys.stderr)
+            figures = enable_figures(read_columns(os.path.join(folder, "enable.txt"), ENABLE_COLUMNS))
         else:
             print("measure: pairing B0 and OUT edges", file=sys.stderr)
             figures = ripple_figures(read_columns(os.path.join(folder, "ripple.txt"), RIPPLE_COLUMNS), 5e-9)

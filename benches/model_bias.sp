@@ -27,11 +27,11 @@ Rc0 C0S CODE0 1k
 Iref IREF 0 20u
 Rref IREF 0 1meg
 Rcal CAL 0 1k
-XBIAS IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL VBN VMID VREP VDD_BIAS 0 bias
+XBIAS IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL VDD_BIAS VBN VMID VREP VDD_BIAS 0 bias
 
 * input buffer with no input, for the clock's level
 Vbufin BUFIN 0 {vdd/2}
-XIN BUFIN BUFIN CKP CKN VBN VDD_BUFFER 0 inbuf
+XIN BUFIN BUFIN CKP CKN VDD_BUFFER VBN VDD_BUFFER 0 inbuf
 
 * one latch with its tail fully steered by a full-swing input, the clock 0.3 V a side about the buffer's level
 * A latch that holds has two operating points at DC, so the sweep reads the same I x R while it tracks.

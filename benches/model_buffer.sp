@@ -20,14 +20,14 @@ Rc3 C3S CODE3 1k
 Rc2 C2S CODE2 1k
 Rc1 C1S CODE1 1k
 Rc0 C0S CODE0 1k
-XBIAS IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL VBN VMID VREP VDD 0 bias
+XBIAS IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL VDD VBN VMID VREP VDD 0 bias
 
 * input buffer into the drawn core, a unit differential signal at the source
 Vinp INPS 0 {vdd/2} ac 0.5
 Vinn INNS 0 {vdd/2} ac -0.5
 Rinp INPS INP 100
 Rinn INNS INN 100
-XIN INP INN CKP CKN VBN VDD 0 inbuf
+XIN INP INN CKP CKN VDD VBN VDD 0 inbuf
 Rm M 0 1k
 Rmn MN VDD 1k
 XCORE CKP CKN M MN Q2P Q2N VMID VBN VDD 0 core45

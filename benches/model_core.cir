@@ -19,11 +19,11 @@ Rc3 C3S CODE3 1k
 Rc2 C2S CODE2 1k
 Rc1 C1S CODE1 1k
 Rc0 C0S CODE0 1k
-XBIAS IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL VBN VMID VREP VDD 0 bias
+XBIAS IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL VDD VBN VMID VREP VDD 0 bias
 
 * input buffer with no input, for the clock's common mode at this code
 Vbufin BUFIN 0 {vdd/2}
-XREF BUFIN BUFIN REFP REFN VBN VDD 0 inbuf
+XREF BUFIN BUFIN REFP REFN VDD VBN VDD 0 inbuf
 
 * clock, ckamp a side about that common mode, through 100 ohm a side
 * The stiff source keeps the input buffer's pole out of the figure, so the
@@ -43,7 +43,7 @@ Rmn MNS MN 1k
 .include cells/toggle.spice
 XCORE CKP CKN M MN Q2P Q2N VMID VBN VDD 0 core45
 XTOG Q2P Q2N B0P B0N VBN VDD 0 toggle
-XCONV B0P B0N B0 VBN VDD 0 cml2cmos
+XCONV B0P B0N VDD B0 VBN VDD 0 cml2cmos
 
 * start in state 000 with FF1's master set
 .ic v(xcore.q1p)={vdd-0.4} v(xcore.q1n)={vdd} v(Q2P)={vdd-0.4} v(Q2N)={vdd}

@@ -36,12 +36,16 @@ Rinn INNS INN 100
 Vmc MCS 0 {vdd}
 Rmc MCS MC 1k
 
+* enable held high
+Ven ENS 0 {vdd}
+Ren ENS EN 1k
+
 .include cells/core45.spice
 .include cells/toggle.spice
 .include cells/async16.spice
 .include cells/retime.spice
 .include cells/prescaler.spice
-XDUT INP INN MC OUT IREF VREF CAL_CLK CAL CMP CODE4 CODE3 CODE2 CODE1 CODE0 VDD 0 prescaler
+XDUT INP INN MC EN OUT IREF VREF CAL_CLK CAL CMP CODE4 CODE3 CODE2 CODE1 CODE0 VDD 0 prescaler
 
 * output load, one flip-flop clock pin
 XLOAD OUT LOADD 0 0 VDD VDD LOADQ sky130_fd_sc_hd__dfxtp_1
@@ -53,14 +57,14 @@ Rloadd LOADD 0 1k
 + v(xdut.xcore.m1p)={vdd} v(xdut.xcore.m1n)={vdd-0.4} v(xdut.xcore.m2p)={vdd-0.4} v(xdut.xcore.m2n)={vdd}
 + v(xdut.xcore.m3p)={vdd-0.4} v(xdut.xcore.m3n)={vdd}
 .ic v(xdut.b0p)={vdd-0.4} v(xdut.b0n)={vdd} v(xdut.xtog.mp)={vdd-0.4} v(xdut.xtog.mn)={vdd} v(xdut.b0)=0
-.ic v(xdut.xcnt.b1)={vdd} v(xdut.xcnt.b1n)=0 v(xdut.xcnt.xff1.a_891_413)={vdd} v(xdut.xcnt.xff1.a_1490_369)={vdd}
-+ v(xdut.xcnt.xff1.a_1059_315)=0 v(xdut.xcnt.xff1.a_634_159)={vdd} v(xdut.xcnt.xff1.a_466_413)=0
-.ic v(xdut.xcnt.b2)={vdd} v(xdut.xcnt.b2n)=0 v(xdut.xcnt.xff2.a_891_413)={vdd} v(xdut.xcnt.xff2.a_1490_369)={vdd}
-+ v(xdut.xcnt.xff2.a_1059_315)=0 v(xdut.xcnt.xff2.a_634_159)=0 v(xdut.xcnt.xff2.a_466_413)={vdd}
-.ic v(xdut.xcnt.b3)={vdd} v(xdut.xcnt.b3n)=0 v(xdut.xcnt.xff3.a_891_413)={vdd} v(xdut.xcnt.xff3.a_1490_369)={vdd}
-+ v(xdut.xcnt.xff3.a_1059_315)=0 v(xdut.xcnt.xff3.a_634_159)=0 v(xdut.xcnt.xff3.a_466_413)={vdd}
-.ic v(xdut.xcnt.b4)=0 v(xdut.xcnt.b4n)={vdd} v(xdut.xcnt.xff4.a_891_413)=0 v(xdut.xcnt.xff4.a_1490_369)=0
-+ v(xdut.xcnt.xff4.a_1059_315)={vdd} v(xdut.xcnt.xff4.a_634_159)=0 v(xdut.xcnt.xff4.a_466_413)={vdd}
+.ic v(xdut.xcnt.b1)={vdd} v(xdut.xcnt.b1n)=0 v(xdut.xcnt.xff1.a_1108_47)={vdd} v(xdut.xcnt.xff1.a_1847_47)={vdd}
++ v(xdut.xcnt.xff1.a_1283_21)=0 v(xdut.xcnt.xff1.a_761_289)={vdd} v(xdut.xcnt.xff1.a_543_47)=0
+.ic v(xdut.xcnt.b2)={vdd} v(xdut.xcnt.b2n)=0 v(xdut.xcnt.xff2.a_1108_47)={vdd} v(xdut.xcnt.xff2.a_1847_47)={vdd}
++ v(xdut.xcnt.xff2.a_1283_21)=0 v(xdut.xcnt.xff2.a_761_289)=0 v(xdut.xcnt.xff2.a_543_47)={vdd}
+.ic v(xdut.xcnt.b3)={vdd} v(xdut.xcnt.b3n)=0 v(xdut.xcnt.xff3.a_1108_47)={vdd} v(xdut.xcnt.xff3.a_1847_47)={vdd}
++ v(xdut.xcnt.xff3.a_1283_21)=0 v(xdut.xcnt.xff3.a_761_289)=0 v(xdut.xcnt.xff3.a_543_47)={vdd}
+.ic v(xdut.xcnt.b4)=0 v(xdut.xcnt.b4n)={vdd} v(xdut.xcnt.xff4.a_1108_47)=0 v(xdut.xcnt.xff4.a_1847_47)=0
++ v(xdut.xcnt.xff4.a_1283_21)={vdd} v(xdut.xcnt.xff4.a_761_289)=0 v(xdut.xcnt.xff4.a_543_47)={vdd}
 .ic v(xdut.xretime.mp)={vdd-0.4} v(xdut.xretime.mn)={vdd} v(xdut.xretime.qp)={vdd-0.4} v(xdut.xretime.qn)={vdd} v(OUT)=0
 
 * the same state as node sets, so that the trim sweep's operating points converge
@@ -69,14 +73,14 @@ Rloadd LOADD 0 1k
 + v(xdut.xcore.m1p)={vdd} v(xdut.xcore.m1n)={vdd-0.4} v(xdut.xcore.m2p)={vdd-0.4} v(xdut.xcore.m2n)={vdd}
 + v(xdut.xcore.m3p)={vdd-0.4} v(xdut.xcore.m3n)={vdd}
 .nodeset v(xdut.b0p)={vdd-0.4} v(xdut.b0n)={vdd} v(xdut.xtog.mp)={vdd-0.4} v(xdut.xtog.mn)={vdd} v(xdut.b0)=0
-.nodeset v(xdut.xcnt.b1)={vdd} v(xdut.xcnt.b1n)=0 v(xdut.xcnt.xff1.a_891_413)={vdd} v(xdut.xcnt.xff1.a_1490_369)={vdd}
-+ v(xdut.xcnt.xff1.a_1059_315)=0 v(xdut.xcnt.xff1.a_634_159)={vdd} v(xdut.xcnt.xff1.a_466_413)=0
-.nodeset v(xdut.xcnt.b2)={vdd} v(xdut.xcnt.b2n)=0 v(xdut.xcnt.xff2.a_891_413)={vdd} v(xdut.xcnt.xff2.a_1490_369)={vdd}
-+ v(xdut.xcnt.xff2.a_1059_315)=0 v(xdut.xcnt.xff2.a_634_159)=0 v(xdut.xcnt.xff2.a_466_413)={vdd}
-.nodeset v(xdut.xcnt.b3)={vdd} v(xdut.xcnt.b3n)=0 v(xdut.xcnt.xff3.a_891_413)={vdd} v(xdut.xcnt.xff3.a_1490_369)={vdd}
-+ v(xdut.xcnt.xff3.a_1059_315)=0 v(xdut.xcnt.xff3.a_634_159)=0 v(xdut.xcnt.xff3.a_466_413)={vdd}
-.nodeset v(xdut.xcnt.b4)=0 v(xdut.xcnt.b4n)={vdd} v(xdut.xcnt.xff4.a_891_413)=0 v(xdut.xcnt.xff4.a_1490_369)=0
-+ v(xdut.xcnt.xff4.a_1059_315)={vdd} v(xdut.xcnt.xff4.a_634_159)=0 v(xdut.xcnt.xff4.a_466_413)={vdd}
+.nodeset v(xdut.xcnt.b1)={vdd} v(xdut.xcnt.b1n)=0 v(xdut.xcnt.xff1.a_1108_47)={vdd} v(xdut.xcnt.xff1.a_1847_47)={vdd}
++ v(xdut.xcnt.xff1.a_1283_21)=0 v(xdut.xcnt.xff1.a_761_289)={vdd} v(xdut.xcnt.xff1.a_543_47)=0
+.nodeset v(xdut.xcnt.b2)={vdd} v(xdut.xcnt.b2n)=0 v(xdut.xcnt.xff2.a_1108_47)={vdd} v(xdut.xcnt.xff2.a_1847_47)={vdd}
++ v(xdut.xcnt.xff2.a_1283_21)=0 v(xdut.xcnt.xff2.a_761_289)=0 v(xdut.xcnt.xff2.a_543_47)={vdd}
+.nodeset v(xdut.xcnt.b3)={vdd} v(xdut.xcnt.b3n)=0 v(xdut.xcnt.xff3.a_1108_47)={vdd} v(xdut.xcnt.xff3.a_1847_47)={vdd}
++ v(xdut.xcnt.xff3.a_1283_21)=0 v(xdut.xcnt.xff3.a_761_289)=0 v(xdut.xcnt.xff3.a_543_47)={vdd}
+.nodeset v(xdut.xcnt.b4)=0 v(xdut.xcnt.b4n)={vdd} v(xdut.xcnt.xff4.a_1108_47)=0 v(xdut.xcnt.xff4.a_1847_47)=0
++ v(xdut.xcnt.xff4.a_1283_21)={vdd} v(xdut.xcnt.xff4.a_761_289)=0 v(xdut.xcnt.xff4.a_543_47)={vdd}
 .nodeset v(xdut.xretime.mp)={vdd-0.4} v(xdut.xretime.mn)={vdd} v(xdut.xretime.qp)={vdd-0.4} v(xdut.xretime.qn)={vdd} v(OUT)=0
 
 .save v(VDD) v(OUT) v(xdut.vrep) v(xdut.q2p) v(xdut.q2n) v(xdut.ckp) v(xdut.ckn) v(xdut.xin.gp) v(xdut.xin.gn)

@@ -31,9 +31,9 @@ Rmc MCS MC 1k
 .include cells/async16.spice
 .include cells/retime.spice
 XTOGGLE CP CN B0P B0N VBN VDD 0 toggle
-XCONV B0P B0N B0 VBN VDD 0 cml2cmos
-XCOUNT B0 MC M MN B4 VDD 0 async16
-XRETIME B4 B0P B0N OUT VBN VDD_RETIME 0 retime
+XCONV B0P B0N VDD B0 VBN VDD 0 cml2cmos
+XCOUNT B0 MC VDD M MN B4 VDD 0 async16
+XRETIME B4 B0P B0N VDD_RETIME OUT VBN VDD_RETIME 0 retime
 
 * loads: mode buffer and a flip-flop clock pin
 XMODE M MN MB VBN VDD 0 mode_buf
@@ -42,10 +42,10 @@ XLOAD OUT 0 0 0 VDD VDD QLOAD sky130_fd_sc_hd__dfxtp_1
 * start with B0 low, B1 to B4 at 0, 1, 1, 1 and OUT high, so that B4 falls at the second
 * B0 falling edge and rises at the tenth
 .ic v(B0P)={vdd-0.4} v(B0N)={vdd} v(xtoggle.mp)={vdd} v(xtoggle.mn)={vdd-0.4}
-.ic v(xcount.b1)=0 v(xcount.b1n)={vdd} v(xcount.xff1.a_891_413)=0 v(xcount.xff1.a_1059_315)={vdd} v(xcount.xff1.a_1490_369)=0 v(xcount.xff1.a_634_159)=0 v(xcount.xff1.a_466_413)={vdd}
-.ic v(xcount.b2)={vdd} v(xcount.b2n)=0 v(xcount.xff2.a_891_413)={vdd} v(xcount.xff2.a_1059_315)=0 v(xcount.xff2.a_1490_369)={vdd} v(xcount.xff2.a_634_159)={vdd} v(xcount.xff2.a_466_413)=0
-.ic v(xcount.b3)={vdd} v(xcount.b3n)=0 v(xcount.xff3.a_891_413)={vdd} v(xcount.xff3.a_1059_315)=0 v(xcount.xff3.a_1490_369)={vdd} v(xcount.xff3.a_634_159)=0 v(xcount.xff3.a_466_413)={vdd}
-.ic v(xcount.b4)={vdd} v(xcount.b4n)=0 v(xcount.xff4.a_891_413)={vdd} v(xcount.xff4.a_1059_315)=0 v(xcount.xff4.a_1490_369)={vdd} v(xcount.xff4.a_634_159)={vdd} v(xcount.xff4.a_466_413)=0
+.ic v(xcount.b1)=0 v(xcount.b1n)={vdd} v(xcount.xff1.a_1108_47)=0 v(xcount.xff1.a_1283_21)={vdd} v(xcount.xff1.a_1847_47)=0 v(xcount.xff1.a_761_289)=0 v(xcount.xff1.a_543_47)={vdd}
+.ic v(xcount.b2)={vdd} v(xcount.b2n)=0 v(xcount.xff2.a_1108_47)={vdd} v(xcount.xff2.a_1283_21)=0 v(xcount.xff2.a_1847_47)={vdd} v(xcount.xff2.a_761_289)={vdd} v(xcount.xff2.a_543_47)=0
+.ic v(xcount.b3)={vdd} v(xcount.b3n)=0 v(xcount.xff3.a_1108_47)={vdd} v(xcount.xff3.a_1283_21)=0 v(xcount.xff3.a_1847_47)={vdd} v(xcount.xff3.a_761_289)=0 v(xcount.xff3.a_543_47)={vdd}
+.ic v(xcount.b4)={vdd} v(xcount.b4n)=0 v(xcount.xff4.a_1108_47)={vdd} v(xcount.xff4.a_1283_21)=0 v(xcount.xff4.a_1847_47)={vdd} v(xcount.xff4.a_761_289)={vdd} v(xcount.xff4.a_543_47)=0
 .ic v(xretime.mp)={vdd} v(xretime.mn)={vdd-0.4} v(xretime.qp)={vdd} v(xretime.qn)={vdd-0.4} v(OUT)={vdd}
 
 .csparam vddc={vdd}

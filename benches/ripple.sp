@@ -58,8 +58,8 @@ RmcR MCS MCR 1k
 .include cells/async16.spice
 .include cells/retime.spice
 .include cells/prescaler.spice
-Xclean INPC INNC MCC OUTC IREFC VREFC CLKC CALC CMPC C4C C3C C2C C1C C0C VDDC 0 prescaler
-Xripple INPR INNR MCR OUTR IREFR VREFR CLKR CALR CMPR C4R C3R C2R C1R C0R VDDR 0 prescaler
+Xclean INPC INNC MCC VDDC OUTC IREFC VREFC CLKC CALC CMPC C4C C3C C2C C1C C0C VDDC 0 prescaler
+Xripple INPR INNR MCR VDDR OUTR IREFR VREFR CLKR CALR CMPR C4R C3R C2R C1R C0R VDDR 0 prescaler
 
 * output loads, one flip-flop clock pin each
 XLOADC OUTC LOADDC 0 0 VDDC VDDC LOADQC sky130_fd_sc_hd__dfxtp_1
@@ -74,28 +74,28 @@ RloaddR LOADDR 0 1k
 + v(xclean.xcore.m1p)={vdd} v(xclean.xcore.m1n)={vdd-0.4} v(xclean.xcore.m2p)={vdd-0.4} v(xclean.xcore.m2n)={vdd}
 + v(xclean.xcore.m3p)={vdd-0.4} v(xclean.xcore.m3n)={vdd}
 .ic v(xclean.b0p)={vdd-0.4} v(xclean.b0n)={vdd} v(xclean.xtog.mp)={vdd-0.4} v(xclean.xtog.mn)={vdd} v(xclean.b0)=0
-.ic v(xclean.xcnt.b1)={vdd} v(xclean.xcnt.b1n)=0 v(xclean.xcnt.xff1.a_891_413)={vdd} v(xclean.xcnt.xff1.a_1490_369)={vdd}
-+ v(xclean.xcnt.xff1.a_1059_315)=0 v(xclean.xcnt.xff1.a_634_159)={vdd} v(xclean.xcnt.xff1.a_466_413)=0
-.ic v(xclean.xcnt.b2)={vdd} v(xclean.xcnt.b2n)=0 v(xclean.xcnt.xff2.a_891_413)={vdd} v(xclean.xcnt.xff2.a_1490_369)={vdd}
-+ v(xclean.xcnt.xff2.a_1059_315)=0 v(xclean.xcnt.xff2.a_634_159)=0 v(xclean.xcnt.xff2.a_466_413)={vdd}
-.ic v(xclean.xcnt.b3)={vdd} v(xclean.xcnt.b3n)=0 v(xclean.xcnt.xff3.a_891_413)={vdd} v(xclean.xcnt.xff3.a_1490_369)={vdd}
-+ v(xclean.xcnt.xff3.a_1059_315)=0 v(xclean.xcnt.xff3.a_634_159)=0 v(xclean.xcnt.xff3.a_466_413)={vdd}
-.ic v(xclean.xcnt.b4)=0 v(xclean.xcnt.b4n)={vdd} v(xclean.xcnt.xff4.a_891_413)=0 v(xclean.xcnt.xff4.a_1490_369)=0
-+ v(xclean.xcnt.xff4.a_1059_315)={vdd} v(xclean.xcnt.xff4.a_634_159)=0 v(xclean.xcnt.xff4.a_466_413)={vdd}
+.ic v(xclean.xcnt.b1)={vdd} v(xclean.xcnt.b1n)=0 v(xclean.xcnt.xff1.a_1108_47)={vdd} v(xclean.xcnt.xff1.a_1847_47)={vdd}
++ v(xclean.xcnt.xff1.a_1283_21)=0 v(xclean.xcnt.xff1.a_761_289)={vdd} v(xclean.xcnt.xff1.a_543_47)=0
+.ic v(xclean.xcnt.b2)={vdd} v(xclean.xcnt.b2n)=0 v(xclean.xcnt.xff2.a_1108_47)={vdd} v(xclean.xcnt.xff2.a_1847_47)={vdd}
++ v(xclean.xcnt.xff2.a_1283_21)=0 v(xclean.xcnt.xff2.a_761_289)=0 v(xclean.xcnt.xff2.a_543_47)={vdd}
+.ic v(xclean.xcnt.b3)={vdd} v(xclean.xcnt.b3n)=0 v(xclean.xcnt.xff3.a_1108_47)={vdd} v(xclean.xcnt.xff3.a_1847_47)={vdd}
++ v(xclean.xcnt.xff3.a_1283_21)=0 v(xclean.xcnt.xff3.a_761_289)=0 v(xclean.xcnt.xff3.a_543_47)={vdd}
+.ic v(xclean.xcnt.b4)=0 v(xclean.xcnt.b4n)={vdd} v(xclean.xcnt.xff4.a_1108_47)=0 v(xclean.xcnt.xff4.a_1847_47)=0
++ v(xclean.xcnt.xff4.a_1283_21)={vdd} v(xclean.xcnt.xff4.a_761_289)=0 v(xclean.xcnt.xff4.a_543_47)={vdd}
 .ic v(xclean.xretime.mp)={vdd-0.4} v(xclean.xretime.mn)={vdd} v(xclean.xretime.qp)={vdd-0.4} v(xclean.xretime.qn)={vdd} v(OUTC)=0
 .ic v(xripple.xcore.q1p)={vdd-0.4} v(xripple.xcore.q1n)={vdd} v(xripple.q2p)={vdd-0.4} v(xripple.q2n)={vdd}
 + v(xripple.xcore.q3p)={vdd-0.4} v(xripple.xcore.q3n)={vdd}
 + v(xripple.xcore.m1p)={vdd} v(xripple.xcore.m1n)={vdd-0.4} v(xripple.xcore.m2p)={vdd-0.4} v(xripple.xcore.m2n)={vdd}
 + v(xripple.xcore.m3p)={vdd-0.4} v(xripple.xcore.m3n)={vdd}
 .ic v(xripple.b0p)={vdd-0.4} v(xripple.b0n)={vdd} v(xripple.xtog.mp)={vdd-0.4} v(xripple.xtog.mn)={vdd} v(xripple.b0)=0
-.ic v(xripple.xcnt.b1)={vdd} v(xripple.xcnt.b1n)=0 v(xripple.xcnt.xff1.a_891_413)={vdd} v(xripple.xcnt.xff1.a_1490_369)={vdd}
-+ v(xripple.xcnt.xff1.a_1059_315)=0 v(xripple.xcnt.xff1.a_634_159)={vdd} v(xripple.xcnt.xff1.a_466_413)=0
-.ic v(xripple.xcnt.b2)={vdd} v(xripple.xcnt.b2n)=0 v(xripple.xcnt.xff2.a_891_413)={vdd} v(xripple.xcnt.xff2.a_1490_369)={vdd}
-+ v(xripple.xcnt.xff2.a_1059_315)=0 v(xripple.xcnt.xff2.a_634_159)=0 v(xripple.xcnt.xff2.a_466_413)={vdd}
-.ic v(xripple.xcnt.b3)={vdd} v(xripple.xcnt.b3n)=0 v(xripple.xcnt.xff3.a_891_413)={vdd} v(xripple.xcnt.xff3.a_1490_369)={vdd}
-+ v(xripple.xcnt.xff3.a_1059_315)=0 v(xripple.xcnt.xff3.a_634_159)=0 v(xripple.xcnt.xff3.a_466_413)={vdd}
-.ic v(xripple.xcnt.b4)=0 v(xripple.xcnt.b4n)={vdd} v(xripple.xcnt.xff4.a_891_413)=0 v(xripple.xcnt.xff4.a_1490_369)=0
-+ v(xripple.xcnt.xff4.a_1059_315)={vdd} v(xripple.xcnt.xff4.a_634_159)=0 v(xripple.xcnt.xff4.a_466_413)={vdd}
+.ic v(xripple.xcnt.b1)={vdd} v(xripple.xcnt.b1n)=0 v(xripple.xcnt.xff1.a_1108_47)={vdd} v(xripple.xcnt.xff1.a_1847_47)={vdd}
++ v(xripple.xcnt.xff1.a_1283_21)=0 v(xripple.xcnt.xff1.a_761_289)={vdd} v(xripple.xcnt.xff1.a_543_47)=0
+.ic v(xripple.xcnt.b2)={vdd} v(xripple.xcnt.b2n)=0 v(xripple.xcnt.xff2.a_1108_47)={vdd} v(xripple.xcnt.xff2.a_1847_47)={vdd}
++ v(xripple.xcnt.xff2.a_1283_21)=0 v(xripple.xcnt.xff2.a_761_289)=0 v(xripple.xcnt.xff2.a_543_47)={vdd}
+.ic v(xripple.xcnt.b3)={vdd} v(xripple.xcnt.b3n)=0 v(xripple.xcnt.xff3.a_1108_47)={vdd} v(xripple.xcnt.xff3.a_1847_47)={vdd}
++ v(xripple.xcnt.xff3.a_1283_21)=0 v(xripple.xcnt.xff3.a_761_289)=0 v(xripple.xcnt.xff3.a_543_47)={vdd}
+.ic v(xripple.xcnt.b4)=0 v(xripple.xcnt.b4n)={vdd} v(xripple.xcnt.xff4.a_1108_47)=0 v(xripple.xcnt.xff4.a_1847_47)=0
++ v(xripple.xcnt.xff4.a_1283_21)={vdd} v(xripple.xcnt.xff4.a_761_289)=0 v(xripple.xcnt.xff4.a_543_47)={vdd}
 .ic v(xripple.xretime.mp)={vdd-0.4} v(xripple.xretime.mn)={vdd} v(xripple.xretime.qp)={vdd-0.4} v(xripple.xretime.qn)={vdd} v(OUTR)=0
 
 * the same state as node sets, so that the trim sweep's operating points converge
@@ -104,28 +104,28 @@ RloaddR LOADDR 0 1k
 + v(xclean.xcore.m1p)={vdd} v(xclean.xcore.m1n)={vdd-0.4} v(xclean.xcore.m2p)={vdd-0.4} v(xclean.xcore.m2n)={vdd}
 + v(xclean.xcore.m3p)={vdd-0.4} v(xclean.xcore.m3n)={vdd}
 .nodeset v(xclean.b0p)={vdd-0.4} v(xclean.b0n)={vdd} v(xclean.xtog.mp)={vdd-0.4} v(xclean.xtog.mn)={vdd} v(xclean.b0)=0
-.nodeset v(xclean.xcnt.b1)={vdd} v(xclean.xcnt.b1n)=0 v(xclean.xcnt.xff1.a_891_413)={vdd} v(xclean.xcnt.xff1.a_1490_369)={vdd}
-+ v(xclean.xcnt.xff1.a_1059_315)=0 v(xclean.xcnt.xff1.a_634_159)={vdd} v(xclean.xcnt.xff1.a_466_413)=0
-.nodeset v(xclean.xcnt.b2)={vdd} v(xclean.xcnt.b2n)=0 v(xclean.xcnt.xff2.a_891_413)={vdd} v(xclean.xcnt.xff2.a_1490_369)={vdd}
-+ v(xclean.xcnt.xff2.a_1059_315)=0 v(xclean.xcnt.xff2.a_634_159)=0 v(xclean.xcnt.xff2.a_466_413)={vdd}
-.nodeset v(xclean.xcnt.b3)={vdd} v(xclean.xcnt.b3n)=0 v(xclean.xcnt.xff3.a_891_413)={vdd} v(xclean.xcnt.xff3.a_1490_369)={vdd}
-+ v(xclean.xcnt.xff3.a_1059_315)=0 v(xclean.xcnt.xff3.a_634_159)=0 v(xclean.xcnt.xff3.a_466_413)={vdd}
-.nodeset v(xclean.xcnt.b4)=0 v(xclean.xcnt.b4n)={vdd} v(xclean.xcnt.xff4.a_891_413)=0 v(xclean.xcnt.xff4.a_1490_369)=0
-+ v(xclean.xcnt.xff4.a_1059_315)={vdd} v(xclean.xcnt.xff4.a_634_159)=0 v(xclean.xcnt.xff4.a_466_413)={vdd}
+.nodeset v(xclean.xcnt.b1)={vdd} v(xclean.xcnt.b1n)=0 v(xclean.xcnt.xff1.a_1108_47)={vdd} v(xclean.xcnt.xff1.a_1847_47)={vdd}
++ v(xclean.xcnt.xff1.a_1283_21)=0 v(xclean.xcnt.xff1.a_761_289)={vdd} v(xclean.xcnt.xff1.a_543_47)=0
+.nodeset v(xclean.xcnt.b2)={vdd} v(xclean.xcnt.b2n)=0 v(xclean.xcnt.xff2.a_1108_47)={vdd} v(xclean.xcnt.xff2.a_1847_47)={vdd}
++ v(xclean.xcnt.xff2.a_1283_21)=0 v(xclean.xcnt.xff2.a_761_289)=0 v(xclean.xcnt.xff2.a_543_47)={vdd}
+.nodeset v(xclean.xcnt.b3)={vdd} v(xclean.xcnt.b3n)=0 v(xclean.xcnt.xff3.a_1108_47)={vdd} v(xclean.xcnt.xff3.a_1847_47)={vdd}
++ v(xclean.xcnt.xff3.a_1283_21)=0 v(xclean.xcnt.xff3.a_761_289)=0 v(xclean.xcnt.xff3.a_543_47)={vdd}
+.nodeset v(xclean.xcnt.b4)=0 v(xclean.xcnt.b4n)={vdd} v(xclean.xcnt.xff4.a_1108_47)=0 v(xclean.xcnt.xff4.a_1847_47)=0
++ v(xclean.xcnt.xff4.a_1283_21)={vdd} v(xclean.xcnt.xff4.a_761_289)=0 v(xclean.xcnt.xff4.a_543_47)={vdd}
 .nodeset v(xclean.xretime.mp)={vdd-0.4} v(xclean.xretime.mn)={vdd} v(xclean.xretime.qp)={vdd-0.4} v(xclean.xretime.qn)={vdd} v(OUTC)=0
 .nodeset v(xripple.xcore.q1p)={vdd-0.4} v(xripple.xcore.q1n)={vdd} v(xripple.q2p)={vdd-0.4} v(xripple.q2n)={vdd}
 + v(xripple.xcore.q3p)={vdd-0.4} v(xripple.xcore.q3n)={vdd}
 + v(xripple.xcore.m1p)={vdd} v(xripple.xcore.m1n)={vdd-0.4} v(xripple.xcore.m2p)={vdd-0.4} v(xripple.xcore.m2n)={vdd}
 + v(xripple.xcore.m3p)={vdd-0.4} v(xripple.xcore.m3n)={vdd}
 .nodeset v(xripple.b0p)={vdd-0.4} v(xripple.b0n)={vdd} v(xripple.xtog.mp)={vdd-0.4} v(xripple.xtog.mn)={vdd} v(xripple.b0)=0
-.nodeset v(xripple.xcnt.b1)={vdd} v(xripple.xcnt.b1n)=0 v(xripple.xcnt.xff1.a_891_413)={vdd} v(xripple.xcnt.xff1.a_1490_369)={vdd}
-+ v(xripple.xcnt.xff1.a_1059_315)=0 v(xripple.xcnt.xff1.a_634_159)={vdd} v(xripple.xcnt.xff1.a_466_413)=0
-.nodeset v(xripple.xcnt.b2)={vdd} v(xripple.xcnt.b2n)=0 v(xripple.xcnt.xff2.a_891_413)={vdd} v(xripple.xcnt.xff2.a_1490_369)={vdd}
-+ v(xripple.xcnt.xff2.a_1059_315)=0 v(xripple.xcnt.xff2.a_634_159)=0 v(xripple.xcnt.xff2.a_466_413)={vdd}
-.nodeset v(xripple.xcnt.b3)={vdd} v(xripple.xcnt.b3n)=0 v(xripple.xcnt.xff3.a_891_413)={vdd} v(xripple.xcnt.xff3.a_1490_369)={vdd}
-+ v(xripple.xcnt.xff3.a_1059_315)=0 v(xripple.xcnt.xff3.a_634_159)=0 v(xripple.xcnt.xff3.a_466_413)={vdd}
-.nodeset v(xripple.xcnt.b4)=0 v(xripple.xcnt.b4n)={vdd} v(xripple.xcnt.xff4.a_891_413)=0 v(xripple.xcnt.xff4.a_1490_369)=0
-+ v(xripple.xcnt.xff4.a_1059_315)={vdd} v(xripple.xcnt.xff4.a_634_159)=0 v(xripple.xcnt.xff4.a_466_413)={vdd}
+.nodeset v(xripple.xcnt.b1)={vdd} v(xripple.xcnt.b1n)=0 v(xripple.xcnt.xff1.a_1108_47)={vdd} v(xripple.xcnt.xff1.a_1847_47)={vdd}
++ v(xripple.xcnt.xff1.a_1283_21)=0 v(xripple.xcnt.xff1.a_761_289)={vdd} v(xripple.xcnt.xff1.a_543_47)=0
+.nodeset v(xripple.xcnt.b2)={vdd} v(xripple.xcnt.b2n)=0 v(xripple.xcnt.xff2.a_1108_47)={vdd} v(xripple.xcnt.xff2.a_1847_47)={vdd}
++ v(xripple.xcnt.xff2.a_1283_21)=0 v(xripple.xcnt.xff2.a_761_289)=0 v(xripple.xcnt.xff2.a_543_47)={vdd}
+.nodeset v(xripple.xcnt.b3)={vdd} v(xripple.xcnt.b3n)=0 v(xripple.xcnt.xff3.a_1108_47)={vdd} v(xripple.xcnt.xff3.a_1847_47)={vdd}
++ v(xripple.xcnt.xff3.a_1283_21)=0 v(xripple.xcnt.xff3.a_761_289)=0 v(xripple.xcnt.xff3.a_543_47)={vdd}
+.nodeset v(xripple.xcnt.b4)=0 v(xripple.xcnt.b4n)={vdd} v(xripple.xcnt.xff4.a_1108_47)=0 v(xripple.xcnt.xff4.a_1847_47)=0
++ v(xripple.xcnt.xff4.a_1283_21)={vdd} v(xripple.xcnt.xff4.a_761_289)=0 v(xripple.xcnt.xff4.a_543_47)={vdd}
 .nodeset v(xripple.xretime.mp)={vdd-0.4} v(xripple.xretime.mn)={vdd} v(xripple.xretime.qp)={vdd-0.4} v(xripple.xretime.qn)={vdd} v(OUTR)=0
 
 .csparam vdd_c={vdd}

@@ -43,11 +43,11 @@ Rmn MNS MN 1k
 
 .include cells/core45.spice
 .include cells/toggle.spice
-XBIAS IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL VBN VMID VREP VDD 0 bias
-XIN INP INN CKP CKN VBN VDD 0 inbuf
+XBIAS IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL VDD VBN VMID VREP VDD 0 bias
+XIN INP INN CKP CKN VDD VBN VDD 0 inbuf
 XCORE CKP CKN M MN Q2P Q2N VMID VBN VDD 0 core45
 XTOG Q2P Q2N B0P B0N VBN VDD 0 toggle
-XCONV B0P B0N B0 VBN VDD 0 cml2cmos
+XCONV B0P B0N VDD B0 VBN VDD 0 cml2cmos
 
 * start the core in state 000 with FF1's master set
 .ic v(xcore.q1p)={vdd-0.4} v(xcore.q1n)={vdd} v(Q2P)={vdd-0.4} v(Q2N)={vdd}

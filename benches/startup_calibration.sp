@@ -55,7 +55,7 @@ Cdone DONE 0 5f
 .include cells/async16.spice
 .include cells/retime.spice
 .include cells/prescaler.spice
-XDUT INP INN MC OUT IREF VREF CAL_CLK CAL CMP CODE4 CODE3 CODE2 CODE1 CODE0 VDD 0 prescaler
+XDUT INP INN MC EN OUT IREF VREF CAL_CLK CAL CMP CODE4 CODE3 CODE2 CODE1 CODE0 VDD 0 prescaler
 
 * modulus control through 1 kohm, low from the second OUT rising edge after DONE, as from a swallow
 * counter clocked by OUT, whose two flip-flops are OUT's load
@@ -63,6 +63,10 @@ XFIRST OUT DONE 0 0 VDD VDD FIRST sky130_fd_sc_hd__dfxtp_1
 XSECOND OUT FIRST 0 0 VDD VDD SECOND sky130_fd_sc_hd__dfxtp_1
 XMC SECOND 0 0 VDD VDD MCS sky130_fd_sc_hd__inv_1
 Rmc MCS MC 1k
+
+* enable held high
+Ven ENS 0 {vdd}
+Ren ENS EN 1k
 
 .save v(VDD) v(OUT) v(MC) v(CAL_CLK) v(RST_N) v(DONE) v(CAL) v(CMP) v(xdut.vmid) v(xdut.vrep) v(xdut.vbn)
 + v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) i(Vsup)

@@ -33,7 +33,7 @@ Rc1 C1S CODE1 1k
 Rc0 C0S CODE0 1k
 
 * bias and comparator
-XBIAS IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL VBN VMID VREP VDD 0 bias
+XBIAS IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL VDD VBN VMID VREP VDD 0 bias
 XCMP VREP VREF CAL_CLK CAL CMP VDD 0 strongarm
 XCMPLOAD CAL_CLK CMP 0 0 VDD VDD CMPQ sky130_fd_sc_hd__dfxtp_1
 
@@ -60,11 +60,11 @@ Rmn MNS MN 1k
 .include cells/toggle.spice
 XCORE CKP CKN M MN Q2P Q2N VMID VBN VDD 0 core45
 XTOG Q2P Q2N B0P B0N VBN VDD 0 toggle
-XCONV B0P B0N B0 VBN VDD 0 cml2cmos
+XCONV B0P B0N VDD B0 VBN VDD 0 cml2cmos
 
 * input buffer with no input, whose outputs give the clock's common mode at this corner and code
 Vbufin BUFIN 0 {vdd/2}
-XREF BUFIN BUFIN REFP REFN VBN VDD 0 inbuf
+XREF BUFIN BUFIN REFP REFN VDD VBN VDD 0 inbuf
 
 .save v(VDD) v(VREP) v(VREF) v(CMP) v(VBN) v(xcmp.inp_filtered)
 + v(xcore.m1p) v(xcore.m1n) v(xcore.q1p) v(xcore.q1n) v(xcore.m2p) v(xcore.m2n)

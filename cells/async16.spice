@@ -1,13 +1,15 @@
 * Ripple counter and swallow decode
-.subckt async16 B0 MC M MN OUT VDD VSS
+.subckt async16 B0 MC EN M MN OUT VDD VSS
 
 * clock for the first bit
 XB0N B0 VSS VSS VDD VDD B0N sky130_fd_sc_hd__inv_1
 
 * ripple counter, each bit toggles when the previous bit falls
-XFF1 B0N B1N VSS VSS VDD VDD B1 B1N sky130_fd_sc_hd__dfxbp_1
-XFF2 B1N B2N VSS VSS VDD VDD B2 B2N sky130_fd_sc_hd__dfxbp_1
-XFF3 B2N B3N VSS VSS VDD VDD B3 B3N sky130_fd_sc_hd__dfxbp_1
+* EN low holds every bit at 0, so the first OUT period after enable is a whole count. The reset
+* flip-flop's slower Q_N only lengthens the ripple, and CARRY and the decode see one stage of it.
+XFF1 B0N B1N EN VSS VSS VDD VDD B1 B1N sky130_fd_sc_hd__dfrbp_1
+XFF2 B1N B2N EN VSS VSS VDD VDD B2 B2N sky130_fd_sc_hd__dfrbp_1
+XFF3 B2N B3N EN VSS VSS VDD VDD B3 B3N sky130_fd_sc_hd__dfrbp_1
 
 * last bit, clocked with the first
 * B4 toggles on the B0 falling edge that finds B1 to B3 high, which is the edge that the ripple
@@ -18,7 +20,7 @@ XCARRYI CARRYN VSS VSS VDD VDD CARRY sky130_fd_sc_hd__inv_1
 XHOLD4 CARRYN B4 VSS VSS VDD VDD HOLD4N sky130_fd_sc_hd__nand2_1
 XFLIP4 CARRY B4N VSS VSS VDD VDD FLIP4N sky130_fd_sc_hd__nand2_1
 XNEXT4 HOLD4N FLIP4N VSS VSS VDD VDD D4 sky130_fd_sc_hd__nand2_1
-XFF4 B0N D4 VSS VSS VDD VDD B4 B4N sky130_fd_sc_hd__dfxbp_1
+XFF4 B0N D4 EN VSS VSS VDD VDD B4 B4N sky130_fd_sc_hd__dfrbp_1
 
 * output buffer
 * buf_2 drives the wire to the retiming block

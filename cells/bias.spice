@@ -1,12 +1,23 @@
 * Tail bias DAC with replica latch
-.subckt bias IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL VBN VMID VREP VDD VSS
+.subckt bias IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL EN VBN VMID VREP VDD VSS
+
+* enable inverter
+XMIENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * reference diode
 * L = 1 at about 1 uA/um keeps the overdrive near 0.2 V and the mirror within 0.1% over the supply
-XMREF REF_DRAIN IREF VDD VDD sky130_fd_pr__pfet_01v8 w=22.7 l=1 ad=6.583 as=6.583 pd=45.98 ps=45.98
-* A grounded-gate device in series gives the reference the same drain level as every steered
-* branch, so the ratio holds as VDD moves.
-XMREFS IREF VSS REF_DRAIN VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMREF REF_DRAIN GATE VDD VDD sky130_fd_pr__pfet_01v8 w=22.7 l=1 ad=6.583 as=6.583 pd=45.98 ps=45.98
+* A device in series gives the reference the same drain level as every steered branch, so the
+* ratio holds as VDD moves. Its gate at ENB also cuts the reference branch from IREF while EN is low.
+XMREFS IREF ENB REF_DRAIN VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* gate bus switch and pull-up
+* The bus carries no DC current, so the switch drops nothing. While EN is low the bus sits at VDD
+* and the IREF pin is left to the reference, never pulled up.
+XMGATEN IREF EN GATE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGATEP IREF ENB GATE VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGATEUP GATE EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mirror array
 * Every branch is made of the same 5.5/1 finger (half an LSB), because the pfet's current per um
@@ -15,7 +26,7 @@ XMREFS IREF VSS REF_DRAIN VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 
 * Short switches keep the branch drains below 1.0 V for headroom at 1.62 V.
 
 * fixed branch, 30.5 LSB
-XMFIX FIXED_DRAIN IREF VDD VDD sky130_fd_pr__pfet_01v8 w=335.5 l=1 nf=61 ad=97.295 as=97.295 pd=671.58 ps=671.58
+XMFIX FIXED_DRAIN GATE VDD VDD sky130_fd_pr__pfet_01v8 w=335.5 l=1 nf=61 ad=97.295 as=97.295 pd=671.58 ps=671.58
 XMFIXS VBN VSS FIXED_DRAIN VDD sky130_fd_pr__pfet_01v8 w=167.75 l=0.15 ad=48.6475 as=48.6475 pd=336.08 ps=336.08
 
 * code inverters
@@ -31,19 +42,19 @@ XMICODE4P CODE4B CODE4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 XMICODE4N CODE4B CODE4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * binary branches, 2 to 32 fingers
-XMB0 BIT0_DRAIN IREF VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=1 nf=2 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XMB0 BIT0_DRAIN GATE VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=1 nf=2 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XMB0S VBN CODE0B BIT0_DRAIN VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XMB0D VSS CODE0 BIT0_DRAIN VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
-XMB1 BIT1_DRAIN IREF VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=1 nf=4 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XMB1 BIT1_DRAIN GATE VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=1 nf=4 ad=6.38 as=6.38 pd=44.58 ps=44.58
 XMB1S VBN CODE1B BIT1_DRAIN VDD sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XMB1D VSS CODE1 BIT1_DRAIN VDD sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMB2 BIT2_DRAIN IREF VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=1 nf=8 ad=12.76 as=12.76 pd=88.58 ps=88.58
+XMB2 BIT2_DRAIN GATE VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=1 nf=8 ad=12.76 as=12.76 pd=88.58 ps=88.58
 XMB2S VBN CODE2B BIT2_DRAIN VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
 XMB2D VSS CODE2 BIT2_DRAIN VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMB3 BIT3_DRAIN IREF VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=16 ad=25.52 as=25.52 pd=176.58 ps=176.58
+XMB3 BIT3_DRAIN GATE VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=16 ad=25.52 as=25.52 pd=176.58 ps=176.58
 XMB3S VBN CODE3B BIT3_DRAIN VDD sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
 XMB3D VSS CODE3 BIT3_DRAIN VDD sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
-XMB4 BIT4_DRAIN IREF VDD VDD sky130_fd_pr__pfet_01v8 w=176 l=1 nf=32 ad=51.04 as=51.04 pd=352.58 ps=352.58
+XMB4 BIT4_DRAIN GATE VDD VDD sky130_fd_pr__pfet_01v8 w=176 l=1 nf=32 ad=51.04 as=51.04 pd=352.58 ps=352.58
 XMB4S VBN CODE4B BIT4_DRAIN VDD sky130_fd_pr__pfet_01v8 w=88 l=0.15 ad=25.52 as=25.52 pd=176.58 ps=176.58
 XMB4D VSS CODE4 BIT4_DRAIN VDD sky130_fd_pr__pfet_01v8 w=88 l=0.15 ad=25.52 as=25.52 pd=176.58 ps=176.58
 
@@ -56,7 +67,7 @@ XMB4D VSS CODE4 BIT4_DRAIN VDD sky130_fd_pr__pfet_01v8 w=88 l=0.15 ad=25.52 as=2
 * where their drain voltage is low, as a fixed current into the replica would not.
 XMICALP CALB CAL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMICALN CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMHALF HALF_DRAIN IREF VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=1 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+XMHALF HALF_DRAIN GATE VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=1 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XMHALFS VBN CAL HALF_DRAIN VDD sky130_fd_pr__pfet_01v8 w=2.75 l=0.15 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
 XMHALFD VSS CALB HALF_DRAIN VDD sky130_fd_pr__pfet_01v8 w=2.75 l=0.15 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
 
@@ -65,6 +76,9 @@ XMHALFD VSS CALB HALF_DRAIN VDD sky130_fd_pr__pfet_01v8 w=2.75 l=0.15 ad=0.7975 
 * the diode at the tails' L = 1 the swing rose 10 mV at ss_cold, and at L = 0.5 it fell 18 mV at
 * ff_cold. L = 0.75 leaves +4.5 mV at ss_cold and -3.4 mV at ff_cold, and 50 um keeps the codes.
 XMDIODE VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.75 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
+* VBN pull-down, every tail off while EN is low
+XMVBNOFF VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VBN decoupling, 7 pF
 * enough to hold a 50 mV supply step's move under 1%, small enough for a time constant under 4 ns
@@ -80,7 +94,8 @@ XCVBN4 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * errs least over the input range.
 * A VBN mirror into poly from VDD makes the level follow VDD and I x R, as the input buffer's
 * output common mode does, so the replica's tail sits at a core tail's drain voltage.
-XRCLK VDD CLOCK_HIGH VSS sky130_fd_pr__res_high_po w=1 l=50
+* the kit's characterized 1.41 um model, l = 69.5 for the 16.2 kohm of the earlier 1 um strip
+XRCLK VDD CLOCK_HIGH VSS sky130_fd_pr__res_high_po_1p41 l=69.5
 XMCLK CLOCK_HIGH VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * replica latch, devices as in cml_latch, the tail in its six drawn fingers
@@ -117,7 +132,9 @@ XLMID VDD VMID MID_BOTTOM VSS cml_load
 XCMID VDD VMID sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * estimated wire loads until the block is drawn
-Cw_iref IREF VSS 20f
+Cw_iref IREF VSS 5f
+Cw_gate GATE VSS 20f
+Cw_enb ENB VSS 2f
 Cw_ref REF_DRAIN VSS 2f
 Cw_fixed FIXED_DRAIN VSS 10f
 Cw_bit0 BIT0_DRAIN VSS 2f

@@ -1,5 +1,5 @@
 * CML to CMOS converter
-.subckt cml2cmos INP INN OUT VBN VDD VSS
+.subckt cml2cmos INP INN EN OUT VBN VDD VSS
 
 * tail, 0.3 mA from VBN
 XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -26,6 +26,11 @@ XMUB DC DB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 
 * current, which shortens the rising OUT edge and cuts its supply sensitivity by a fifth.
 XMDC DC DC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDX X DC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* park X high while EN is low
+* With the tail off, X is set only by leakage and OUT would rest high. A 0.5 um device adds about
+* 1 fF to X.
+XMPARK X EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output inverter
 * PMOS-heavy so its trip point follows VDD like the falling X node, which trims

@@ -1,29 +1,24 @@
 * AC-coupled input buffer
-.subckt inbuf INP INN CKP CKN VBN VDD VSS
+.subckt inbuf INP INN CKP CKN EN VBN VDD VSS
 
-* gate bias divider
+* gate bias divider, cut from VDD while EN is low
 * 0.65 VDD leaves the tail 0.42 V at tt and 0.25 V at ss_cold, for about 50 uA
-XRBT VDD VBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=14
+* The 4 um switch adds about 1 kohm to the 80 kohm top leg, 0.2% of the bias.
+XMBIASEN DIVIDER_TOP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRBT DIVIDER_TOP VBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=14
 XRBB VBIAS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30.7
 XCB VBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* hold offset
-* GN is biased below GP by a VBN mirror current through a res_high_po, so that with no input the
-* clock rests with CKP high and the core holds still instead of running free near 1.9 GHz. The
-* current follows the calibrated I x R, so the offset grows where the core's start offset does
-* (33 mV at ss_cold, 40 mV at ff with high passives at 1.62 V and 85 C), where a tap on
-* the divider lost 10% at 1.62 V. Every mV of offset costs a mV of sensitivity, so l = 28 keeps
-* three sigma of the schematic core's own start offset at that crossing and no more.
-XROFF VBIAS VBIAS_LOW VSS sky130_fd_pr__res_high_po w=1.41 l=28
-XMOFF VBIAS_LOW VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XCBL VBIAS_LOW VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* enable inverter
+XMIENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * coupling and gate resistors
 * 1.8 pF against about 0.2 pF of gate keeps 87% of the input at 2.5 GHz
 XCCP INP GP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCCN INN GN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRGP VBIAS GP VSS sky130_fd_pr__res_high_po w=0.35 l=20
-XRGN VBIAS_LOW GN VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XRGN VBIAS GN VSS sky130_fd_pr__res_high_po w=0.35 l=20
 
 * tail, 2 mA from VBN in four sections
 * 41 um sections put the clock common mode at VDD - 0.6 to 0.65 V once trimmed, which keeps the
@@ -59,7 +54,8 @@ Cw_ckn CKN VSS 10f
 Cw_serp SERP VSS 1f
 Cw_sern SERN VSS 1f
 Cw_vbias VBIAS VSS 2f
-Cw_vbias_low VBIAS_LOW VSS 1f
+Cw_divider_top DIVIDER_TOP VSS 1f
+Cw_enb ENB VSS 1f
 Cw_midp1 MIDP1 VSS 1f
 Cw_midp2 MIDP2 VSS 1f
 Cw_midp3 MIDP3 VSS 1f

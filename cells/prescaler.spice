@@ -1,20 +1,20 @@
 * Prescaler top level
-.subckt prescaler INP INN MC OUT IREF VREF CAL_CLK CAL CMP CODE4 CODE3 CODE2 CODE1 CODE0 VDD VSS
+.subckt prescaler INP INN MC EN OUT IREF VREF CAL_CLK CAL CMP CODE4 CODE3 CODE2 CODE1 CODE0 VDD VSS
 
 * input buffer and 4/5 core
-XIN INP INN CKP CKN VBN VDD VSS inbuf
+XIN INP INN CKP CKN EN VBN VDD VSS inbuf
 XCORE CKP CKN M MN Q2P Q2N VMID VBN VDD VSS core45
 
 * /32 counter
 XTOG Q2P Q2N B0P B0N VBN VDD VSS toggle
-XCONV B0P B0N B0 VBN VDD VSS cml2cmos
-XCNT B0 MC M MN B4 VDD VSS async16
+XCONV B0P B0N EN B0 VBN VDD VSS cml2cmos
+XCNT B0 MC EN M MN B4 VDD VSS async16
 
 * output retimed to B0's falling edge
-XRETIME B4 B0P B0N OUT VBN VDD VSS retime
+XRETIME B4 B0P B0N EN OUT VBN VDD VSS retime
 
 * bias, replica and comparator
-XBIAS IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL VBN VMID VREP VDD VSS bias
+XBIAS IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL EN VBN VMID VREP VDD VSS bias
 XCMP VREP VREF CAL_CLK CAL CMP VDD VSS strongarm
 
 * estimated wire loads between blocks
@@ -31,4 +31,5 @@ Cw_mn MN VSS 6f
 Cw_vbn VBN VSS 20f
 Cw_vmid VMID VSS 10f
 Cw_vrep VREP VSS 4f
+Cw_en EN VSS 10f
 .ends prescaler

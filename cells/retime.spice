@@ -1,5 +1,5 @@
 * Output retiming flip-flop
-.subckt retime B4 B0P B0N OUT VBN VDD VSS
+.subckt retime B4 B0P B0N EN OUT VBN VDD VSS
 
 * B4 complement
 * small, since B4 only moves once in 16 B0 periods and the pair below needs no drive
@@ -39,7 +39,7 @@ XMASTER DP DN KP KN MP MN VBN VDD VSS cml_latch
 XSLAVE MP MN KN KP QP QN VBN VDD VSS cml_latch
 
 * output converter
-XCONV QP QN OUT VBN VDD VSS cml2cmos
+XCONV QP QN EN OUT VBN VDD VSS cml2cmos
 
 * estimated wire loads until the block is drawn
 Cw_b4b B4B VSS 1f

@@ -1,13 +1,14 @@
 * StrongARM comparator with input filters
 .subckt strongarm INP INN CLK EN OUT VDD VSS
 
-* input filters, 2.7 kohm and 0.8 pF each
+* input filters, 2.6 kohm and 0.8 pF each
+* the kit's characterized 1.41 um model, l = 10.15 for the earlier 2.6 kohm
 * The 2 ns time constant settles a code step well inside a 20 ns SAR cycle. The kick still moves
 * the filtered nodes by 0.1 V in common mode, so a source impedance on one input only (VREP's
 * 1 kohm against a stiff VREF) shifts the trip point by about 1.7 mV.
-XRFP INP INP_FILTERED VSS sky130_fd_pr__res_high_po w=1 l=7
+XRFP INP INP_FILTERED VSS sky130_fd_pr__res_high_po_1p41 l=10.15
 XCFP INP_FILTERED VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XRFN INN INN_FILTERED VSS sky130_fd_pr__res_high_po w=1 l=7
+XRFN INN INN_FILTERED VSS sky130_fd_pr__res_high_po_1p41 l=10.15
 XCFN INN_FILTERED VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * clock gate

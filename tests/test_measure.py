@@ -222,3 +222,65 @@ def test_command_prints_figures(tmp_path, capsys):
     assert measure.main(["measure.py", "swing", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert "min_mv = 380" in printed and "max_mv = 420" in printed
+
+
+# turn-on after EN
+def enable_record(settle_periods, enable_at=5e-9, input_period=0.4e-9, late_periods=20, free_ratio=9.3):
+    # EN rises at enable_at; B0 first runs free, then divides by 8 from edge settle_periods on
+    edges = [enable_at + 100e-9]
+    for number in range(settle_periods + late_periods):
+        ratio = free_ratio if number < settle_periods else 8
+        edges.append(edges[-1] + ratio * input_period)
+    step = input_period / 8
+    count = int((edges[-1] + 2 * input_period) / step)
+    time = [k * step for k in range(count)]
+    b0 = []
+    for when in time:
+        level = 0.0
+        for edge in edges:
+            if edge <= when < edge + 2 * input_period:
+                level = 1.8
+        b0.append(level)
+    en = [1.8 if when >= enable_at else 0.0 for when in time]
+    vbn = [0.8 * min(1.0, max(0.0, (when - enable_at) / 150e-9)) for when in time]
+    return {"time": time, "b0": b0, "vdd": [1.8] * count, "vbn": vbn, "en": en,
+            "input_period": [input_period] * count}, edges
+
+
+def test_enable_known_time():
+    data, edges = enable_record(settle_periods=5)
+    figures = measure.enable_figures(data)
+    assert figures["enable_time_ns"] == pytest.approx((edges[5] - 5e-9) * 1e9, abs=0.05)
+    assert figures["exact_periods"] == 20
+    assert figures["vbn_settle_ns"] == pytest.approx(148.5, abs=1.0)
+
+
+def test_enable_rejects_half_the_ratio():
+    data, _ = enable_record(settle_periods=5)
+    with pytest.raises(measure.MeasureError):
+        measure.enable_figures(data, ratio=4)
+
+
+def test_enable_takes_the_last_wrong_period():
+    # a wrong period inside the exact run moves the figure past it
+    data, edges = enable_record(settle_periods=3)
+    bad = edges[8] + 1.5e-9
+    data["b0"] = [1.8 if bad <= when < bad + 0.3e-9 else level for when, level in zip(data["time"], data["b0"])]
+    assert measure.enable_figures(data)["enable_time_ns"] > (edges[8] - 5e-9) * 1e9
+
+
+def test_enable_needs_exact_periods_at_the_end():
+    data, _ = enable_record(settle_periods=20, late_periods=3)
+    with pytest.raises(measure.MeasureError):
+        measure.enable_figures(data)
+
+
+def test_enable_needs_en_to_rise():
+    data, _ = enable_record(settle_periods=5)
+    data["en"] = [0.0] * len(data["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.enable_figures(data)
+
+
+def test_enable_command_fails_without_data(tmp_path):
+    assert measure.main(["measure.py", "enable", str(tmp_path)]) == 1
