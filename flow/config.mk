@@ -7,7 +7,7 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(DESIGN_DIR)/../rtl/prescaler_cal.sv
 export SDC_FILE = $(DESIGN_DIR)/constraint.sdc
 
-# Size the core for 15 flops
+# Size the core for 22 flops
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2

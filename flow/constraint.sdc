@@ -8,17 +8,18 @@ create_clock -name cal_clk -period $period [get_ports CLK]
 set_clock_uncertainty 0.2 [get_clocks cal_clk]
 set_clock_transition 0.15 [get_clocks cal_clk]
 
-# Time the comparator and reset inputs
+# Time the comparator, reset and enable inputs
 # CMP comes from a comparator clocked by CAL_CLK itself, so it is taken as changing right at the
 # clock edge for hold.
-set_input_delay -max [expr {0.3 * $period}] -clock cal_clk [get_ports {CMP RST_N}]
-set_input_delay -min 0.0 -clock cal_clk [get_ports {CMP RST_N}]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {CMP RST_N}]
+set_input_delay -max [expr {0.3 * $period}] -clock cal_clk [get_ports {CMP RST_N EN}]
+set_input_delay -min 0.0 -clock cal_clk [get_ports {CMP RST_N EN}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {CMP RST_N EN}]
 
-# Leave the release of RST_N untimed
-# RST_N is released at any phase of CAL_CLK and only clears the two synchroniser flops, whose
-# recovery and removal are left to the synchroniser. Its output to the SAR is timed as usual.
-set_false_path -from [get_ports RST_N]
+# Leave RST_N and EN untimed
+# RST_N is released at any phase of CAL_CLK and only clears the synchroniser flops, whose
+# recovery and removal are left to the synchronisers. EN changes at any phase and reaches only
+# the first flop of its own synchroniser. Both synchronisers' outputs are timed as usual.
+set_false_path -from [get_ports {RST_N EN}]
 
 # Drive the DAC switches and the comparator's clock gate
 set_output_delay -max [expr {0.3 * $period}] -clock cal_clk [all_outputs]
