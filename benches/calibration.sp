@@ -1,6 +1,6 @@
 * Calibration through the SAR logic, against a sweep of the codes
 .param vref_shift=0
-.param t_release=25n t_sweep=300n t_step=25n
+.param t_release=25n t_sweep=800n t_step=25n
 .param t_stop={t_sweep + 32*t_step + 1n}
 .csparam vdd_c={vdd}
 .csparam t_sweep_c={t_sweep}
@@ -11,8 +11,8 @@
 Vsup VSUP 0 {vdd}
 Rsup VSUP VDD 0.5
 
-* references, VREF taken from the VDD pin
-Iref IREF 0 20u
+* references, VREF taken from the VDD pin, IREF started with EN
+Iref IREF 0 pwl(0 0 {t_release} 0 {t_release+1n} 20u)
 Rref IREF 0 1meg
 Vref VDD VREF {0.4 - vref_shift}
 
@@ -20,13 +20,14 @@ Vref VDD VREF {0.4 - vref_shift}
 Vclk CLKS 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 Rclk CLKS CAL_CLK 1k
 
-* reset released in the clock's low phase
+* reset released and EN raised together in the clock's low phase
 Vrst RSTS 0 pwl(0 0 {t_release} 0 {t_release+100p} {vdd})
 Rrst RSTS RST_N 1k
+Ren RSTS EN 1k
 
 * SAR logic in Icarus, its output 300 ps after the clock as from a flip-flop
-aread [CAL_CLK RST_N CMP] [clk_d rst_n_d cmp_d] to_logic
-asar [clk_d rst_n_d cmp_d] [sar4_d sar3_d sar2_d sar1_d sar0_d sar_cal_d done_d] sar
+aread [CAL_CLK RST_N EN CMP] [clk_d rst_n_d en_d cmp_d] to_logic
+asar [clk_d rst_n_d en_d cmp_d] [sar4_d sar3_d sar2_d sar1_d sar0_d sar_cal_d done_d] sar
 .model sar d_cosim simulation="ivlng" sim_args=["prescaler_cal.vvp"] delay=300p
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
@@ -70,7 +71,7 @@ XBCAL LCAL 0 0 VDD VDD CAL sky130_fd_sc_hd__buf_2
 Cdone DONE 0 5f
 
 * bias and comparator, as in the swing bench
-XBIAS IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL VDD VBN VMID VREP VDD 0 bias
+XBIAS IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL EN VBN VMID VREP VDD 0 bias
 XCMP VREP VREF CAL_CLK CAL CMP VDD 0 strongarm
 XCMPLOAD CAL_CLK CMP 0 0 VDD VDD CMPQ sky130_fd_sc_hd__dfxtp_1
 

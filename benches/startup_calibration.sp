@@ -1,6 +1,6 @@
 * Whole prescaler from reset, calibration through the SAR logic into division
 .param fin=2.5e9 vin_pp=0.5
-.param t_release=25n t_stop=420n
+.param t_release=25n t_stop=870n
 .csparam vdd_c={vdd}
 .csparam fin_c={fin}
 .csparam t_stop_c={t_stop}
@@ -10,7 +10,7 @@ Vsup VSUP 0 {vdd}
 Rsup VSUP VDD 0.5
 
 * references, VREF taken from the VDD pin
-Iref IREF 0 20u
+Iref IREF 0 pwl(0 0 {t_release} 0 {t_release+1n} 20u)
 Rref IREF 0 1meg
 Vref VDD VREF 0.4
 
@@ -24,13 +24,14 @@ Rinn INNS INN 100
 Vclk CLKS 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 Rclk CLKS CAL_CLK 1k
 
-* reset released in the clock's low phase
+* reset released and EN raised together in the clock's low phase
 Vrst RSTS 0 pwl(0 0 {t_release} 0 {t_release+100p} {vdd})
 Rrst RSTS RST_N 1k
+Ren RSTS EN 1k
 
 * SAR logic in Icarus, its output 300 ps after the clock as from a flip-flop
-aread [CAL_CLK RST_N CMP] [clk_d rst_n_d cmp_d] to_logic
-asar [clk_d rst_n_d cmp_d] [code4_d code3_d code2_d code1_d code0_d cal_d done_d] sar
+aread [CAL_CLK RST_N EN CMP] [clk_d rst_n_d en_d cmp_d] to_logic
+asar [clk_d rst_n_d en_d cmp_d] [code4_d code3_d code2_d code1_d code0_d cal_d done_d] sar
 .model sar d_cosim simulation="ivlng" sim_args=["prescaler_cal.vvp"] delay=300p
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
@@ -64,9 +65,6 @@ XSECOND OUT FIRST 0 0 VDD VDD SECOND sky130_fd_sc_hd__dfxtp_1
 XMC SECOND 0 0 VDD VDD MCS sky130_fd_sc_hd__inv_1
 Rmc MCS MC 1k
 
-* enable held high
-Ven ENS 0 {vdd}
-Ren ENS EN 1k
 
 .save v(VDD) v(OUT) v(MC) v(CAL_CLK) v(RST_N) v(DONE) v(CAL) v(CMP) v(xdut.vmid) v(xdut.vrep) v(xdut.vbn)
 + v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) i(Vsup)
@@ -121,6 +119,7 @@ let vrep = v(xdut.vrep)
 let vdd_pin = v(VDD)
 let vbn = v(xdut.vbn)
 let cmp = v(CMP)
-wrdata startup.txt out mc clk done vmid vrep vdd_pin vbn cmp
+let cal = v(CAL)
+wrdata startup.txt out mc clk done vmid vrep vdd_pin vbn cmp cal
 .endc
 .end

@@ -27,10 +27,14 @@ XMUB DC DB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 
 XMDC DC DC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDX X DC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* park X high while EN is low
-* With the tail off, X is set only by leakage and OUT would rest high. A 0.5 um device adds about
-* 1 fF to X.
+* park X high and DC low while EN is low
+* With the tail off, X is set only by leakage and OUT would rest high. DC held low keeps the 2 x
+* mirror off, which otherwise drew 2.6 uA through X at ff, 1.98 V and 85 C. Each 0.5 um device adds
+* about 1 fF.
+XMIENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPARK X EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPARKDC DC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output inverter
 * PMOS-heavy so its trip point follows VDD like the falling X node, which trims
@@ -44,5 +48,6 @@ Cw_da DA VSS 2f
 Cw_db DB VSS 2f
 Cw_dc DC VSS 2f
 Cw_x X VSS 2f
+Cw_enb ENB VSS 1f
 Cw_out OUT VSS 3f
 .ends cml2cmos

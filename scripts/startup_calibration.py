@@ -9,8 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from calibration import BenchError, read_code, run, value  # noqa: E402
 
 DECK = "benches/startup_calibration.sp"
-COLUMNS = ["time", "out", "mc", "clk", "done", "vmid", "vrep", "vdd_pin", "vbn", "cmp"]
-SYNC_EDGES = 2
+COLUMNS = ["time", "out", "mc", "clk", "done", "vmid", "vrep", "vdd_pin", "vbn", "cmp", "cal"]
 
 
 def log(message):
@@ -51,12 +50,12 @@ def measure(text, waves, vdd, fin):
         raise BenchError(f"DONE rose {len(t_done)} times")
     t_done = t_done[0]
 
-    # read the comparator's kick on VMID and VREP at the clock edges where the SAR holds its code (the fourth,
-    # sixth and so on after release, past the reset synchroniser's two), against the same windows while
-    # dividing after DONE
+    # read the comparator's kick on VMID and VREP at the clock edges where the SAR holds its code (every
+    # other edge from the first one with CAL high), against the same windows while dividing after DONE
     t_release = value(text, "t_release")[0]
     clock = rising(waves["time"], waves["clk"], vdd / 2)
-    comparing = clock[(clock > t_release) & (clock < t_done - 1e-9)][SYNC_EDGES + 1::2]
+    calibrating = numpy.interp(clock - 0.5e-9, waves["time"], waves["cal"]) > vdd / 2
+    comparing = clock[calibrating & (clock > t_release) & (clock < t_done - 1e-9)][::2]
     dividing = clock[(clock > t_done + 20e-9) & (clock < waves["time"][-1] - 8e-9)]
     figures["vmid_kick_cal_mv"] = kick(waves, comparing, "vmid") * 1000
     figures["vmid_kick_div_mv"] = kick(waves, dividing, "vmid") * 1000
