@@ -1,5 +1,5 @@
 * Whole prescaler with no input
-.param tstop=35n
+.param tstop=45n
 .csparam tstop_c={tstop}
 
 * supply through 0.5 ohm
@@ -83,7 +83,7 @@ Rloadd LOADD 0 1k
 + v(xdut.xcnt.xff4.a_1283_21)={vdd} v(xdut.xcnt.xff4.a_761_289)=0 v(xdut.xcnt.xff4.a_543_47)={vdd}
 .nodeset v(xdut.xretime.mp)={vdd-0.4} v(xdut.xretime.mn)={vdd} v(xdut.xretime.qp)={vdd-0.4} v(xdut.xretime.qn)={vdd} v(OUT)=0
 
-.save v(VDD) v(OUT) v(xdut.vrep) v(xdut.q2p) v(xdut.q2n) v(xdut.ckp) v(xdut.ckn) v(xdut.xin.gp) v(xdut.xin.gn)
+.save v(VDD) v(OUT) v(xdut.vrep) v(xdut.q2p) v(xdut.q2n) v(xdut.ckp) v(xdut.ckn)
 
 .control
 * sweep the code for the replica swing nearest 400 mV
@@ -136,9 +136,12 @@ let clock = v(xdut.ckp) - v(xdut.ckn)
 meas tran clock_rest AVG clock FROM=5n TO=$&tstop_c
 let clock_rest_mv = clock_rest*1000
 echo "clock_rest_mv = $&clock_rest_mv"
-let gates = v(xdut.xin.gp) - v(xdut.xin.gn)
-meas tran gate_offset AVG gates FROM=5n TO=$&tstop_c
-let gate_offset_mv = gate_offset*1000
-echo "gate_offset_mv = $&gate_offset_mv"
+
+* OUT's own period, from its first two rising edges after 5 ns
+let half = v(VDD)[0]/2
+meas tran out_rise1 WHEN v(OUT)=$&half RISE=1 TD=5n
+meas tran out_rise2 WHEN v(OUT)=$&half RISE=2 TD=5n
+let out_period_mhz = 1/(out_rise2 - out_rise1)/1e6
+echo "out_period_mhz = $&out_period_mhz"
 .endc
 .end
