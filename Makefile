@@ -82,6 +82,15 @@ $(MODEL_LONG):
 calibration_vref:
 	$(SIGNOFF) sim $(CONFIG) calibration --corner tt,ss_cold,ss_hot,ff_cold,fs_lowres_cold --at vref_shift=-0.004,0.004 -j 3 --out build/calibration_vref
 
-# Run the whole prescaler from reset through calibration into division, 10 to 20 CPU minutes
+# Free-running Q2 and OUT with EN high and no input, at every corner of the configuration
+.PHONY: freerun standby_iref
+freerun:
+	$(SIGNOFF) sim $(CONFIG) noinput_chip --corner tt,ss_cold,ss_hot,ff_cold,fs_lowres_cold -j 2 --out build/freerun
+
+# EN low with the reference left running, for the IREF pin's level
+standby_iref:
+	$(SIGNOFF) sim $(CONFIG) standby --corner tt,ff_cold --at iref_on=1 -j 2 --out build/standby_iref
+
+# Run the whole prescaler from reset through calibration into division, 20 to 40 CPU minutes
 startup_calibration:
 	$(SIGNOFF) sim $(CONFIG) startup_calibration --corner $(CORNER) --out build/startup_calibration/$(CORNER)
