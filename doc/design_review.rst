@@ -116,7 +116,7 @@ The cases below come from a review of the first landing's runs. Figures named CI
      - moderate
      - With no input the core ran free (Q2 1.2 to 1.9 GHz).
      - GN is biased about 2% of VDD below GP, so the clock rests with CKP high.
-     - Row idle_static (noinput, CI): no Q2 crossing at the four corners and fs_lowres_cold, met; the other three crossings also hold on the schematic (build/retime/run39 and build/front/run73). sensitivity at 0.2 Vpp divides at every corner. The stretch rows at 0.1 Vpp miss with the core extracted, after three recorded attempts, and are listed in signoff/pending.
+     - Met then by row idle_static (noinput, CI of ee62832), at the four corners and fs_lowres_cold. Superseded by RV12: the offset was taken out, the prescaler got EN, and with EN high and no input the core now runs free at the frequency the datasheet states.
    * - RV5
      - moderate
      - The swing bench held the clock at one level only.
@@ -147,8 +147,8 @@ The cases below come from a review of the drawn core and the calibration logic a
    * - RV7
      - serious
      - With no input, 3 of 10 mismatch samples ran free at ff with high passives, 1.62 V and 85 C. The VDD-divider offset left 2.5 mV of hold margin there, and idle_static ran without samples over 30 ns.
-     - GN's bias sits below GP's by a VBN mirror current (XMOFF) through a 1.41 um res_high_po (XROFF, l=30), so the offset follows I x R and the buffer's gain. It gives 35 to 43 mV at the gates, about four sigma of the core's own start offset at that crossing. The noinput bench is now the input buffer, core, toggle and converter on the trimmed VBN, with 200 ns at rest and then a slow input that reads the hold margin.
-     - Row idle_static (CI): no Q2 crossing in 200 ns at the five corners; idle_hold 15.9 to 22.1 mV (at least 9 mV). signoff/crossings.toml at ff_highres_hot, 20 samples (CI): no Q2 crossing, hold margin 8.9 mV in the worst sample and 12.9 mV on average against a 2.49 mV sigma of the core's start offset. fault_idle_hold (XMOFF removed) is caught by idle_static. sensitivity at 0.2 Vpp divides at tt (CI), ss_cold, ff_cold and fs_lowres_cold, but not at ss_hot, where 0.3 Vpp divides (scratch runs sens, sens03); that miss is in signoff/pending with three attempts. The 0.1 Vpp stretch rows stay pending: the offset leaves 0.1 Vpp no room. Met for the hold; open for 0.2 Vpp at ss_hot.
+     - GN's bias sat below GP's by a VBN mirror current (XMOFF) through a 1.41 um res_high_po (XROFF, l=28), so the offset followed I x R and the buffer's gain. It gave 33 to 40 mV at the gates over the corners and crossings, five sigma of the core's own start offset at that crossing. The noinput bench ran the input buffer, core, toggle and converter on the trimmed VBN, with 200 ns at rest and then a slow input that read the hold margin.
+     - Row idle_static (CI): no Q2 crossing in 200 ns at the five corners; idle_hold 15.9 to 22.1 mV (at least 9 mV). signoff/crossings.toml at ff_highres_hot, 20 samples (CI): no Q2 crossing, hold margin 8.9 mV in the worst sample and 12.9 mV on average against a 2.49 mV sigma of the core's start offset. fault_idle_hold (XMOFF removed) is caught by idle_static. sensitivity at 0.2 Vpp divides at tt (CI), ss_cold, ff_cold and fs_lowres_cold, but not at ss_hot, where 0.3 Vpp divides (scratch runs sens, sens03); that miss is in signoff/pending with three attempts. The 0.1 Vpp stretch rows stayed pending: the offset left 0.1 Vpp no room. Met for the hold at 5851b79. Superseded by RV12, which took the offset, its rows and fault_idle_hold out.
    * - RV8
      - serious
      - The swing rows held by less than a millivolt at their fixed seeds (drift_high 439.7 mV, swing_clock_low 360.3 mV), and drift_high read 441.1 mV at sf with high passives, 1.62 V. The random spread was 8 to 10 mV sigma.
@@ -169,3 +169,84 @@ The cases below come from a review of the drawn core and the calibration logic a
      - The sensitivity curve came from an ideal 0.5 mA and 20 fF in place of the toggle, and benches/calibration.py's measurement had no test.
      - The sweep runs the bench sensitivity_core: the bias block trimmed as the chip trims, the input buffer, the core and the toggle with its converter. tests/test_calibration.py tests the calibration bench's reading with known answers and bad files.
      - scripts/sensitivity_sweep.py on the extracted core at tt: 0.2 Vpp at 2.5 and 3.0 GHz, 0.3 Vpp at 3.5 GHz, no division at 5.0 GHz (build/sensitivity/extracted on the circuit of 5851b79), redrawn in doc/sensitivity.png; the clock at 3 GHz and 0.2 Vpp is 0.159 V a side against the old plot's 0.165 V. tests/test_calibration.py runs in `make unit`. Met.
+
+
+Review of the margins landing
+-----------------------------
+
+The cases below come from a review of the margins landing (commit dc96095). Figures named CI come from `.ci/run` on a clean clone of commit CIRUN, with the 4/5 core extracted from its layout. Other figures come from `signoff sim` runs, named by their folders under build/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and its state
+   * - RV12
+     - serious
+     - The input offset that held the core still with no input (36.2 mV at the gates at tt) had to exceed the core's start band (17.9 mV), and every input had to drive the clock back through both. With it 0.17 Vpp divided at tt and 0.2 Vpp failed at ss_hot, without it 0.07 Vpp divided at tt and 0.1 Vpp at ss_hot. No size of offset met both the hold at ff with high passives, 1.62 V, 85 C and 0.2 Vpp at ss_hot.
+     - The offset is gone, and both input gates are biased from one node. The prescaler has an enable input EN. EN low cuts bias's reference branch from IREF, pulls the mirror's gate bus to VDD and VBN to VSS, cuts the input buffer's gate-bias divider, parks both converters' outputs low and holds async16 in reset. With EN high and no input the core runs free, at the frequency that the datasheet gives for each corner.
+     - STATE_RV12
+   * - RV13
+     - serious
+     - model_fmax passes because the model bench fits the clock lag at 0.75 of the OR latch's rate, a point chosen on the row.
+     - Fit points fixed before any comparison, and the OR master's incomplete steering in the model (the model's next work).
+     - Open. model_fmax is met as a fit (CI: STATE_RV13).
+   * - RV14
+     - serious
+     - The model does not divide on its own defaults, because its time constants follow the bench's tick.
+     - Time constants in the model's own time unit, tt defaults and EN in the model (the model's next work).
+     - Open.
+   * - RV15
+     - moderate
+     - XRCLK in cells/bias.spice and the comparator's two filter resistors were 1 um wide, outside the kit's characterized res_high_po widths. The review's RV7 text gave l = 30 and 35 to 43 mV, and idle_static's text a 5 to 35 ns window.
+     - XRCLK is the characterized 1.41 um model at l = 69.5 and each filter resistor the same model at l = 10.15, both at the resistance of the 1 um strips they replace (16.2 and 2.6 kohm at tt). RV7's text gives the final l = 28 and 33 to 40 mV, and idle_static is now a row of the EN-low deck.
+     - STATE_RV15
+   * - RV16
+     - minor
+     - Q3 drives a gate on one side only, so Q3P carries 27.77 fF against 20.18 fF on Q3N and crosses VMID 6.8 to 9.1 ps late at tt.
+     - A dummy gate on Q3N, routed as Q3P's mirror, with the next layout work.
+     - Open. The cycle of 5 comes about 6 ps later, harmless at 2.5 GHz. divide_3g_128 and _129 are met at ss_cold and ss_hot (CI).
+
+Review of the enable plan
+-------------------------
+
+The plan's section "Enable and no input" was reviewed against the circuits before EN was built. Figures named CI come from the same run as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and its state
+   * - EN1
+     - serious
+     - A pull-down on VMID would short VDD through the VMID leg's load, up to 4.7 mA at ff, 1.98 V. Pulling the IREF pin to VDD would drive the bench's 1 Mohm.
+     - No VMID pull-down: with VBN at VSS the leg carries nothing and VMID rests at VDD. A transmission gate cuts the gate bus from the IREF pin, the reference's series device turns off with ENB, and only the bus is pulled up.
+     - STATE_EN1
+   * - EN2
+     - serious
+     - With every tail off the converter's node X is set by leakage, so OUT (retime's converter) would rest high or near mid-rail.
+     - Each cml2cmos gets EN, a 0.5 um pfet that parks X at VDD and a 0.5 um nfet that holds DC at VSS. The second was added when the first alone left the 2 x mirror drawing 2.6 uA a converter through X at ff, 1.98 V, 85 C.
+     - STATE_EN2
+   * - EN3
+     - serious
+     - The bias needs of the order of 0.2 us to turn on, and a SAR started with EN would decide its first bits on a bias that is still off and hold that code.
+     - enable_time is measured on a short chain. The SAR synchronizes EN, waits 20 CAL_CLK cycles (400 ns) with EN high before its first trial, starts again if EN falls before DONE, and ignores EN after DONE. The calibration bench raises EN and releases RST_N together.
+     - STATE_EN3
+   * - EN4
+     - moderate
+     - With EN low both sides of every CML pair rest at VDD, so counting sign changes of Q2 judges solver noise.
+     - One EN-low deck (benches/standby.sp) with a 50 mV threshold on Q2 and CMOS levels on B0 and OUT, beside the standby current.
+     - STATE_EN4
+   * - EN5
+     - moderate
+     - enable_time on the whole prescaler costs 15 to 20 CPU minutes a corner.
+     - enable_time runs on bias, inbuf, core45, toggle and converter (benches/enable.sp), and the noinput bench's hold runs left with the offset.
+     - STATE_EN5

@@ -289,17 +289,28 @@ class Model:
         return result.stdout
 
 
-def main():
-    corner = Corner()
-    say(f"corner {corner.name}, {corner.vdd} V")
-
+def trim(corner):
     # code sweep: replica and latch swing, currents, clock level, buffer gain
     say("code sweep of bias, input buffer and one latch")
     corner.run("benches/model_bias.sp", "bias", {"code": 13}, "model_bias done")
     bias = read_bias(corner)
     say(f"trim code {bias['code']}, replica {bias['replica_mv']:.1f} mV, latch {bias['swing_mv']:.1f} mV")
     corner.run("benches/model_bias.sp", "bias", {"code": bias["code"]}, "model_bias done")
-    bias = read_bias(corner)
+    return read_bias(corner)
+
+
+def main(swing_only=False):
+    corner = Corner()
+    say(f"corner {corner.name}, {corner.vdd} V")
+    bias = trim(corner)
+
+    # the model's calibrated swing alone, for the short bench model_swing
+    if swing_only:
+        figure("trim_code", bias["code"])
+        figure("swing_mv", bias["swing_mv"])
+        figure("replica_mv", bias["replica_mv"])
+        return
+
     corner.run("benches/model_buffer.sp", "buffer", {"code": bias["code"]}, "model_buffer done")
     gain, pole = read_gain(corner)
     steer = read_steering(corner, bias["swing_mv"] / 1000.0)
@@ -408,7 +419,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(swing_only=sys.argv[1:] == ["swing"])
     except (BenchError, MeasureError, OSError, subprocess.CalledProcessError) as error:
         # stop the simulations still running, then fail
         for process in RUNNING:
