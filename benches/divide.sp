@@ -91,32 +91,56 @@ Rloadd LOADD 0 1k
 .save v(VDD) v(OUT) v(CMP) v(xdut.vrep) i(Vsup)
 
 .control
-* sweep the code for the replica swing nearest 400 mV
+* find the replica swing nearest 400 mV, unless a code is forced
 * Each code's operating point is the start of a short transient, whose initial conditions hold the
 * latches in a defined state. A plain operating point or DC sweep of the whole circuit leaves every
 * latch at the clock's crossing and failed to converge at ss_cold.
-set best = 0
-set besterror = 1
-set code = 0
-repeat 32
-  alter vcode dc = $code
-  tran 1p 2p
-  let error = abs(v(VDD)[0] - v(xdut.vrep)[0] - 0.4)
-  if error < $besterror
-    set besterror = "$&error"
-    set best = "$code"
+* The swing rises with code through 400 mV and stays well above it at higher codes (at ss_hot it
+* peaks near 520 mV at code 26), so a bisection for the lowest code at or above 400 mV ends with
+* that code and the one below it measured, and the nearer of the two is the nearest code. A tie
+* goes to the lower code, as in a sweep upwards.
+set best = "$&force_code_c"
+if force_code_c < 0
+  set low = 0
+  set high = 32
+  while $low < $high
+    let middle = floor(($low + $high)/2)
+    set code = "$&middle"
+    alter vcode dc = $code
+    tran 1p 2p
+    let swing = v(VDD)[0] - v(xdut.vrep)[0]
+    let error = abs(swing - 0.4)
+    if swing < 0.4
+      let next = $code + 1
+      set low = "$&next"
+      set error_below = "$&error"
+    else
+      set high = "$code"
+      set error_above = "$&error"
+    end
   end
-  let next = $code + 1
-  set code = "$&next"
-end
-if force_code_c >= 0
-  set best = "$&force_code_c"
+  set best = "$low"
+  if $low eq 32
+    set best = 31
+  end
+  if $low gt 0
+    if $low lt 32
+      if $error_below le $error_above
+        let below = $low - 1
+        set best = "$&below"
+      end
+    end
+  end
 end
 echo "trim_code = $best"
 
 * apply the code and run
+* KLU is kept out of the search, because its 2 ps transients stop on a timestep too small at some
+* codes. A 10 ps step limit moves every OUT edge by about 0.5 ps against a 5 ps one, and the edges
+* against each other by 0.1 ps at most, which the printed ratios do not show.
+option klu
 alter vcode dc = $best
-tran 2p $&tstop_c 0 5p
+tran 2p $&tstop_c 0 10p
 let half = v(VDD)*0.5
 meas tran vdd_mid AVG half FROM=1n TO=2n
 meas tran t_r1 WHEN v(OUT)=$&vdd_mid RISE=1 TD=1n
