@@ -340,83 +340,97 @@ needs a stability or start-up check.
 Block characterisation
 ----------------------
 
-The tables below come from block benches and ``signoff sim`` runs outside CI. Each
-names its runs, which are folders under build/, and its source: the schematic with
-estimated wire loads, the extracted 4/5 core, or the model. Several were taken on
-earlier sizes of the design, as the text above each table says, and there the
-electrical characteristics give the present figures. Every table taken before
-commit 5851b79 predates the L = 1 tails, the 2.85 um loads drawn A B B A, the
-four-unit replica load, the 50/0.75 VBN diode and the VBN-mirror hold offset.
+The tables below come from block benches run with ``signoff sim`` outside CI. Each
+names its run folder under build/ and its source, which is either the schematic or
+the extracted 4/5 core. The schematic benches use the kit cells' extracted netlists.
+Unless its text says otherwise, a table was run on the circuit of commit 740167d,
+which has no input offset, an EN input (tied high in every block bench), dfrbp_1
+reset flip-flops in async16, the converter's park devices and the characterized
+1.41 um res_high_po model in XRCLK and in the comparator's filter. The held-swing
+tables and the divide rows at the crossings were not rerun, because their mismatch
+and whole-prescaler runs take far more CPU time than a block bench. They are marked
+as taken on the earlier circuit and name their old runs, and the rows that measured
+the input offset or the core's hold with no input have been taken out of them.
 
 Input buffer and 4/5 core
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 core45_tt runs the input buffer and the 4/5 core for 52 input periods with a 2 ps
-step, with VBN made by a bench current. The first table is the schematic at the first
-landing's sizes (32 um tails, 12 um clock pairs). At tt the bench current is 0.5 mA.
-At ss_hot 0.43 mA stands in for the trim code, which holds I x R at 400 mV for the
-1.16 kohm load unit of that corner. The held swing is read in the running core an
-eighth of a period before each latch leaves its hold, and it is lowest in the OR
-masters at ss_hot.
+step, with VBN made by a bench current. The first table is the schematic at the
+present sizes (six 8.5 um tail fingers at L = 1, 14 um clock pairs), in
+build/blocks/core45_tt (tt, 0.5 Vpp), core45_tt_200mv (tt, 0.2 Vpp) and
+core45_ss_hot. At tt the bench current is 0.5 mA. At ss_hot 0.43 mA stands in for
+the trim code. The held swing is read in the running core an eighth of a period
+before each latch leaves its hold, and it is lowest in an OR master in every column.
 
 =====================================  ========  ========  =======
-Figure (core45_tt)                     tt        tt        ss_hot
+Figure (core45_tt, schematic)          tt        tt        ss_hot
                                        0.5 Vpp   0.2 Vpp   0.5 Vpp
 =====================================  ========  ========  =======
 Q2 period with M low (input periods)   4.00      4.00      4.00
 Q2 period with M high (input periods)  5.00      5.00      5.00
-core45 supply current (mA)             2.48      2.44      2.01
-inbuf supply current (mA)              2.13      2.12      1.77
-clock common mode below VDD (V)        0.735     0.732     0.705
-clock amplitude, each side (V)         0.380     0.174     0.316
-lowest held latch swing (mV)           376       341       295
-lowest latch tail voltage (V)          0.32      0.32      0.19
+core45 supply current (mA)             2.66      2.65      2.22
+inbuf supply current (mA)              2.02      2.02      1.67
+clock common mode below VDD (V)        0.671     0.669     0.644
+clock amplitude, each side (V)         0.374     0.175     0.309
+lowest held latch swing (mV)           409       383       362
+lowest latch tail voltage (V)          0.39      0.38      0.25
 =====================================  ========  ========  =======
 
-At 3.0 GHz the core divides by 4 and 5 at tt (0.5 and 0.2 Vpp) and at ss_hot. At
-ss_hot it still divides at 4 GHz and fails near 6 GHz. With the clock stopped,
-cml_latch_hold reads 370 mV at tt with the clock at 0.15 V a side and 384 mV at 0.3 V
-a side, at the uncalibrated 0.5 mA. The OR latch, with its clock held at 0.15 V a
-side, steers 93% of its tail to the reference with both inputs low at tt and at
-ss_hot.
+At 3.0 GHz the core divides by 4 and 5 at tt with 0.2 and 0.5 Vpp
+(build/blocks/core45_3g_tt) and at ss_hot with 0.5 Vpp. At ss_hot it still divides
+at 6 GHz, where the lowest held swing is down to 151 mV, and fails at 7 GHz with
+4.89 and 5.97 input periods (build/blocks/core45_fin_ss_hot and
+core45_fin_high_ss_hot). With the clock stopped, cml_latch_hold reads 405 mV at tt
+with the clock at 0.15 V a side and 414 mV at 0.3 V a side, at the uncalibrated
+0.5 mA (build/blocks/cml_latch_hold). The OR latch, with its clock held at 0.15 V a
+side and both inputs low, steers 95.0% of its tail to the reference at tt and 94.5%
+at ss_hot (build/blocks/cml_latch_or_steer).
 
-After the headroom changes, with 12 um clock pairs, core45_tt gives these clock
-levels at the trimmed bench current (build/layout_work/cal/c_tt_CORNER, schematic).
-core45_divide drives the drawn core at the same levels.
+core45_tt gives these clock levels at the bench currents that core45_divide uses in
+place of the trim code (build/blocks/core45_trim_CORNER, schematic, 0.5 Vpp). The
+open amplitude is core45_divide's source amplitude behind 667 ohm a side.
 
 =========  ==========  ==========  ==========  ========
 Corner     Clock CM    Amplitude   Amplitude   VBN
            below VDD   at core     open        current
 =========  ==========  ==========  ==========  ========
-tt         0.641 V     0.383 V     0.499 V     0.487 mA
-ss_cold    0.629 V     0.394 V     0.496 V     0.452 mA
-ss_hot     0.637 V     0.336 V     0.450 V     0.433 mA
-ff_cold    0.654 V     0.423 V     0.534 V     0.574 mA
+tt         0.652 V     0.366 V     0.499 V     0.487 mA
+ss_cold    0.618 V     0.362 V     0.496 V     0.452 mA
+ss_hot     0.649 V     0.311 V     0.450 V     0.433 mA
+ff_cold    0.659 V     0.420 V     0.534 V     0.574 mA
 =========  ==========  ==========  ==========  ========
 
-core45_divide on the drawn core alone, extracted (build/signoff/core45, run55) against
-the schematic (build/layout_work/cal/c_div1_CORNER), 12 um clock pairs. The limit of
-modulus_error is 0.25 input periods. The clock amplitude at the core falls by 14% with
-the extraction.
+core45_divide's common modes (0.641, 0.629, 0.637 and 0.654 V) and open amplitudes
+were set from the earlier circuit. Its schematic core now sees 16, 0, 6 and 26 mV
+less amplitude than the buffer gives at these corners, and a common mode within
+12 mV of the buffer's. The bench currents were also set on the earlier circuit.
+Taking the DAC as linear (its DNL is at most 0.01 LSB), they equal the current of
+bias_dac's nominal code nearest 400 mV at tt, and stand about one LSB above it at
+ss_cold and ss_hot and 1.5 LSB above it at ff_cold.
+
+core45_divide on the drawn core alone, extracted (build/blocks/core45_divide) against
+the schematic (build/blocks/core45_divide_sch). The limit of modulus_error is 0.25
+input periods. The clock amplitude at the core falls by 16 to 17% with the
+extraction.
 
 =========  =============  =============  ===============  ===============
 Corner     modulus_error  modulus_error  Clock amplitude  Core current
            extracted      schematic      extr. / schem.   extr. / schem.
 =========  =============  =============  ===============  ===============
-tt         1.5e-05        3.3e-05        0.328 / 0.384 V  2.56 / 2.59 mA
-ss_cold    3.0e-05        5.3e-05        0.337 / 0.395 V  2.24 / 2.29 mA
-ss_hot     3.8e-05        3.8e-05        0.289 / 0.337 V  2.16 / 2.20 mA
-ff_cold    5.0e-06        5.0e-06        0.361 / 0.424 V  3.12 / 3.14 mA
+tt         4.0e-05        8.3e-05        0.293 / 0.351 V  2.60 / 2.60 mA
+ss_cold    7.8e-05        1.7e-04        0.302 / 0.362 V  2.35 / 2.36 mA
+ss_hot     6.5e-05        1.0e-04        0.257 / 0.305 V  2.23 / 2.24 mA
+ff_cold    5.0e-06        4.0e-05        0.325 / 0.393 V  3.13 / 3.14 mA
 =========  =============  =============  ===============  ===============
 
 Bias block
 ~~~~~~~~~~
 
-bias_dac, schematic with nominal devices, the replica carrying the first landing's
-12 um lvt clock device. The replica's rows of that run are left out, because its
-clock level and tails have changed since. The CAL shift is in the electrical
-characteristics. The code-13 current moves by 1.8% from 1.62 to 1.98 V, of which
-1.74% is the bench's 1 Mohm on IREF.
+bias_dac, schematic with nominal devices (build/blocks/bias_dac). The nearest code
+is the code whose replica swing with CAL low is nearest 400 mV, and the SAR code is
+the search run on the CAL-high sweep. The code-13 current moves by 1.8% from 1.62 to
+1.98 V at tt, of which 1.74% is the bench's 1 Mohm on IREF.
 
 .. list-table:: ``bias_dac``
    :header-rows: 1
@@ -434,35 +448,45 @@ characteristics. The code-13 current moves by 1.8% from 1.62 to 1.98 V, of which
    * - LSB (uA), max DNL (LSB)
      - 11.32, 0.001
      - 11.30, 0.008
-     - 11.08, 0.007
+     - 11.07, 0.007
      - 11.60, 0.010
    * - VMID - VDD at code 13 (mV)
-     - -191.1
-     - -198.0
-     - -193.5
-     - -172.4
+     - -207.1
+     - -224.9
+     - -227.7
+     - -184.2
    * - supply current at code 13 (mA)
-     - 1.50
-     - 1.45
-     - 1.40
      - 1.57
+     - 1.55
+     - 1.51
+     - 1.63
+   * - nearest and SAR code
+     - 12, 12
+     - 8, 8
+     - 7, 7
+     - 17, 17
+   * - CAL shift at the nearest code (LSB)
+     - 0.501
+     - 0.498
+     - 0.499
+     - 0.503
    * - VBN time constant (ns), move on a 50 mV supply step (%)
-     - 2.50, 0.35
-     - 2.33, 0.36
-     - 3.14, 0.41
-     - 1.97, 0.35
+     - 2.86, 0.34
+     - 2.64, 0.35
+     - 3.57, 0.41
+     - 2.26, 0.34
    * - filtered swing settled to 1 mV after a 1 LSB step (ns)
-     - 10.1
-     - 10.2
-     - 7.2
-     - 8.0
+     - 11.1
+     - 12.1
+     - 14.1
+     - 8.2
 
 Comparator
 ~~~~~~~~~~
 
-strongarm_trip, schematic, before the EN-gated reset device was added. Its drain
-moved the rising delay at tt from 584 to 596 ps (build/retime/run42, in the crossings
-tables below).
+strongarm_trip, schematic, with the EN-gated reset device (build/blocks/strongarm_trip).
+The reference ramp moves 0.2 mV a clock cycle, so the trip points, and with them the
+offset and hysteresis, are resolved to about 0.2 mV.
 
 .. list-table:: ``strongarm_trip``
    :header-rows: 1
@@ -476,17 +500,17 @@ tables below).
      - 1.60, 0.31
      - 1.50, 0.14
      - 1.70, 0.12
-     - 1.20, 0.31
+     - 1.10, 0.11
    * - clock to OUT at 20 mV, fall and rise (ps)
-     - 481, 584
-     - 732, 931
-     - 711, 866
-     - 346, 432
+     - 481, 596
+     - 732, 955
+     - 710, 886
+     - 346, 437
    * - kick on the unfiltered and filtered INP node (mV peak to peak)
-     - 27, 100
+     - 28, 100
      - 16, 63
      - 17, 69
-     - 43, 139
+     - 43, 138
    * - average current at 50 MHz (mA)
      - 0.014
      - 0.012
@@ -501,65 +525,71 @@ with 40 ps edges, loads M/MN with mode_buf and OUT with a dfxtp_1 clock pin, and
 64 ns. cml2cmos_ripple drives the converter at 312.5 MHz from sources referred to VDD
 through 1 kohm, loads it with the counter's B0 gates, and gives the peak-to-peak
 movement of OUT's edges under 50 mVpp, 100 MHz square ripple (0.5 ns edges) against a
-clean run. Both are schematic with the kit cells' extracted netlists and 0.5 mA on
-VBN. The table was run before the toggle's common-mode drop went to 1.67 kohm and the
-converter's pull-up mirror to 2.25x. After that change cml2cmos_ripple at ss_hot
-reads 5.6 ps rising and 1.5 ps falling.
+clean run. Both are schematic with 0.5 mA on VBN (build/blocks/conv_tt and
+build/blocks/cml2cmos_ripple).
 
 ==========================================  =======  =======  =======  =======
 Figure                                      tt       ss_hot   ss_cold  ff_cold
 ==========================================  =======  =======  =======  =======
 OUT period (CP periods, conv_tt)            32.00    32.00    32.00    32.00
-CP falling to B0 rising (ps)                191      237      238      125
-CP falling to B0 falling (ps)               284      387      359      258
-B0 rising to M rising (ps)                  81       135      177      59
-B0 rising to MN falling (ps)                56       98       127      38
-B0 falling to M falling (ps)                84       124      140      76
-B0 falling to MN rising (ps)                83       118      147      84
+CP falling to B0 rising (ps)                215      263      257      152
+CP falling to B0 falling (ps)               242      289      262      206
+B0 rising to M rising (ps)                  82       139      212      59
+B0 rising to MN falling (ps)                56       104      160      38
+B0 falling to M falling (ps)                80       116      126      64
+B0 falling to MN rising (ps)                78       110      132      69
 M with MC high in the swallow state (V)     0.002    0.003    0.002    0.002
-toggle supply current (mA)                  1.04     0.86     0.91     1.09
-cml2cmos supply current (mA)                0.64     0.62     0.58     0.82
-async16 supply current (mA)                 0.039    0.035    0.035    0.043
-ripple edge movement, rising (ps)           3.96     4.86     7.45     4.21
-ripple edge movement, falling (ps)          0.95     1.06     2.80     2.11
+toggle supply current (mA)                  1.12     1.07     1.08     1.15
+cml2cmos supply current (mA)                0.65     0.56     0.53     0.83
+async16 supply current (mA)                 0.051    0.046    0.045    0.056
+ripple edge movement, rising (ps)           4.54     5.67     9.06     4.21
+ripple edge movement, falling (ps)          0.73     1.49     2.65     0.80
 ==========================================  =======  =======  =======  =======
 
-The OUT period reads 31.995 to 31.996 CP periods, because the toggle and the
+The OUT period reads 31.996 to 31.997 CP periods, because the toggle and the
 converter still settle from their .ic state at the first OUT edge. At ss_hot with
-0.43 mA on VBN, which stands in for the trim code, the rising edges move 5.08 ps.
+0.43 mA on VBN, which stands in for the trim code, the rising edges move 5.82 ps
+(build/blocks/cml2cmos_ripple_ss_hot).
 
 Output retiming
 ~~~~~~~~~~~~~~~
 
 retime_tt drives the toggle from a CML stage at 750 MHz (a 3 GHz input), with the
-converter, async16 and retime behind it (build/retime/run34, schematic). Setup runs
-from the shifted B4's crossing to the capturing clock crossing, and hold from the
-launching clock crossing to the shifted B4. The latch needs the shifted B4 at most
-32 ps before the clock crossing at ss_cold, and at ff_cold data 8 ps after the
-crossing is no longer taken (scratch bench aperture, build/retime/run38), so its own
-setup and hold take at most 32 ps and 10 ps off the margins. At 2.5 GHz the setup
-margin grows by 533 ps and the hold margin does not change.
+converter, async16 and retime behind it (build/blocks/retime_tt at the corners,
+build/blocks/x_retime_tt at the crossings, schematic). Setup runs from the shifted
+B4's crossing to the capturing clock crossing, and hold from the launching clock
+crossing to the shifted B4. Each margin is the smaller of B4's falling and rising
+edges.
+
+On the earlier circuit the latch needed the shifted B4 at most 32 ps before the
+clock crossing at ss_cold, and at ff_cold data 8 ps after the crossing was no longer
+taken (scratch bench aperture, build/retime/run38). Its own setup and hold therefore
+take at most 32 ps and 10 ps off the margins. At 2.5 GHz (build/blocks/retime_2g5)
+the setup margin at B4's falling edge grows by 533 to 535 ps and the hold margin at
+that edge moves by at most 2 ps. The 31 ns run ends before B4 rises at that rate, so
+the rising edge is not read there.
 
 ================  =======  =======  ==========  ==========
 Corner            setup    hold     B0 to OUT   retime
                   (ps)     (ps)     fall, rise  current
                                     (ps)        (mA)
 ================  =======  =======  ==========  ==========
-tt                1898     763      218, 192    1.78
-ss_cold           1384     1232     238, 230    1.67
-ss_hot            1510     1142     259, 234    1.64
-ff_cold           2087     577      181, 132    2.02
-ss_lowres_cold    1343     1271     241, 226    1.81
-fs_lowres_cold    1735     899      213, 197    1.69
-ff_highres_hot    1909     755      228, 198    1.71
-sf_highres_hot    1739     913      232, 214    1.73
+tt                1794     815      223, 198    1.80
+ss_cold           1187     1324     245, 238    1.65
+ss_hot            1322     1253     268, 243    1.66
+ff_cold           2030     608      186, 136    2.02
+ss_lowres_cold    1148     1362     245, 231    1.79
+fs_lowres_cold    1634     992      220, 204    1.67
+ff_highres_hot    1829     804      234, 205    1.74
+sf_highres_hot    1584     970      238, 220    1.76
 ================  =======  =======  ==========  ==========
 
 Held swing at the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-swing with 20 samples, with the core extracted (CI run of 5851b79). Each swing
-column gives the lowest and highest read over the samples, and sigma gives the
+This table was taken on the earlier circuit, before the input offset was taken out
+and EN was added. It is swing with 20 samples and the core extracted (CI run of
+5851b79). Each swing column gives the lowest and highest read over the samples, and sigma gives the
 spread of min_mv and max_mv. The clock columns are the held swing at 0.152 and
 0.365 V a side, which swing_clock_low and swing_clock_high judge at ss_hot.
 
@@ -580,14 +610,13 @@ Crossings
 
 The crossings are slow transistors (ss, fs) with low passives at 1.62 V and -40 C,
 and fast transistors (ff, sf) with high passives at 1.62 V and 85 C. fs_lowres_cold
-is a corner of the configuration, and the other three were run from scratch
-configurations outside CI.
+is a corner of the configuration, and the other three were run from a scratch copy
+of signoff/prescaler.toml outside CI. signoff/crossings.toml runs the drift rows at sf_highres_hot in CI.
 
-signoff/crossings.toml runs the drift rows at sf_highres_hot and the no-input rows at
-ff_highres_hot in CI (tables above). Before this release's matching changes, with the
-core extracted and 14 um clock pairs (build/hr/x), swing ran with 20 samples, and
-noinput and divide without mismatch, at three crossings. drift_high then missed at
-sf_highres_hot with 441.1 mV.
+The first two tables are from the earlier circuit. In the first, before this
+release's matching changes, with the core extracted and 14 um clock pairs
+(build/hr/x), swing ran with 20 samples and divide without mismatch at three
+crossings. drift_high then missed at sf_highres_hot with 441.1 mV.
 
 ==========================  ===============  ===============  ===============
 Figure                      ss_lowres_cold   ff_highres_hot   sf_highres_hot
@@ -597,18 +626,18 @@ tail_headroom (V)           0.163            0.311            0.309
 swing, 20 samples (mV)      380.4 to 426.4   385.2 to 433.4   383.6 to 431.3
 drift, 20 samples (mV)      383.4 to 428.4   387.3 to 438.0   386.5 to 441.1
 swing_clock low/high (mV)   366.5 / 435.0    365.4 / 436.3    366.4 / 434.0
-idle_static                 0                0                0
 divide, 2.5 and 3 GHz       128 / 129        128 / 129        128 / 129
 supply current (mA)         11.25            8.52             8.50
 ==========================  ===============  ===============  ===============
 
-On the schematic with 12 um clock pairs, before the input pair was fingered, swing
-with 20 samples gives the table below (build/front/run62 at the corners, run63 at the
+The second is the schematic with 12 um clock pairs, before the input pair was
+fingered: swing with 20 samples (build/front/run62 at the corners, run63 at the
 crossings). The code, tail and common-mode columns give the range over the samples,
-the swing columns the worst sample, and sigma the spread of ``min_mv`` and ``max_mv``.
-OR is the lowest tracking OR master. The drift rows read 365.4 mV (ff_cold) and
-437.3 mV (ss_cold) at worst (run62), and 369.1 and 437.2 mV at the crossings (run63).
-With the fingered input pair the corners read within 0.8 mV of the table (run69).
+the swing columns the worst sample, and sigma the spread of ``min_mv`` and
+``max_mv``. OR is the lowest tracking OR master. The drift rows read 365.4 mV
+(ff_cold) and 437.3 mV (ss_cold) at worst (run62), and 369.1 and 437.2 mV at the
+crossings (run63). With the fingered input pair the corners read within 0.8 mV of
+the table (run69).
 
 ================  =======  ==========  ============  ========  ========  ===========  =========
 Corner            Code     Tail (V)    CM drop (V)   Min (mV)  Max (mV)  Sigma (mV)   OR (mV)
@@ -623,30 +652,53 @@ ff_highres_hot    5-9      0.298       0.62-0.67     373.5     429.9     8.7, 9.
 sf_highres_hot    5-9      0.296       0.61-0.66     373.7     428.3     9.1, 9.2     313.6
 ================  =======  ==========  ============  ========  ========  ===========  =========
 
-The block benches at the crossings on the schematic (build/front). core45_tt runs
-with the bench current that the trim code gives there (0.60 mA with low passives at
--40 C, 0.425 mA with high passives at 85 C, run65), the other blocks on their fixed
-0.5 mA.
+The block benches at the crossings are on the present circuit, schematic, from the
+scratch configuration (build/blocks/x_BENCH). core45_tt runs with 0.60 mA on VBN with
+low passives at -40 C and 0.425 mA with high passives at 85 C (x_core45_cold and
+x_core45_hot), the other blocks on their fixed 0.5 mA. Those two currents came from
+the earlier circuit's trim codes (22 and 7). bias_dac now picks one code lower, so
+they stand about one LSB (11 uA) above the present trim. inbuf_ac drives the
+schematic core (x_inbuf_ac_sch). With the extracted core as its load (x_inbuf_ac)
+the gain is 3.34, 3.28, 2.75 and 2.91.
 
-==================================  ==============  ==============  ==============  ==============
-Figure                              ss_lowres_cold  fs_lowres_cold  ff_highres_hot  sf_highres_hot
-==================================  ==============  ==============  ==============  ==============
-core45_tt Q2 period, 0.2 and 1 Vpp  4 and 5         4 and 5         4 and 5         4 and 5
-core45_tt clock a side at 0.2 Vpp   0.213 V         0.208 V         0.159 V         0.173 V
-core45_tt clock CM below VDD        0.62 V          0.62 V          0.65 V          0.64 V
-core45_tt lowest tail, running      0.172 V         0.169 V         0.296 V         0.287 V
-inbuf_ac gain at 2.5 GHz (run64)    3.76            3.63            3.04            3.29
-cml_latch_tt ratio, swing (run46)   2, 372 mV       2, 376 mV       2, 475 mV       2, 487 mV
-cml_latch_or_steer reference share  96.5%           96.5%           89.4%           90.5%
-bias_dac closest and SAR code       22, 22          22, 22          7, 7            7, 7
-bias_dac half-LSB ratio             0.499           0.510           0.504           0.491
-conv_tt OUT period (run58)          31.996          31.997          31.997          31.996
-==================================  ==============  ==============  ==============  ==============
+===========================================  ==============  ==============  ==============  ==============
+Figure                                       ss_lowres_cold  fs_lowres_cold  ff_highres_hot  sf_highres_hot
+===========================================  ==============  ==============  ==============  ==============
+core45_tt Q2 period, 0.2 and 1 Vpp           4 and 5         4 and 5         4 and 5         4 and 5
+core45_tt clock a side at 0.2 Vpp            0.199 V         0.194 V         0.137 V         0.148 V
+core45_tt clock CM below VDD, 0.2 and 1 Vpp  0.624, 0.638 V  0.625, 0.638 V  0.663, 0.669 V  0.659, 0.667 V
+core45_tt lowest tail, running               0.185 V         0.183 V         0.309 V         0.302 V
+core45_tt lowest held swing, 0.2 and 1 Vpp   402, 406 mV     402, 415 mV     321, 369 mV     340, 375 mV
+inbuf_ac gain at 2.5 GHz                     3.64            3.55            2.98            3.20
+cml_latch_tt ratio, swing                    2, 415 mV       2, 420 mV       2, 494 mV       2, 508 mV
+cml_latch_or_steer reference share           97.8%           97.6%           91.9%           93.0%
+bias_dac nearest and SAR code                21, 21          21, 21          6, 6            6, 6
+bias_dac CAL shift (LSB)                     0.499           0.509           0.503           0.495
+conv_tt OUT period                           31.996          31.997          31.997          31.996
+===========================================  ==============  ==============  ==============  ==============
 
-Further block benches at the crossings on the schematic (build/retime): divide run45
-(2.5 GHz), retime_tt run34, conv_tt run44, cml2cmos_ripple run43 and strongarm_trip
-run42. At tt strongarm_trip reads a 1.60 mV offset, 0.31 mV hysteresis and 481/596 ps
-(run42).
+Further block benches at the crossings, on the present circuit and schematic
+(build/blocks/x_retime_tt, x_conv_tt, x_cml2cmos_ripple and x_strongarm_trip).
+
+=========================================  ========  ========  ========  ========
+Figure                                     ss_low    fs_low    ff_high   sf_high
+                                           res_cold  res_cold  res_hot   res_hot
+=========================================  ========  ========  ========  ========
+retime_tt, setup / hold margin (ps)        1148/     1634/     1829/     1584/
+                                           1362      992       804       970
+conv_tt, OUT period (CP periods)           32.00     32.00     32.00     32.00
+conv_tt, CP falling to B0 rise/fall (ps)   260/274   224/239   224/254   240/258
+conv_tt, B0 rising to M / MN (ps)          225/174   98/71     86/60     103/64
+cml2cmos_ripple, edge_pp_ps                9.05      6.54      4.99      6.10
+cml2cmos_ripple, delay rise/fall (ps)      171/179   147/161   123/159   145/168
+strongarm_trip, offset / hysteresis (mV)   0.60/     0.60/     1.80/     1.80/
+                                           0.33      0.32      0.32      0.32
+strongarm_trip, delay fall/rise (ps)       729/957   567/701   526/641   602/761
+strongarm_trip, current (mA)               0.0115    0.0117    0.0124    0.0120
+=========================================  ========  ========  ========  ========
+
+The whole prescaler at the crossings is from the earlier circuit (divide at
+2.5 GHz, schematic, build/retime/run45).
 
 =========================================  ========  ========  ========  ========
 Figure                                     ss_low    fs_low    ff_high   sf_high
@@ -656,17 +708,6 @@ divide, code                               22        22        7         7
 divide, ratio MC high / MC low             128/129   128/129   128/129   128/129
 divide, supply current (mA)                11.16     11.00     8.51      8.49
 divide, CMP at the operating point (V)     0.000     0.000     0.000     0.000
-retime_tt, setup / hold margin (ps)        1343/     1735/     1909/     1739/
-                                           1271      899       755       913
-conv_tt, OUT period (CP periods)           32.00     32.00     32.00     32.00
-conv_tt, CP falling to B0 rise/fall (ps)   256/270   217/232   217/248   235/253
-conv_tt, B0 rising to M / MN (ps)          165/114   98/71     86/60     103/64
-cml2cmos_ripple, edge_pp_ps                9.00      6.38      5.02      6.06
-cml2cmos_ripple, delay rise/fall (ps)      169/176   144/158   124/160   146/169
-strongarm_trip, offset / hysteresis (mV)   0.60/     0.60/     1.80/     1.80/
-                                           0.33      0.32      0.32      0.32
-strongarm_trip, delay fall/rise (ps)       730/957   567/701   526/641   603/761
-strongarm_trip, current (mA)               0.0115    0.0117    0.0124    0.0120
 =========================================  ========  ========  ========  ========
 
 Real-number model
