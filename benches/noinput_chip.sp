@@ -1,5 +1,5 @@
 * Whole prescaler with no input
-.param tstop=45n
+.param tstop=90n
 .csparam tstop_c={tstop}
 
 * supply through 0.5 ohm

@@ -13,11 +13,15 @@ XMREF REF_DRAIN GATE VDD VDD sky130_fd_pr__pfet_01v8 w=22.7 l=1 ad=6.583 as=6.58
 XMREFS IREF ENB REF_DRAIN VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * gate bus switch and pull-up
-* The bus carries no DC current, so the switch drops nothing. While EN is low the bus sits at VDD
-* and the IREF pin is left to the reference, never pulled up.
+* The bus carries no DC current, so the switch drops nothing. While EN is low the bus sits at VDD.
 XMGATEN IREF EN GATE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGATEP IREF ENB GATE VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGATEUP GATE EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* IREF pin held at VSS while EN is low
+* A reference left running would otherwise pull the pin to -0.57 V, where the switch's nfet
+* turns on and takes the reference's 20 uA from VDD through the bus pull-up.
+XMIREFOFF IREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mirror array
 * Every branch is made of the same 5.5/1 finger (half an LSB), because the pfet's current per um
