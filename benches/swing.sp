@@ -4,6 +4,7 @@
 * read_temp above -273 reads the held swing at that temperature, with the code trimmed at the corner's own temperature
 .param read_temp=-300
 .csparam read_temp_c={read_temp}
+.csparam supply={vdd}
 
 * supply through 0.5 ohm
 Vsup VSUP 0 {vdd}
@@ -73,6 +74,12 @@ XREF BUFIN BUFIN REFP REFN VBN VDD 0 inbuf
 
 .control
 * search the trim through the comparator with CAL high
+* Each trial sets its code on the sources by alter, because a reset reloads the deck and the kit's
+* models. The operating point leaves the toggle and some core latches balanced, and they must
+* resolve before the comparator's edge at 5 ns as they would on silicon. Steps above 100 ps hold
+* them balanced, so the step limit stays there, and the tight truncation tolerance keeps the kick
+* as at a 20 ps step.
+option trtol=1
 set code = 0
 set bit = 16
 while $bit >= 1
@@ -82,13 +89,17 @@ while $bit >= 1
   let on2 = floor(trial/4) - 2*floor(trial/8)
   let on1 = floor(trial/2) - 2*floor(trial/4)
   let on0 = trial - 2*floor(trial/2)
-  alterparam b4 = $&on4
-  alterparam b3 = $&on3
-  alterparam b2 = $&on2
-  alterparam b1 = $&on1
-  alterparam b0 = $&on0
-  reset
-  tran 20p 24n 0 20p
+  let level = supply*on4
+  alter vc4 dc = $&level
+  let level = supply*on3
+  alter vc3 dc = $&level
+  let level = supply*on2
+  alter vc2 dc = $&level
+  let level = supply*on1
+  alter vc1 dc = $&level
+  let level = supply*on0
+  alter vc0 dc = $&level
+  tran 20p 24n 0 100p
   meas tran cmp_at FIND v(CMP) AT=23n
   meas tran vdd_at FIND v(VDD) AT=23n
 
@@ -130,12 +141,13 @@ alterparam mrun = 1
 alterparam ckdelay = 2n
 alterparam crossing = 1
 reset
-* after reset, which restores the corner's temperature
+* after reset, which restores the corner's temperature and tolerances
+option trtol=1
 if read_temp_c > -273
   option temp = $&read_temp_c
   echo "read_temp = $&read_temp_c"
 end
-tran 20p 42n 0 20p
+tran 20p 42n 0 200p
 
 * find the lowest core tail while the clock rests at its crossing and the core runs free
 meas tran t1m MIN v(xcore.xf1m.tail) FROM=1n TO=1.95n
@@ -144,13 +156,21 @@ meas tran t2m MIN v(xcore.xf2m.tail) FROM=1n TO=1.95n
 meas tran t2s MIN v(xcore.xf2s.tail) FROM=1n TO=1.95n
 meas tran t3m MIN v(xcore.xf3m.tail) FROM=1n TO=1.95n
 meas tran t3s MIN v(xcore.xf3s.tail) FROM=1n TO=1.95n
-let tails = vector(6)
-let tails[0] = t1m
-let tails[1] = t1s
-let tails[2] = t2m
-let tails[3] = t2s
-let tails[4] = t3m
-let tails[5] = t3s
+
+* read the tails at the window's ends too, which MIN leaves out when no step falls on them
+meas tran t1m_from FIND v(xcore.xf1m.tail) AT=1n
+meas tran t1m_to FIND v(xcore.xf1m.tail) AT=1.95n
+meas tran t1s_from FIND v(xcore.xf1s.tail) AT=1n
+meas tran t1s_to FIND v(xcore.xf1s.tail) AT=1.95n
+meas tran t2m_from FIND v(xcore.xf2m.tail) AT=1n
+meas tran t2m_to FIND v(xcore.xf2m.tail) AT=1.95n
+meas tran t2s_from FIND v(xcore.xf2s.tail) AT=1n
+meas tran t2s_to FIND v(xcore.xf2s.tail) AT=1.95n
+meas tran t3m_from FIND v(xcore.xf3m.tail) AT=1n
+meas tran t3m_to FIND v(xcore.xf3m.tail) AT=1.95n
+meas tran t3s_from FIND v(xcore.xf3s.tail) AT=1n
+meas tran t3s_to FIND v(xcore.xf3s.tail) AT=1.95n
+compose tails values $&t1m $&t1m_from $&t1m_to $&t1s $&t1s_from $&t1s_to $&t2m $&t2m_from $&t2m_to $&t2s $&t2s_from $&t2s_to $&t3m $&t3m_from $&t3m_to $&t3s $&t3s_from $&t3s_to
 let tail_min = vecmin(tails)
 echo "tail_min_v = $&tail_min"
 let replica_swing = v(VDD) - v(VREP)
