@@ -74,12 +74,14 @@ XREF BUFIN BUFIN REFP REFN VBN VDD 0 inbuf
 
 .control
 * search the trim through the comparator with CAL high
-* Each trial sets its code on the sources by alter, because a reset reloads the deck and the kit's
-* models. The operating point leaves the toggle and some core latches balanced, and they must
-* resolve before the comparator's edge at 5 ns as they would on silicon. Steps above 100 ps hold
-* them balanced, so the step limit stays there, and the tight truncation tolerance keeps the kick
-* as at a 20 ps step.
-option trtol=1
+* The code is set on the sources by alter, because a reset reloads the deck with the kit's models.
+* The operating point leaves the toggle, some core latches and the comparator's SR latch balanced,
+* and the 20 ps steps decide how they resolve before the edge at 5 ns. Their states move the
+* replica against VREF by up to 0.4 mV, so a longer step changes codes near a tie.
+* Each trial stops at 7 ns, 1 ns after the kick's latest extreme at the slow corners. CMP is read
+* there, because the SR latch holds it through the comparator's reset to the SAR's next edge. The
+* tran line keeps its 24 ns end, which sets the step after each breakpoint.
+stop when time = 7n
 set code = 0
 set bit = 16
 while $bit >= 1
@@ -99,17 +101,17 @@ while $bit >= 1
   alter vc1 dc = $&level
   let level = supply*on0
   alter vc0 dc = $&level
-  tran 20p 24n 0 100p
-  meas tran cmp_at FIND v(CMP) AT=23n
-  meas tran vdd_at FIND v(VDD) AT=23n
+  tran 20p 24n 0 20p
+  meas tran cmp_at FIND v(CMP) AT=7n
+  meas tran vdd_at FIND v(VDD) AT=7n
 
   * read the comparator's kick on VREP and behind its filter
   meas tran vrep_before FIND v(VREP) AT=4.9n
-  meas tran vrep_low MIN v(VREP) FROM=5n TO=9n
-  meas tran vrep_high MAX v(VREP) FROM=5n TO=9n
+  meas tran vrep_low MIN v(VREP) FROM=5n TO=7n
+  meas tran vrep_high MAX v(VREP) FROM=5n TO=7n
   meas tran filtered_before FIND v(xcmp.inp_filtered) AT=4.9n
-  meas tran filtered_low MIN v(xcmp.inp_filtered) FROM=5n TO=9n
-  meas tran filtered_high MAX v(xcmp.inp_filtered) FROM=5n TO=9n
+  meas tran filtered_low MIN v(xcmp.inp_filtered) FROM=5n TO=7n
+  meas tran filtered_high MAX v(xcmp.inp_filtered) FROM=5n TO=7n
   let vrep_kick_mv = (vrep_high - vrep_low)*1000
   let filtered_kick_mv = (filtered_high - filtered_low)*1000
   echo "vrep_kick_mv = $&vrep_kick_mv"
@@ -122,6 +124,9 @@ while $bit >= 1
   set bit = "$&half"
 end
 echo "trim_code = $code"
+
+* clear the stop, and the saves with it, which the reset below restores
+delete all
 
 * apply the code, stop calibrating and run the slow clock
 let code = $code
@@ -142,12 +147,19 @@ alterparam ckdelay = 2n
 alterparam crossing = 1
 reset
 * after reset, which restores the corner's temperature and tolerances
-option trtol=1
+* The read runs at a 200 ps step limit with a tight truncation tolerance, which keeps the free
+* run at the crossing and the held levels within 0.3 mV of a 20 ps step. The stops put time points
+* on the tail window's ends, which MIN reads only where a step falls.
+option trtol=0.5
 if read_temp_c > -273
   option temp = $&read_temp_c
   echo "read_temp = $&read_temp_c"
 end
+stop when time = 1n
+stop when time = 1.95n
 tran 20p 42n 0 200p
+resume
+resume
 
 * find the lowest core tail while the clock rests at its crossing and the core runs free
 meas tran t1m MIN v(xcore.xf1m.tail) FROM=1n TO=1.95n
@@ -156,21 +168,13 @@ meas tran t2m MIN v(xcore.xf2m.tail) FROM=1n TO=1.95n
 meas tran t2s MIN v(xcore.xf2s.tail) FROM=1n TO=1.95n
 meas tran t3m MIN v(xcore.xf3m.tail) FROM=1n TO=1.95n
 meas tran t3s MIN v(xcore.xf3s.tail) FROM=1n TO=1.95n
-
-* read the tails at the window's ends too, which MIN leaves out when no step falls on them
-meas tran t1m_from FIND v(xcore.xf1m.tail) AT=1n
-meas tran t1m_to FIND v(xcore.xf1m.tail) AT=1.95n
-meas tran t1s_from FIND v(xcore.xf1s.tail) AT=1n
-meas tran t1s_to FIND v(xcore.xf1s.tail) AT=1.95n
-meas tran t2m_from FIND v(xcore.xf2m.tail) AT=1n
-meas tran t2m_to FIND v(xcore.xf2m.tail) AT=1.95n
-meas tran t2s_from FIND v(xcore.xf2s.tail) AT=1n
-meas tran t2s_to FIND v(xcore.xf2s.tail) AT=1.95n
-meas tran t3m_from FIND v(xcore.xf3m.tail) AT=1n
-meas tran t3m_to FIND v(xcore.xf3m.tail) AT=1.95n
-meas tran t3s_from FIND v(xcore.xf3s.tail) AT=1n
-meas tran t3s_to FIND v(xcore.xf3s.tail) AT=1.95n
-compose tails values $&t1m $&t1m_from $&t1m_to $&t1s $&t1s_from $&t1s_to $&t2m $&t2m_from $&t2m_to $&t2s $&t2s_from $&t2s_to $&t3m $&t3m_from $&t3m_to $&t3s $&t3s_from $&t3s_to
+let tails = vector(6)
+let tails[0] = t1m
+let tails[1] = t1s
+let tails[2] = t2m
+let tails[3] = t2s
+let tails[4] = t3m
+let tails[5] = t3s
 let tail_min = vecmin(tails)
 echo "tail_min_v = $&tail_min"
 let replica_swing = v(VDD) - v(VREP)
