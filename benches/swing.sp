@@ -4,6 +4,7 @@
 * read_temp above -273 reads the held swing at that temperature, with the code trimmed at the corner's own temperature
 .param read_temp=-300
 .csparam read_temp_c={read_temp}
+.csparam supply={vdd}
 
 * supply through 0.5 ohm
 Vsup VSUP 0 {vdd}
@@ -73,6 +74,14 @@ XREF BUFIN BUFIN REFP REFN VDD VBN VDD 0 inbuf
 
 .control
 * search the trim through the comparator with CAL high
+* The code is set on the sources by alter, because a reset reloads the deck with the kit's models.
+* The operating point leaves the toggle, some core latches and the comparator's SR latch balanced,
+* and the 20 ps steps decide how they resolve before the edge at 5 ns. Their states move the
+* replica against VREF by up to 0.4 mV, so a longer step changes codes near a tie.
+* Each trial stops at 7 ns, 1 ns after the kick's latest extreme at the slow corners. CMP is read
+* there, because the SR latch holds it through the comparator's reset to the SAR's next edge. The
+* tran line keeps its 24 ns end, which sets the step after each breakpoint.
+stop when time = 7n
 set code = 0
 set bit = 16
 while $bit >= 1
@@ -82,23 +91,27 @@ while $bit >= 1
   let on2 = floor(trial/4) - 2*floor(trial/8)
   let on1 = floor(trial/2) - 2*floor(trial/4)
   let on0 = trial - 2*floor(trial/2)
-  alterparam b4 = $&on4
-  alterparam b3 = $&on3
-  alterparam b2 = $&on2
-  alterparam b1 = $&on1
-  alterparam b0 = $&on0
-  reset
+  let level = supply*on4
+  alter vc4 dc = $&level
+  let level = supply*on3
+  alter vc3 dc = $&level
+  let level = supply*on2
+  alter vc2 dc = $&level
+  let level = supply*on1
+  alter vc1 dc = $&level
+  let level = supply*on0
+  alter vc0 dc = $&level
   tran 20p 24n 0 20p
-  meas tran cmp_at FIND v(CMP) AT=23n
-  meas tran vdd_at FIND v(VDD) AT=23n
+  meas tran cmp_at FIND v(CMP) AT=7n
+  meas tran vdd_at FIND v(VDD) AT=7n
 
   * read the comparator's kick on VREP and behind its filter
   meas tran vrep_before FIND v(VREP) AT=4.9n
-  meas tran vrep_low MIN v(VREP) FROM=5n TO=9n
-  meas tran vrep_high MAX v(VREP) FROM=5n TO=9n
+  meas tran vrep_low MIN v(VREP) FROM=5n TO=7n
+  meas tran vrep_high MAX v(VREP) FROM=5n TO=7n
   meas tran filtered_before FIND v(xcmp.inp_filtered) AT=4.9n
-  meas tran filtered_low MIN v(xcmp.inp_filtered) FROM=5n TO=9n
-  meas tran filtered_high MAX v(xcmp.inp_filtered) FROM=5n TO=9n
+  meas tran filtered_low MIN v(xcmp.inp_filtered) FROM=5n TO=7n
+  meas tran filtered_high MAX v(xcmp.inp_filtered) FROM=5n TO=7n
   let vrep_kick_mv = (vrep_high - vrep_low)*1000
   let filtered_kick_mv = (filtered_high - filtered_low)*1000
   echo "vrep_kick_mv = $&vrep_kick_mv"
@@ -111,6 +124,9 @@ while $bit >= 1
   set bit = "$&half"
 end
 echo "trim_code = $code"
+
+* clear the stop, and the saves with it, which the reset below restores
+delete all
 
 * apply the code, stop calibrating and run the slow clock
 let code = $code
@@ -130,12 +146,20 @@ alterparam mrun = 1
 alterparam ckdelay = 2n
 alterparam crossing = 1
 reset
-* after reset, which restores the corner's temperature
+* after reset, which restores the corner's temperature and tolerances
+* The read runs at a 200 ps step limit with a tight truncation tolerance, which keeps the free
+* run at the crossing and the held levels within 0.3 mV of a 20 ps step. The stops put time points
+* on the tail window's ends, which MIN reads only where a step falls.
+option trtol=0.5
 if read_temp_c > -273
   option temp = $&read_temp_c
   echo "read_temp = $&read_temp_c"
 end
-tran 20p 42n 0 20p
+stop when time = 1n
+stop when time = 1.95n
+tran 20p 42n 0 200p
+resume
+resume
 
 * find the lowest core tail while the clock rests at its crossing and the core runs free
 meas tran t1m MIN v(xcore.xf1m.tail) FROM=1n TO=1.95n
