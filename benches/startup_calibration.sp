@@ -70,7 +70,7 @@ Rmc MCS MC 1k
 + v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) i(Vsup)
 
 .control
-tran 5p $&t_stop_c 0 5p
+tran 5p $&t_stop_c 0 10p
 
 * calibration
 let half = vdd_c/2

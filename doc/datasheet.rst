@@ -14,7 +14,8 @@ Every CML tail mirrors one bias line, VBN, whose current a 5-bit DAC sets. At
 start-up a SAR (rtl/prescaler_cal.sv) steps the DAC while a StrongARM comparator
 holds a replica latch's low level against VREF = VDD - 0.4 V, so the latch swing
 I x R ends at 400 mV whatever the process and temperature. The input buffer's gain
-and every latch delay follow that swing.
+and every latch delay follow that swing. An enable input EN turns every tail off
+and parks OUT low.
 
 Block diagram
 -------------
@@ -27,10 +28,11 @@ Block diagram
                                                 B0P,B0N, B4 -[retime]- OUT
    IREF -[bias]- VBN (every tail), VMID (OR latches), VREP -[strongarm]- CMP -[prescaler_cal]-+
           ^ CODE4..CODE0, CAL <----------------------------------------------------------------+
-                                                       VREF, CAL_CLK, RST_N   DONE
+                                                       VREF, CAL_CLK, RST_N, EN   DONE
+   EN to bias, inbuf, cml2cmos, async16 and retime
 
 The analog top level is cells/prescaler.spice. The SAR sits beside it in the
-chip's logic and connects through CMP, CODE4..CODE0 and CAL.
+chip's logic and connects through CMP, CODE4..CODE0 and CAL, and takes EN too.
 
 Pins
 ----
@@ -40,6 +42,7 @@ Pin            Direction  Function
 =============  =========  ===========================================================
 INP, INN       in         differential input, AC-coupled inside (1.8 pF a side)
 MC             in         modulus control, CMOS: high divides by 128, low by 129
+EN             in         enable, CMOS: low turns every tail off and holds OUT low
 OUT            out        divided output, CMOS, rises once every 128 or 129 input periods
 IREF           in         reference current, 20 uA drawn out of the pin to VSS
 VREF           in         calibration reference, VDD - 0.4 V taken at the VDD pin
@@ -49,6 +52,7 @@ CMP            out        comparator decision, high while the replica swing is b
 CODE4..CODE0   in         trim code from the SAR, CMOS
 VDD, VSS                  supply, 1.62 to 1.98 V
 RST_N          in (SAR)   SAR reset, active low, asserted asynchronously
+EN             in (SAR)   the same enable, synchronized inside the SAR
 DONE           out (SAR)  high once the code is set
 =============  =========  ===========================================================
 
@@ -191,56 +195,99 @@ model_sequence). The model decides sharply, so it cannot show a metastable windo
 at the sampling instant. You should therefore change MC within the first 40 input
 periods (16 ns) after OUT rises, which is also how the divide bench drives it.
 
-Without an input
-----------------
+Enable and no input
+-------------------
 
-With no input the input buffer's built-in offset holds CKP above CKN, so the core
-stays still and OUT holds its last level. The offset comes from a VBN mirror current
-through a res_high_po in GN's bias, so it follows the calibrated swing and the
-buffer's gain. It gives 33 to 40 mV at the input pair's gates, and every input must
-overcome it, which is why the input range starts at 0.2 Vpp.
+EN is a CMOS input. While it is low, bias cuts its reference branch from the IREF
+pin, pulls the mirror's gate bus to VDD and VBN to VSS, so every tail is off. The
+input buffer's gate-bias divider is cut from VDD, async16 is held at 0, and both
+converters park their outputs low. OUT then stays low whether or not the VCO runs,
+and the prescaler draws only leakage. VMID rises to VDD by itself, because its leg
+carries no current. The benches stop IREF with EN, as the chip's reference is
+stopped when the synthesizer is off. If the reference keeps running while EN is
+low, it pulls the IREF pin to PIN_IREF_ON and none of its current comes from VDD
+(RUN_IREF_ON).
 
-The noinput bench runs the input buffer, the 4/5 core, the toggle and the converter
-on the trimmed VBN, with the inputs terminated in 100 ohm. It counts Q2 crossings
-from 5 to 205 ns, then pulls the gates together slowly until the core starts. The
-hold margin is the gate offset at rest less the offset at which Q2 first crosses.
-Extracted core, CI run of 5851b79:
+The standby bench runs the whole prescaler with EN low for 200 ns, once with a
+1.0 Vpp input at 2.5 GHz and once with none (CI run of CIRUN, extracted core).
 
-================  ============  ============  ==========  ===========
-Corner            gate offset   core starts   hold        Q2
-                  (mV)          at (mV)       margin (mV) crossings
-================  ============  ============  ==========  ===========
-tt                36.2          17.9          18.4        0
-ss_cold           32.9          10.8          22.1        0
-ss_hot            36.3          20.5          15.9        0
-ff_cold           35.1          16.2          18.8        0
-fs_lowres_cold    33.0          15.2          17.7        0
-ff_highres_hot    40.3          27.4          12.9        0 in 20
-(20 samples)      (0.83)        (2.49)        (8.9 worst)
-================  ============  ============  ==========  ===========
+================  ==============  ===============  ==================
+Corner            Q2P - Q2N (mV)  B0, OUT (VDD)    VDD current (uA)
+================  ==============  ===============  ==================
+STANDBY_TABLE
+================  ==============  ===============  ==================
 
-The margin is least with fast nfets and high passives at 1.62 V and 85 C, where
-the core starts at the largest offset. There the mean margin is five times the
-sigma of the core's own start offset (in parentheses).
+The limits are 50 mV, 0.1 VDD and 10 uA. The leakage is highest with fast
+transistors at 1.98 V and 85 C, where both converters' output stages and the 12 um
+mirror of the converter take most of it.
+
+Turning on
+~~~~~~~~~~
+
+After EN rises, the mirror's gate bus (about 705 um2 of L = 1 gate) is moved down
+from VDD by the 20 uA reference alone, and the coupled input gates restart from
+VSS. The enable bench raises EN and IREF together while a 0.5 Vpp input runs at
+2.5 GHz, with the code held, and reads the time until every B0 period to the end of
+the run (560 ns after EN) is 8 input periods (bias, input buffer, extracted core,
+toggle and converter, CI run of CIRUN):
+
+==========  ======================  ========================
+Corner      enable_time (ns)        VBN within 1% (ns)
+==========  ======================  ========================
+ENABLE_TABLE
+==========  ======================  ========================
+
+The limit is 500 ns. No cheaper circuit shortens the turn-on: a faster start
+would need a second current into the gate bus, whose end must then be timed
+against the reference at every corner. async16 leaves reset at the same time, so
+OUT's first rising edge comes after the counter's first full count once B0 is
+exact, and every OUT period from then on has the ratio that MC asks for. You
+should take OUT from the second OUT rising edge after EN rises.
+
+Free running
+~~~~~~~~~~~~
+
+With EN high and no VCO signal the clock rests at its crossing, and the core runs
+free near its own oscillation frequency, as CML dividers do. OUT then toggles at
+that frequency divided by 32 (MC high). The noinput_chip bench runs the whole
+prescaler with its inputs terminated in 100 ohm and no signal (make freerun,
+extracted core, RUN_FREERUN):
+
+================  ==============  =================  ==================
+Corner            Q2 (MHz)        OUT from Q2 (MHz)  OUT measured (MHz)
+================  ==============  =================  ==================
+FREERUN_TABLE
+================  ==============  =================  ==================
+
+If your synthesizer must see OUT still while the VCO is off, hold EN low.
 
 Calibration
 -----------
 
 1. Apply VDD, IREF and VREF, and run CAL_CLK at 50 MHz.
-2. Hold RST_N low, then release it at any phase of CAL_CLK. CODE starts at 10000.
-3. CAL rises on the third CAL_CLK edge after the release. The SAR tries each bit
-   from the MSB, two edges a bit, and keeps a bit when CMP is high.
-4. Ten edges after CAL rose, CAL falls and DONE rises, within 14 periods (280 ns
-   at 50 MHz) of the release.
-5. The code then holds until the next reset. The comparator is not clocked once
-   CAL is low, although CAL_CLK may keep running.
+2. Hold RST_N low, then raise EN and release RST_N, together or in either order, at
+   any phase of CAL_CLK. CODE starts at 10000.
+3. The SAR counts 20 CAL_CLK edges with EN high (400 ns), which covers the bias's
+   turn-on at every corner with more than twice its measured time.
+4. CAL then rises, on the 23rd edge after the release when EN was already high. The
+   SAR tries each bit from the MSB, two edges a bit, and keeps a bit when CMP is
+   high.
+5. CAL falls on the last decision and DONE rises one edge later, 34 edges after the
+   release (665 ns in the calibration bench).
+6. The code then holds until the next reset, whatever EN does. The comparator is
+   not clocked once CAL is low, although CAL_CLK may keep running.
+
+If EN falls before DONE, the SAR returns to CODE 10000 with CAL low and waits again
+once EN is high. DONE rises only once the synchronized EN shows that EN was still
+high at the last comparator edge, so an EN fall near the end restarts the search
+instead of leaving a code taken on a bias that was turning off. After DONE you can
+drop and raise EN as often as you like without a new search.
 
 RST_N is asserted asynchronously. While it is low, CODE is held at 10000 and CAL
-and DONE are low, whether CAL_CLK runs or not. The release of RST_N reaches the SAR
-through two flip-flops clocked by CAL_CLK, so you can release it at any phase of
-CAL_CLK, as a power-on reset does. CAL rises on the third CAL_CLK edge after the
-release, or on the fourth when the release falls too close to an edge for the first
-flip-flop to take it (sar_reset releases it at 52 phases of CAL_CLK).
+and DONE are low, whether CAL_CLK runs or not. The release of RST_N, and EN, reach
+the SAR through two flip-flops each, clocked by CAL_CLK, so you can change them at
+any phase of CAL_CLK (sar_reset releases RST_N and raises EN at 52 phases of
+CAL_CLK).
 
 The prescaler divides during calibration, but its latch swing follows the code
 steps, so you should not use OUT until DONE is high. Recalibrate after a

@@ -18,13 +18,14 @@ def main():
     # run the whole prescaler at each code
     print(f"supply_current_code: divide at tt, codes {CODES}", flush=True)
     subprocess.run(["signoff", "sim", "signoff/prescaler.toml", "divide", "--corner", "tt", "--samples", "0",
-                    "--at", "force_code=" + ",".join(str(code) for code in CODES), "-j", jobs, "--out", str(OUT)],
+                    "--at", "fin=2.5e9", "--at", "force_code=" + ",".join(str(code) for code in CODES), "-j", jobs,
+                    "--out", str(OUT)],
                    stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
 
     # read each run's current and both ratios
     rows = []
     for code in CODES:
-        runs = list((OUT / "spec" / "divide").glob(f"tt_force_code_{float(code)}"))
+        runs = list((OUT / "spec" / "divide").glob(f"tt_fin_2500000000.0_force_code_{float(code)}"))
         if len(runs) != 1:
             sys.exit(f"supply_current_code: no run folder for code {code}")
         text = (runs[0] / "run.log").read_text()
