@@ -64,17 +64,15 @@ Condition                            Min       Typ       Max       Unit
 ===================================  ========  ========  ========  ======
 Supply VDD                           1.62      1.8       1.98      V
 Temperature                          -40       27        85        C
-Input frequency (0.2 Vpp at tt)      0.5       2.5       3.0       GHz
+Input frequency (0.2 Vpp)            0.5       2.5       3.0       GHz
 Input amplitude, differential        0.2                 1.0       Vpp
-Input amplitude at ss, 85 C          0.3                 1.0       Vpp
 Source resistance, each side                   100                 ohm
 IREF                                           20                  uA
 CAL_CLK                                        50                  MHz
 ===================================  ========  ========  ========  ======
 
-The sensitivity plot below gives the least input at other frequencies at tt. At
-2.5 GHz 0.2 Vpp divides at tt, ss_cold, ff_cold and fs_lowres_cold, and at ss_hot
-the least input is 0.3 Vpp (see Open items).
+At 2.5 GHz 0.2 Vpp divides at every corner, and 0.1 Vpp at tt. The sensitivity plot
+below gives the least input at other frequencies at tt.
 
 Electrical characteristics
 --------------------------
@@ -84,61 +82,60 @@ Each figure names its source: the transistor-level whole circuit with the drawn
 model (model). Minimum and maximum are over the corners tt (1.8 V, 27 C), ss_cold
 and ss_hot (ss, 1.62 V, -40 and 85 C, high passives), ff_cold (ff, 1.98 V, -40 C,
 low passives) and fs_lowres_cold (fs, 1.62 V, -40 C, low passives), from the CI
-run of commit 5851b79 unless the row names another run. A mismatch figure is the
+run of commit 73ac931 unless the row names another run. A mismatch figure is the
 worst of 20 samples, and the Typ column then gives the sigma of that figure over the
 samples at the worst corner.
 
 ======================================  ==========  ========  ========  ========  =======  ===========
 Parameter                               Condition   Min       Typ (tt)  Max       Unit     Source
 ======================================  ==========  ========  ========  ========  =======  ===========
-Division ratio, MC high                 2.5 GHz,    128.000   128.000   128.001   input    extracted
+Division ratio, MC high                 2.5 GHz,    128.000   128.000   128.000   input    extracted
                                         0.5 Vpp                                   periods
 Division ratio, MC low                  2.5 GHz,    129.000   129.000   129.000   input    extracted
                                         0.5 Vpp                                   periods
-Division at 0.2 Vpp, 2.5 GHz            every       no at     128, 129  128, 129           extracted
-                                        corner      ss_hot
-Division at 0.3 Vpp, 2.5 GHz            ss_hot      128, 129                                   extracted
+Division at 0.2 Vpp, 2.5 GHz            every       128, 129  128, 129  128, 129           extracted
+                                        corner
 Division at 3.0 GHz (stretch)           ss, 1.62 V  128, 129            128, 129           extracted
-Division at 0.1 Vpp, 2.5 GHz (stretch)  tt          none      none      none               extracted
-Held latch swing after trim             no          395.6     402.1     407.2     mV       extracted
+Division at 0.1 Vpp, 2.5 GHz (stretch)  tt                    128, 129                     extracted
+Held latch swing after trim             no          395.3     402.0     406.9     mV       extracted
                                         mismatch
-Held latch swing after trim             20 samples  378.9     5.7, 6.8  422.1     mV       extracted
-Held swing, trimmed at -40 C, read      20 samples  380.9     5.8, 6.2  422.6     mV       extracted
+Held latch swing after trim             20 samples  381.6     6.3, 6.5  420.1     mV       extracted
+Held swing, trimmed at -40 C, read      20 samples  386.2     6.2, 5.0  428.2     mV       extracted
 at 85 C
-Held swing at the clock of 0.2 and      ss_hot, 20  365.4     5.0, 7.0  424.1     mV       extracted
+Held swing at the clock of 0.2 and      ss_hot, 20  367.8     4.5, 6.1  420.6     mV       extracted
 1 Vpp inputs                            samples
-Tracking OR master swing                20 samples  347.7     8.5                 mV       extracted
+Tracking OR master swing                20 samples  341.3     9.8                 mV       extracted
 Trim code                               20 samples  6         10-14     24
-Core tail headroom at the clock         20 samples  0.193     0.406     0.634     V        extracted
+Core tail headroom at the clock         20 samples  0.188     0.395     0.629     V        extracted
 crossing
-Calibration time, reset release to                  245.36    245.36    245.38    ns       schematic
-DONE                                                                                       with logic
+Calibration time, EN and reset                      665.37    665.39    665.39    ns       schematic
+release to DONE                                                                            with logic
 Calibration code against the sweep's                0         0         0         LSB      schematic
 nearest                                                                                    with logic
 CAL shift of the replica                            0.498     0.501     0.509     LSB      schematic
-OUT edge under 50 mVpp, 100 MHz         ss_hot                          12.93     ps       extracted
+OUT edge under 50 mVpp, 100 MHz         ss_hot                          13.39     ps       extracted
 supply ripple
-Supply current, 2.5 GHz, calibrated                 8.23      9.78      11.61     mA       extracted
-Q2 crossings with no input, 200 ns                  0         0         0                  extracted
-Hold margin with no input                           15.9      18.4      22.1      mV       extracted
-4/5 core maximum toggle frequency                   3.91      4.85      6.53      GHz      extracted
+Supply current, 2.5 GHz, calibrated,                8.25      9.79      11.62     mA       extracted
+EN high
+Supply current, EN low, IREF stopped                0.001     0.009     0.023     uA       extracted
+Supply current, EN low, ff, 1.98 V,                                     2.12      uA       extracted
+85 C
+Q2P - Q2N with EN low                               0.047     0.062     0.065     mV       extracted
+enable_time, EN rising to exact B0      tt and                138.5     152.6     ns       extracted
+periods                                 ss_cold
+4/5 core maximum toggle frequency                   3.91      4.85      6.49      GHz      extracted
 4/5 core maximum toggle frequency                   3.56      4.50      6.06      GHz      model
-Model fmax error against transistors                6.71      7.25      8.98      %        model
+Model fmax error against transistors                6.62      7.25      8.98      %        model
 ======================================  ==========  ========  ========  ========  =======  ===========
 
 The specification's limits are 127.5 to 128.5 and 128.5 to 129.5 input periods for
 the ratios, 360 to 440 mV for the held swing, 1000 ns and 1 LSB for calibration,
 15 ps for the ripple row, 12 mA at tt for the supply current and 10% for the model.
 The project adds 2 to 29 for the trim code, 0.15 V for the tail headroom, 0.4 to
-0.6 LSB for the CAL shift, 340 mV for the tracking OR masters and 9 mV for the hold
-margin. Every row is met except the 0.1 Vpp stretch row: the input buffer's
-built-in offset, which holds the core still without an input, leaves a 0.1 Vpp
-input no room. Every held-swing row keeps at least 5 mV from its limit. The fmax
-figures are the model bench's on the circuit of 5851b79 (scratch run m4, which the
-final CI run reproduces). Division at 0.2 Vpp at ss_cold, ss_hot, ff_cold and
-fs_lowres_cold and at 0.3 Vpp at ss_hot comes from the sensitivity bench run outside
-CI (scratch runs sens and sens03). At ss_hot 0.2 Vpp gives 160 input periods with MC
-high, because the core misses an input edge in every cycle.
+0.6 LSB for the CAL shift, 340 mV for the tracking OR masters, 50 mV, 0.1 VDD and
+10 uA with EN low, 500 ns for enable_time and 9.88 mA for the supply current with EN
+high. Every row is met, the stretch rows included. The tracking OR masters keep
+1.3 mV from their limit at tt, about 0.15 sigma of their spread over the samples.
 
 Area
 ----
@@ -146,26 +143,27 @@ Area
 =============  ===========  ==================================================
 Block          Area (um2)   Source
 =============  ===========  ==================================================
-inbuf                4,902  estimate from device areas
+inbuf                4,281  estimate from device areas
 core45               5,886  drawn layout, LVS
-toggle               2,230  estimate from device areas
-cml2cmos               451  estimate from device areas
-async16                154  estimate from device areas
-retime               3,260  estimate from device areas
-bias                15,310  estimate from device areas
-strongarm            1,391  estimate from device areas
-total               33,584  drawn core and estimates
+toggle               2,696  estimate from device areas
+cml2cmos               308  estimate from device areas
+async16                174  estimate from device areas
+retime               3,629  estimate from device areas
+bias                13,085  estimate from device areas
+strongarm            1,304  estimate from device areas
+total               31,363  drawn core and estimates
 =============  ===========  ==================================================
 
 The 4/5 core's area is its drawn layout with the guard ring, from LVS
 (core45.area_um2). The other blocks are not drawn. Their areas are estimates:
 the sum of W x (L + 0.58 um) over the transistors and of the poly resistors'
-bodies, scaled by the first drawn core's ratio of layout area to device area (5.86),
+bodies, scaled by the drawn core's ratio of layout area to device area (3.91, with
+the load segments counted at their characterized widths),
 plus the MIM capacitors and the standard cells' footprints
 (scripts/area_estimate.py, doc/data/area_estimate.csv).
 
 The drawn core's outline is 74.8 um by 78.7 um with the ring. Its wiring comes from
-``signoff run signoff/core45.toml`` in the CI run of 5851b79, and the pairs'
+``signoff run signoff/core45.toml`` in the CI run of 73ac931 (the same as in 5851b79, since the core was not redrawn), and the pairs'
 capacitances from scripts/pair_caps.py on the same extraction.
 
 =================================  ============
@@ -205,21 +203,28 @@ converters park their outputs low. OUT then stays low whether or not the VCO run
 and the prescaler draws only leakage. VMID rises to VDD by itself, because its leg
 carries no current. The benches stop IREF with EN, as the chip's reference is
 stopped when the synthesizer is off. If the reference keeps running while EN is
-low, it pulls the IREF pin to PIN_IREF_ON and none of its current comes from VDD
-(RUN_IREF_ON).
+low, a 2 um nfet holds the IREF pin at VSS, so the pin sits 5 to 8 mV below VSS, the
+reference's 20 uA flows from VSS, and VDD delivers 0.009 uA at tt and 0.019 uA at
+ff_cold (make standby_iref on the circuit of 3f289b8, build/ds/iref_on2).
 
 The standby bench runs the whole prescaler with EN low for 200 ns, once with a
-1.0 Vpp input at 2.5 GHz and once with none (CI run of CIRUN, extracted core).
+1.0 Vpp input at 2.5 GHz and once with none (CI run of 73ac931, extracted core).
 
-================  ==============  ===============  ==================
-Corner            Q2P - Q2N (mV)  B0, OUT (VDD)    VDD current (uA)
-================  ==============  ===============  ==================
-STANDBY_TABLE
-================  ==============  ===============  ==================
+==================  ==============  ===============  ==================
+Corner              Q2P - Q2N (mV)  B0, OUT (VDD)    VDD current (uA)
+==================  ==============  ===============  ==================
+tt                  0.062           3e-7             0.009
+ss_cold             0.058           5e-8             0.001
+ss_hot              0.064           6e-7             0.023
+ff_cold             0.065           9e-8             0.019
+fs_lowres_cold      0.047           6e-8             0.002
+ff_highsupply_hot                                    2.12
+==================  ==============  ===============  ==================
 
 The limits are 50 mV, 0.1 VDD and 10 uA. The leakage is highest with fast
-transistors at 1.98 V and 85 C, where both converters' output stages and the 12 um
-mirror of the converter take most of it.
+transistors at 1.98 V and 85 C (ff_highsupply_hot, low passives, from
+signoff/crossings.toml), where the two converters take 1.8 uA of the 2.1 uA, in the
+leakage of their pmos mirror and output pull-up.
 
 Turning on
 ~~~~~~~~~~
@@ -229,17 +234,20 @@ from VDD by the 20 uA reference alone, and the coupled input gates restart from
 VSS. The enable bench raises EN and IREF together while a 0.5 Vpp input runs at
 2.5 GHz, with the code held, and reads the time until every B0 period to the end of
 the run (560 ns after EN) is 8 input periods (bias, input buffer, extracted core,
-toggle and converter, CI run of CIRUN):
+toggle and converter, CI run of 73ac931):
 
 ==========  ======================  ========================
 Corner      enable_time (ns)        VBN within 1% (ns)
 ==========  ======================  ========================
-ENABLE_TABLE
+tt          138.5                   156.2
+ss_cold     152.6                   162.0
 ==========  ======================  ========================
 
-The limit is 500 ns. No cheaper circuit shortens the turn-on: a faster start
-would need a second current into the gate bus, whose end must then be timed
-against the reference at every corner. async16 leaves reset at the same time, so
+The limit is 500 ns. VBN stays near VSS for about 100 ns while the gate bus falls
+through the mirror's threshold, then rises within 50 ns, and B0 is exact from the
+first period after that. The turn-on is left as it is, because a faster start needs
+a second current into the gate bus whose end would have to be timed against the
+reference at every corner. The SAR's wait of 400 ns covers it more than twice. async16 leaves reset at the same time, so
 OUT's first rising edge comes after the counter's first full count once B0 is
 exact, and every OUT period from then on has the ratio that MC asks for. You
 should take OUT from the second OUT rising edge after EN rises.
@@ -251,12 +259,17 @@ With EN high and no VCO signal the clock rests at its crossing, and the core run
 free near its own oscillation frequency, as CML dividers do. OUT then toggles at
 that frequency divided by 32 (MC high). The noinput_chip bench runs the whole
 prescaler with its inputs terminated in 100 ohm and no signal (make freerun,
-extracted core, RUN_FREERUN):
+extracted core, on the circuit of 3f289b8, build/ds/freerun). OUT measured is the
+inverse of the time between its first two rising edges after 5 ns.
 
 ================  ==============  =================  ==================
 Corner            Q2 (MHz)        OUT from Q2 (MHz)  OUT measured (MHz)
 ================  ==============  =================  ==================
-FREERUN_TABLE
+tt                1018            31.8               31.9
+ss_cold           941             29.4               29.3
+ss_hot            847             26.5               26.4
+ff_cold           1253            39.2               39.1
+fs_lowres_cold    1188            37.1               37.2
 ================  ==============  =================  ==================
 
 If your synthesizer must see OUT still while the VCO is off, hold EN low.
@@ -292,12 +305,13 @@ CAL_CLK).
 The prescaler divides during calibration, but its latch swing follows the code
 steps, so you should not use OUT until DONE is high. Recalibrate after a
 temperature change of 50 C. A code trimmed at -40 C and read at 85 C still keeps
-the swing within 380.9 to 422.6 mV over 20 mismatch samples at tt, ss and ff (rows
-drift_low and drift_high) and within 390.3 to 423.6 mV at the crossing of sf
+the swing within 386.2 to 428.2 mV over 20 mismatch samples at tt, ss and ff (rows
+drift_low and drift_high) and within 387.3 to 430.0 mV at the crossing of sf
 transistors with high passives at 1.62 V (signoff/crossings.toml).
 
 The calibration bench runs the SAR through d_cosim with the bias block and the
-comparator as transistors (schematic with logic, CI run of 5851b79). The tie margin is
+comparator as transistors, and raises EN and releases RST_N together, so the time
+includes the SAR's wait (schematic with logic, CI run of 73ac931). The tie margin is
 how much farther from 400 mV the second-nearest code lies than the nearest (0 is an
 exact tie).
 
@@ -305,18 +319,18 @@ exact tie).
 Corner          time (ns)  SAR code  sweep code  tie margin   LSB
                                                  (LSB)        (mV)
 ==============  =========  ========  ==========  ===========  ======
-tt              245.4      12        12          0.40         8.99
-ss_cold         245.4      8         8           0.45         9.67
-ss_hot          245.4      7         7           0.41         9.74
-ff_cold         245.4      17        17          0.58         7.80
-fs_lowres_cold  245.4      21        21          0.92         7.02
+tt              665.4      12        12          0.36         9.00
+ss_cold         665.4      8         8           0.42         9.67
+ss_hot          665.4      7         7           0.46         9.77
+ff_cold         665.4      17        17          0.61         7.81
+fs_lowres_cold  665.4      21        21          0.99         7.04
 ==============  =========  ========  ==========  ===========  ======
 
-On the circuit before this release's matching changes, the crossings ss_lowres_cold,
-ff_highres_hot and sf_highres_hot gave code error 0 as
-well (build/cal/run04_*), and with VREF moved 4 mV either way (build/cal/run06_vref) the
-SAR's code moves by one at tt, ss_cold, ff_cold and fs_lowres_cold and stays within
-one code of the sweep's everywhere.
+On an earlier circuit, before the matching changes and EN, the crossings
+ss_lowres_cold, ff_highres_hot and sf_highres_hot gave code error 0 as well
+(build/cal/run04_*), and with VREF moved 4 mV either way (build/cal/run06_vref) the
+SAR's code moved by one at tt, ss_cold, ff_cold and fs_lowres_cold and stayed within
+one code of the sweep's everywhere. These were not rerun with EN.
 
 The start-up run (``make startup_calibration``) starts the whole prescaler with the
 core extracted from its operating point at code 10000, with the input at 2.5 GHz and
@@ -339,36 +353,37 @@ supply current while dividing (mA)          9.69     8.73     8.45     11.57    
 ==========================================  =======  =======  =======  =======  ==============
 
 The SAR's own checks use the stock sky130hd flow at 50 MHz with a 5% derate, timed
-with the ss_100C_1v60 and ff_n40C_1v95 Liberty (37 cells, 13 of them flip-flops).
+with the ss_100C_1v60 and ff_n40C_1v95 Liberty (99 cells, 22 of them flip-flops).
 
 ===============================  ====================================  =================
 Check                            Result                                Run
 ===============================  ====================================  =================
-sar_bench                        0 failures in 196 searches, DONE      CI, 5851b79
-                                 253 ns after release at most
-sar_reset                        0 unknown or wrong outputs over 66    CI, 5851b79
-                                 releases at 52 phases of CAL_CLK
-sar_flow, routing                0 DRC, 0 antenna violations           CI, 5851b79
-sar_flow, slow corner            setup 10.707 ns, hold 0.718 ns        CI, 5851b79
-sar_flow, fast corner            setup 12.902 ns, hold 0.092 ns        CI, 5851b79
+sar_bench                        0 failures in 334 searches, DONE      CI, 73ac931
+                                 673 ns after release or EN at most
+sar_reset                        0 unknown or wrong outputs over 163   CI, 73ac931
+                                 releases, RST_N and EN at 52 phases
+sar_flow, routing                0 DRC, 0 antenna violations           CI, 73ac931
+sar_flow, slow corner            setup 10.721 ns, hold 0.785 ns        CI, 73ac931
+sar_flow, fast corner            setup 12.886 ns, hold 0.100 ns        CI, 73ac931
 ===============================  ====================================  =================
 
 Supply current
 --------------
 
 Each figure is the average supply current over one OUT period in the divide
-bench at 2.5 GHz and 0.5 Vpp, calibrated, with the drawn core extracted (CI run of
-commit 5851b79). The plot below forces the code at tt on the circuit of ee62832
-(scripts/supply_current_code.py, build/supply_current_code), about 0.18 mA a code.
+bench at 2.5 GHz and 0.5 Vpp, calibrated, with EN high and the drawn core extracted
+(CI run of commit 73ac931). The plot below forces the code at tt on the circuit of
+3f289b8 (scripts/supply_current_code.py, build/supply_current_code), about 0.19 mA a
+code. With EN low the prescaler draws only leakage (section "Enable and no input").
 
 ==============  ====  ==============
 Corner          Code  Current (mA)
 ==============  ====  ==============
-tt              12    9.78
-ss_cold         8     8.47
-ss_hot          7     8.23
-ff_cold         17    11.61
-fs_lowres_cold  21    10.91
+tt              12    9.79
+ss_cold         8     8.49
+ss_hot          7     8.25
+ff_cold         17    11.62
+fs_lowres_cold  21    10.94
 ==============  ====  ==============
 
 .. image:: supply_current.png
@@ -382,7 +397,11 @@ mirror of the external IREF through a PMOS diode and the DAC's steered branches
 into the VBN diode, which has one operating point. The CML latches and the
 StrongARM comparator regenerate by design and are reset by their clocks. The
 calibration is a discrete search of 5 steps, not a continuous loop. None of these
-needs a stability or start-up check.
+needs a stability or start-up check. The reference diode closes its loop through the
+gate bus switch. By hand estimate, the switch's resistance and the IREF pin's few
+tens of fF put the second pole above 10 Grad/s, far beyond the loop's 33 Mrad/s
+crossover on the 6 pF bus, so the loop keeps its single-pole phase margin. The
+bias's start from EN is shown by the enable bench (section "Enable and no input").
 
 Block characterisation
 ----------------------
@@ -393,7 +412,8 @@ the extracted 4/5 core. The schematic benches use the kit cells' extracted netli
 Unless its text says otherwise, a table was run on the circuit of commit 740167d,
 which has no input offset, an EN input (tied high in every block bench), dfrbp_1
 reset flip-flops in async16, the converter's park devices and the characterized
-1.41 um res_high_po model in XRCLK and in the comparator's filter. The held-swing
+1.41 um res_high_po model in XRCLK and in the comparator's filter. It differs from
+the release only by the IREF pin's clamp, which is off while EN is high. The held-swing
 tables and the divide rows at the crossings were not rerun, because their mismatch
 and whole-prescaler runs take far more CPU time than a block bench. They are marked
 as taken on the earlier circuit and name their old runs, and the rows that measured
@@ -784,9 +804,11 @@ Plots
 Sensitivity, least input for both moduli against frequency at tt, with the bias
 block trimmed as the chip trims it, the input buffer, the extracted 4/5 core and the
 toggle with its converter as the core's load (sensitivity_core through
-scripts/sensitivity_sweep.py, build/sensitivity/extracted, on the circuit of 5851b79).
-Below 1 GHz the slow clock edge lets the core run free near its crossing, so the
-least input rises again.
+scripts/sensitivity_sweep.py, build/sensitivity/extracted, on the circuit of 3f289b8).
+The sweep's amplitudes run from 0.05 to 1 Vpp, so 0.05 Vpp means at most that. From
+3.5 to 4.5 GHz the input lies near four times the core's own free-running frequency,
+which it locks to with the least drive, and at 0.5 GHz the slow clock edge lets the
+core run free near its crossing, so the least input rises again.
 
 .. image:: sensitivity.png
    :width: 480
@@ -799,25 +821,25 @@ build/model/run12_tt, on the circuit of ee62832):
 GHz    Transistors  Model
        (Vpp)        (mVpp)
 =====  ===========  ============
-0.5    0.14         62.5
-1.0    0.10         78.1
-1.5    0.10         93.8
-2.0    0.14         117.2
-2.5    0.20         148.4
-3.0    0.20         187.5
-3.5    0.30         234.4
-4.0    0.50         296.9
-4.5    0.50         390.6
+0.5    0.10         62.5
+1.0    0.07         78.1
+1.5    0.07         93.8
+2.0    0.07         117.2
+2.5    0.07         148.4
+3.0    0.07         187.5
+3.5    0.05         234.4
+4.0    0.05         296.9
+4.5    0.05         390.6
 5.0    none         640.6
 =====  ===========  ============
 
 At 5.0 GHz no amplitude up to 1 Vpp divides the transistors. The model's column comes
-from the earlier circuit and reads below the present transistors' by one or two
-amplitude steps, and the model was not swept again. At 0.5 GHz and 0.1 Vpp the core miscounts, because the slow clock
-lets it run free near its crossing, which the model does not capture.
+from the circuit of ee62832, which held its core still with an input offset, and was
+not swept again. It now reads two to eight times the transistors' least input, and
+it will be rerun with the model's next work.
 
 Held swing after trim against temperature, trimmed and read at each temperature,
-no mismatch, on the circuit of ee62832 (scripts/swing_temperature.py,
+no mismatch, on the circuit of 3f289b8 (scripts/swing_temperature.py,
 build/swing_temperature, extracted).
 
 .. image:: swing_temperature.png
@@ -826,12 +848,9 @@ build/swing_temperature, extracted).
 Open items
 ----------
 
-signoff/pending lists what is not met. Today that is the stretch rows at 0.1 Vpp
-(sensitivity_100mv_128 and _129): the no-input hold's offset leaves a 0.1 Vpp input
-no room, and three attempts with the earlier hold are recorded in the design notes.
-At ss_hot 0.2 Vpp does not divide and 0.3 Vpp does. The hold offset that keeps the
-core still with no input at fast transistors and 85 C leaves too little of a 0.2 Vpp
-input at slow transistors and 85 C on the drawn core; three attempts are recorded.
-The model's supply sensitivity is about half the transistors' (5.55 ps against
-12.88 ps at ss_hot, on the circuit of ee62832), so use the transistor figure above for
-ripple.
+signoff/pending lists what is not built or not met. Every row of the specification
+and of the project is met. Open are the model's review cases (its fit point chosen
+on the model_fmax row, and a model that does not divide on its own defaults and has
+no EN), the 256/258 mode, and a dummy gate that would balance Q3's load. The model's
+supply sensitivity is about half the transistors' (5.55 ps against 12.88 ps at
+ss_hot, on the circuit of ee62832), so use the transistor figure above for ripple.

@@ -306,6 +306,20 @@ Supply ripple on the whole circuit
    gave 12.43 ps (run43) and a 1.33 kohm toggle drop 11.97 ps (run57).
 
 
+CI's CPU time
+   The CI run of dc96095 took 202 CPU minutes, of which the swing bench's 205 runs
+   took about 100. Each SAR trial there set its code with alterparam and reset, which
+   reloaded the deck and the kit's models, and ran 24 ns though the comparator decides
+   at 5 ns. Codes are now set with alter, trials stop at 7 ns and the read runs at a
+   200 ps limit with two stops, 8 to 10.5 s a run against 18 to 20 s with the same codes
+   and swings within 0.08 mV (build/d_tt_all in the bench's worktree). A 100 ps step in
+   the trials moved 5 of 81 tt codes by one, because the step sets how the balanced
+   latches settle before the comparator's edge, so the trials keep 20 ps. The divide
+   deck's 32 operating points became a bisection of 5 or 6, its long transient runs on
+   KLU at a 10 ps limit (a 20 ps limit printed 128.997), 69 s against 222 s at tt with
+   the same codes and ratios and idd_ma within 0.001 mA. KLU broke the trim's 2 ps
+   transients at some codes, so the search keeps the default solver.
+
 4/5 core layout
 ---------------
 
@@ -405,6 +419,37 @@ Drawn core low after the trim
    fingers (run43, run44, build/me/sw0).
 
 
+Enable
+------
+
+EN low turns every tail off at its mirror gate: bias cuts the reference branch from
+the IREF pin, pulls the gate bus to VDD and VBN to VSS, and the input buffer's
+gate-bias divider is cut from VDD. Both converters park their outputs low and async16
+is held at 0 by reset flip-flops. Runs are folders under build/ds unless named.
+
+Failures met
+~~~~~~~~~~~~
+
+Converter mirror drawing through the parked node
+   With only X parked at VDD, the standby current at ff, 1.98 V, 85 C was 5.57 uA
+   (stb_x). Each converter took 2.63 uA, because the 12 um pull-up mirror's leakage set
+   DC at 0.45 V and the 2 x nmos mirror pulled against the park device (a scratch
+   operating point on stb_x's deck with each block on its own supply). A
+   0.5 um nfet now holds DC at VSS while EN is low, which leaves 0.89 uA a converter and
+   2.12 uA in all (stb_x2). The two park devices moved ripple at ss_hot from 12.93 to
+   13.39 ps (build/rip_m).
+
+Reference left running pulled the IREF pin below VSS
+   With EN low and the reference still on, the pin fell to -0.57 V, where the gate bus
+   switch's nfet turned on and the 20 uA came from VDD through the bus pull-up: 19.5 uA
+   at tt and 19.7 uA at ff_cold (iref_on). A 2 um nfet now holds the pin at VSS while
+   EN is low, so the pin sits at -8 mV and VDD delivers 0.01 to 0.02 uA (iref_on2).
+
+Enable bench counting cycles of 5
+   The first enable run held M high, so B0's periods were 10 input periods and the
+   measure found no exact period (build/en_tt). M is held low, and the measure's ratio
+   is 8.
+
 Calibration logic
 -----------------
 
@@ -430,6 +475,14 @@ Reset released out of step with CAL_CLK
    false path in flow/constraint.sdc). sar_reset releases it at 52 phases of CLK with no
    unknown or wrong state (build/h1/make_sar_reset), and DONE comes two edges later
    (build/h1/cal_tt).
+
+Search decided on a bias that was turning off
+   With EN synchronized, an EN fall in the last two CAL_CLK cycles of the search reached
+   the SAR after its last decision, so DONE rose on a code taken while the bias was
+   turning off and held it. DONE now rises one edge after the last decision, once the
+   synchronized EN shows that EN was still high at the last comparator edge. sar_bench
+   drops EN after every edge of the wait and the search, with 0 failures; without the
+   extra edge, hand-made runs of the same bench fail.
 
 
 Calibration bench and start-up run

@@ -8,7 +8,7 @@ import re
 import sys
 
 BLOCKS = ["inbuf", "core45", "toggle", "cml2cmos", "async16", "retime", "bias", "strongarm"]
-DRAWN = {"core45": float(sys.argv[1]) if len(sys.argv) > 1 else 4715.6}
+DRAWN = {"core45": float(sys.argv[1]) if len(sys.argv) > 1 else 5886.2}
 LEF = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 RESULT = pathlib.Path("doc/data/area_estimate.csv")
 
@@ -60,7 +60,10 @@ def device_area(words, cells, sizes, totals):
     if "fet" in model:
         totals["devices"] += values["w"] * (values["l"] + 0.58)
     elif "res_" in model:
-        totals["devices"] += (values["w"] + 0.5) * (values["l"] + 2.0)
+        # a characterized width is named in the model (res_high_po_2p85), the others carry w
+        named = re.search(r"_(\d+)p(\d+)$", model)
+        width = float(f"{named.group(1)}.{named.group(2)}") if named else values["w"]
+        totals["devices"] += (width + 0.5) * (values["l"] + 2.0)
     elif "cap_mim" in model:
         totals["capacitors"] += (values["w"] + 1.0) * (values["l"] + 1.0)
     elif model in sizes:
