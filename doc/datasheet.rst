@@ -247,10 +247,10 @@ The limit is 500 ns. VBN stays near VSS for about 100 ns while the gate bus fall
 through the mirror's threshold, then rises within 50 ns, and B0 is exact from the
 first period after that. The turn-on is left as it is, because a faster start needs
 a second current into the gate bus whose end would have to be timed against the
-reference at every corner. The SAR's wait of 400 ns covers it more than twice. async16 leaves reset at the same time, so
-OUT's first rising edge comes after the counter's first full count once B0 is
-exact, and every OUT period from then on has the ratio that MC asks for. You
-should take OUT from the second OUT rising edge after EN rises.
+reference at every corner. The SAR's wait of 400 ns covers it more than twice. OUT's first rising edge comes 120 to 175 ns after EN
+rises, and the first OUT period can be short. Every later period has the ratio that
+MC asks for (section "Calibration", start-up run), so you should take OUT from the
+second OUT rising edge after EN rises.
 
 Free running
 ~~~~~~~~~~~~
@@ -333,24 +333,34 @@ SAR's code moved by one at tt, ss_cold, ff_cold and fs_lowres_cold and stayed wi
 one code of the sweep's everywhere. These were not rerun with EN.
 
 The start-up run (``make startup_calibration``) starts the whole prescaler with the
-core extracted from its operating point at code 10000, with the input at 2.5 GHz and
-0.5 Vpp and CAL_CLK running throughout, and drops MC at the second OUT edge after
-DONE (build/cal/run11_startup_tt, ss_hot and fs_lowres_cold, run13_startup_ff_cold
-and run14_startup_ss_cold). The prescaler divides through the whole search, code steps
-included.
+core extracted, with EN low, IREF stopped and RST_N held, the input at 2.5 GHz and
+0.5 Vpp and CAL_CLK running throughout. At 25 ns it raises EN, starts IREF and
+releases RST_N together, and it drops MC at the second OUT edge after DONE (circuit
+of 3f289b8, build/ds/startup). The prescaler divides through the whole search, code
+steps included, from its second OUT period on.
 
 ==========================================  =======  =======  =======  =======  ==============
 Figure                                      tt       ss_cold  ss_hot   ff_cold  fs_lowres_cold
 ==========================================  =======  =======  =======  =======  ==============
-SAR code                                    12       10       9        17       23
-first OUT rising edge (ns)                  22.80    19.26    22.89    22.31    22.79
-OUT periods with MC high (input periods)    128.0    128.0    128.0    128.0    128.0
+SAR code                                    12       8        7        17       21
+release to DONE (ns)                        665.4    665.4    665.4    665.4    665.4
+first OUT rising edge after EN (ns)         124.0    173.5    120.6    129.6    131.3
+first OUT period (input periods)            90.51    127.99   96.28    80.29    86.32
+lowest later OUT period with MC high         127.97   128.00   127.99   127.97   127.96
 OUT period after MC falls                   129.00   129.00   129.00   129.00   129.00
-VMID p-p at the comparator's edges (mV)     5.11     4.68     4.45     5.85     5.47
-VMID p-p at the same edges, dividing (mV)   5.23     4.57     4.64     5.64     5.86
-VREP p-p at the comparator's edges (mV)     18.3     14.4     13.9     23.8     15.9
-supply current while dividing (mA)          9.69     8.73     8.45     11.57    11.07
+VMID p-p at the comparator's edges (mV)     7.02     6.75     6.60     7.90     7.73
+VMID p-p at the same edges, dividing (mV)   7.25     5.96     5.72     7.62     8.03
+VREP p-p at the comparator's edges (mV)     19.4     19.7     18.2     26.9     19.8
+supply current while dividing (mA)          9.80     8.49     8.26     11.63    10.95
 ==========================================  =======  =======  =======  =======  ==============
+
+The first OUT period after EN rises can be short (80 to 96 input periods at four of
+the corners), because async16 leaves reset with EN, before B0 is exact. From the
+second OUT rising edge on, every period has the ratio that MC asks for, at every
+corner (the periods with MC high read 127.96 to 128.05 input periods while the code
+steps during the search, and 128.00 once DONE is high), so you should take OUT from
+the second rising edge after EN rises. The comparator's kick does not show on VMID
+above the core's own ripple.
 
 The SAR's own checks use the stock sky130hd flow at 50 MHz with a 5% derate, timed
 with the ss_100C_1v60 and ff_n40C_1v95 Liberty (99 cells, 22 of them flip-flops).
@@ -413,11 +423,9 @@ Unless its text says otherwise, a table was run on the circuit of commit 740167d
 which has no input offset, an EN input (tied high in every block bench), dfrbp_1
 reset flip-flops in async16, the converter's park devices and the characterized
 1.41 um res_high_po model in XRCLK and in the comparator's filter. It differs from
-the release only by the IREF pin's clamp, which is off while EN is high. The held-swing
-tables and the divide rows at the crossings were not rerun, because their mismatch
-and whole-prescaler runs take far more CPU time than a block bench. They are marked
-as taken on the earlier circuit and name their old runs, and the rows that measured
-the input offset or the core's hold with no input have been taken out of them.
+the release only by the IREF pin's clamp, which is off while EN is high. The
+held-swing tables and the whole prescaler at the crossings come from the CI run of
+73ac931 and from a scratch configuration run on the same commit, as their texts say.
 
 Input buffer and 4/5 core
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -654,70 +662,67 @@ sf_highres_hot    1584     970      238, 220    1.76
 Held swing at the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-This table was taken on the earlier circuit, before the input offset was taken out
-and EN was added. It is swing with 20 samples and the core extracted (CI run of
-5851b79). Each swing column gives the lowest and highest read over the samples, and sigma gives the
-spread of min_mv and max_mv. The clock columns are the held swing at 0.152 and
-0.365 V a side, which swing_clock_low and swing_clock_high judge at ss_hot.
+The table comes from the swing rows of the CI run of 73ac931, with 20 samples and
+the core extracted. Each swing column gives the lowest and highest read over the
+samples, and sigma gives the spread of min_mv and max_mv. The clock columns are the
+held swing at 0.152 and 0.365 V a side, which swing_clock_low and swing_clock_high
+judge at ss_hot.
 
 ================  =======  =========  ============  ============  =========  ============  ============  ========
 Corner            Codes    Tail (V)   Swing (mV)    Sigma (mV)    OR (mV)    Drift (mV)    Clock low     Clock
                                                                              -40 to 85 C   (mV)          high (mV)
 ================  =======  =========  ============  ============  =========  ============  ============  ========
-tt                10-14    0.406      386.0-417.7   4.2, 4.9      355.2      380.9-422.6   -             -
-ss_cold           6-10     0.225      385.6-418.3   4.6, 5.4      365.2      388.7-422.1   -             -
-ss_hot            6-9      0.237      378.9-422.1   5.7, 6.8      347.7      -             365.4         424.1
-ff_cold           16-20    0.599      383.4-419.7   4.9, 5.8      366.7      383.5-421.5   -             -
-fs_lowres_cold    19-24    0.193      385.9-422.5   4.2, 5.5      364.3      -             -             -
-sf_highres_hot    -        -          -             -             -          390.3-423.6   -             -
+tt                10-14    0.395      381.7-420.1   6.6, 6.5      341.3      386.2-427.2   -             -
+ss_cold           6-10     0.218      386.8-418.8   5.0, 4.8      361.3      391.8-428.2   -             -
+ss_hot            6-9      0.233      381.6-418.0   6.3, 5.8      341.8      -             367.8         420.6
+ff_cold           15-20    0.596      384.5-419.4   5.6, 5.4      360.9      388.1-426.5   -             -
+fs_lowres_cold    19-24    0.188      386.7-418.8   4.9, 4.8      359.6      -             -             -
+sf_highres_hot    -        -          -             -             -          387.3-430.0   -             -
 ================  =======  =========  ============  ============  =========  ============  ============  ========
+
+The devices that EN added to bias moved the mismatch draws of the bias block and the
+comparator, so these 20 samples are a new set. Against the earlier circuit's set the
+replica's part of the held swing's sigma rose from 2.8 to 5.2 mV at tt (scripts/swing_parts.py on
+the 20 tt samples of each circuit), which widens
+every row, and the comparator's own offset over 20 samples of strongarm_trip reads
+2.7 mV sigma and +1.6 mV mean (build/sa_mc), against 2.1 mV over 12 samples before.
 
 Crossings
 ~~~~~~~~~
 
 The crossings are slow transistors (ss, fs) with low passives at 1.62 V and -40 C,
 and fast transistors (ff, sf) with high passives at 1.62 V and 85 C. fs_lowres_cold
-is a corner of the configuration, and the other three were run from a scratch copy
-of signoff/prescaler.toml outside CI. signoff/crossings.toml runs the drift rows at sf_highres_hot in CI.
+is a corner of the configuration, and the other three were run from scratch
+configurations outside CI. signoff/crossings.toml runs the drift rows at
+sf_highres_hot and the standby current at ff, 1.98 V, 85 C in CI.
 
-The first two tables are from the earlier circuit. In the first, before this
-release's matching changes, with the core extracted and 14 um clock pairs
-(build/hr/x), swing ran with 20 samples and divide without mismatch at three
-crossings. drift_high then missed at sf_highres_hot with 441.1 mV.
+The first table is on the present circuit (commit 73ac931), with the core
+extracted, from a scratch configuration outside CI (build/scratch/xing.toml, run
+folder build/signoff/xing): swing with 20 samples, the same trimmed at -40 C and read
+at 85 C, the same at the clock of 0.2 and 1 Vpp inputs, and divide without mismatch
+at 2.5 and 3 GHz. Each swing figure is the lowest and highest read over the samples,
+with the sigma of min_mv and max_mv. OR is the lowest tracking OR master with the
+clock of 0.5 Vpp, then with that of 0.2 Vpp.
 
 ==========================  ===============  ===============  ===============
 Figure                      ss_lowres_cold   ff_highres_hot   sf_highres_hot
 ==========================  ===============  ===============  ===============
-trim codes                  21 to 25         6 to 8           6 to 8
-tail_headroom (V)           0.163            0.311            0.309
-swing, 20 samples (mV)      380.4 to 426.4   385.2 to 433.4   383.6 to 431.3
-drift, 20 samples (mV)      383.4 to 428.4   387.3 to 438.0   386.5 to 441.1
-swing_clock low/high (mV)   366.5 / 435.0    365.4 / 436.3    366.4 / 434.0
+trim codes                  19 to 24         5 to 8           5 to 8
+tail_headroom (V)           0.192            0.314            0.312
+swing, 20 samples (mV)      384.4 to 416.3   384.1 to 421.4   383.1 to 420.1
+sigma (mV)                  5.0, 5.2         6.3, 5.8         6.4, 6.1
+drift, 20 samples (mV)      384.7 to 418.4   385.2 to 432.3   387.3 to 430.0
+swing_clock low/high (mV)   375.0 / 418.6    369.5 / 423.1    370.8 / 421.8
+OR, 0.5 and 0.2 Vpp (mV)    359.0, 346.6     332.9, 323.9     339.2, 331.0
 divide, 2.5 and 3 GHz       128 / 129        128 / 129        128 / 129
-supply current (mA)         11.25            8.52             8.50
+supply current (mA)         11.08            8.44             8.42
 ==========================  ===============  ===============  ===============
 
-The second is the schematic with 12 um clock pairs, before the input pair was
-fingered: swing with 20 samples (build/front/run62 at the corners, run63 at the
-crossings). The code, tail and common-mode columns give the range over the samples,
-the swing columns the worst sample, and sigma the spread of ``min_mv`` and
-``max_mv``. OR is the lowest tracking OR master. The drift rows read 365.4 mV
-(ff_cold) and 437.3 mV (ss_cold) at worst (run62), and 369.1 and 437.2 mV at the
-crossings (run63). With the fingered input pair the corners read within 0.8 mV of
-the table (run69).
-
-================  =======  ==========  ============  ========  ========  ===========  =========
-Corner            Code     Tail (V)    CM drop (V)   Min (mV)  Max (mV)  Sigma (mV)   OR (mV)
-================  =======  ==========  ============  ========  ========  ===========  =========
-tt                9-15     0.389       0.60-0.65     368.8     428.6     10.4, 10.1   320.6
-ss_cold           6-12     0.181       0.59-0.63     367.8     428.7     9.3, 9.2     349.0
-ss_hot            6-11     0.210       0.60-0.65     373.3     429.2     9.6, 9.4     322.8
-ff_cold           14-21    0.593       0.60-0.64     373.4     425.1     9.8, 9.1     346.9
-ss_lowres_cold    19-26    0.165       0.59-0.64     372.8     427.3     8.5, 8.5     343.7
-fs_lowres_cold    19-26    0.160       0.59-0.64     374.3     429.2     9.1, 9.4     340.6
-ff_highres_hot    5-9      0.298       0.62-0.67     373.5     429.9     8.7, 9.1     306.9
-sf_highres_hot    5-9      0.296       0.61-0.66     373.7     428.3     9.1, 9.2     313.6
-================  =======  ==========  ============  ========  ========  ===========  =========
+Every held-swing figure keeps at least 7.7 mV from 360 and 440 mV. The tracking OR
+masters miss the project's 340 mV at both hot crossings with high passives (332.9 mV
+in sample 12 at ff_highres_hot, 323.9 mV there with the 0.2 Vpp clock). The row
+or_track holds that limit at the configuration's corners, where it is met, and the
+misses at the crossings are listed in signoff/pending.
 
 The block benches at the crossings are on the present circuit, schematic, from the
 scratch configuration (build/blocks/x_BENCH). core45_tt runs with 0.60 mA on VBN with
@@ -762,19 +767,6 @@ strongarm_trip, offset / hysteresis (mV)   0.60/     0.60/     1.80/     1.80/
                                            0.33      0.32      0.32      0.32
 strongarm_trip, delay fall/rise (ps)       729/957   567/701   526/641   602/761
 strongarm_trip, current (mA)               0.0115    0.0117    0.0124    0.0120
-=========================================  ========  ========  ========  ========
-
-The whole prescaler at the crossings is from the earlier circuit (divide at
-2.5 GHz, schematic, build/retime/run45).
-
-=========================================  ========  ========  ========  ========
-Figure                                     ss_low    fs_low    ff_high   sf_high
-                                           res_cold  res_cold  res_hot   res_hot
-=========================================  ========  ========  ========  ========
-divide, code                               22        22        7         7
-divide, ratio MC high / MC low             128/129   128/129   128/129   128/129
-divide, supply current (mA)                11.16     11.00     8.51      8.49
-divide, CMP at the operating point (V)     0.000     0.000     0.000     0.000
 =========================================  ========  ========  ========  ========
 
 Real-number model

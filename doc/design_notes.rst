@@ -151,6 +151,14 @@ Clock common mode (open, no row)
    crossing (cml_latch_tt, run46).
 
 
+Tracking OR at the hot crossings (open)
+   With EN the bias block's and comparator's mismatch draws changed, and the replica's
+   part of the held swing's sigma read 5.2 mV at tt against 2.8 mV. At ff and sf with
+   high passives, 1.62 V, 85 C the tracking OR masters then read 332.9 and 339.2 mV in
+   the worst of 20 samples, 323.9 and 331.0 mV with the clock of 0.2 Vpp, against the
+   project's 340 mV (build/signoff/xing). The OR inputs sit in the drawn core, so the
+   fix waits for the next layout work, and the miss is in signoff/pending.
+
 Bias and comparator
 -------------------
 

@@ -174,7 +174,7 @@ The cases below come from a review of the drawn core and the calibration logic a
 Review of the margins landing
 -----------------------------
 
-The cases below come from a review of the margins landing (commit dc96095). Figures named CI come from `.ci/run` on a clean clone of commit CIRUN, with the 4/5 core extracted from its layout. Other figures come from `signoff sim` runs, named by their folders under build/.
+The cases below come from a review of the margins landing (commit dc96095). Figures named CI come from `.ci/run` on a clean clone of commit 73ac931, with the 4/5 core extracted from its layout. Other figures come from `signoff sim` runs, named by their folders under build/.
 
 .. list-table::
    :header-rows: 1
@@ -189,12 +189,12 @@ The cases below come from a review of the margins landing (commit dc96095). Figu
      - serious
      - The input offset that held the core still with no input (36.2 mV at the gates at tt) had to exceed the core's start band (17.9 mV), and every input had to drive the clock back through both. With it 0.17 Vpp divided at tt and 0.2 Vpp failed at ss_hot, without it 0.07 Vpp divided at tt and 0.1 Vpp at ss_hot. No size of offset met both the hold at ff with high passives, 1.62 V, 85 C and 0.2 Vpp at ss_hot.
      - The offset is gone, and both input gates are biased from one node. The prescaler has an enable input EN. EN low cuts bias's reference branch from IREF, pulls the mirror's gate bus to VDD and VBN to VSS, cuts the input buffer's gate-bias divider, parks both converters' outputs low and holds async16 in reset. With EN high and no input the core runs free, at the frequency that the datasheet gives for each corner.
-     - STATE_RV12
+     - CI: sensitivity_200mv_128 and _129 divide at all five corners, and the 0.1 Vpp stretch rows divide at tt. With EN low idle_static reads 0.047 to 0.065 mV, idle_out at most 6e-7 VDD and standby_current at most 0.023 uA (2.12 uA at ff, 1.98 V, 85 C in signoff/crossings.toml). enable_time 138.5 ns at tt and 152.6 ns at ss_cold. fault_enable (bias's EN devices tied as if EN were not wired) draws 282 to 674 uA with EN low at the five corners and is caught by standby_current. The supply current with EN high is 9.79 mA at tt (supply_current_enable, at most 9.88 mA). The free-running frequencies are in the datasheet (make freerun). Met.
    * - RV13
      - serious
      - model_fmax passes because the model bench fits the clock lag at 0.75 of the OR latch's rate, a point chosen on the row.
      - Fit points fixed before any comparison, and the OR master's incomplete steering in the model (the model's next work).
-     - Open. model_fmax is met as a fit (CI: STATE_RV13).
+     - Open. model_fmax is met as a fit (CI: 8.98% at ss_hot, 6.62 to 8.98% at the five corners).
    * - RV14
      - serious
      - The model does not divide on its own defaults, because its time constants follow the bench's tick.
@@ -204,7 +204,7 @@ The cases below come from a review of the margins landing (commit dc96095). Figu
      - moderate
      - XRCLK in cells/bias.spice and the comparator's two filter resistors were 1 um wide, outside the kit's characterized res_high_po widths. The review's RV7 text gave l = 30 and 35 to 43 mV, and idle_static's text a 5 to 35 ns window.
      - XRCLK is the characterized 1.41 um model at l = 69.5 and each filter resistor the same model at l = 10.15, both at the resistance of the 1 um strips they replace (16.2 and 2.6 kohm at tt). RV7's text gives the final l = 28 and 33 to 40 mV, and idle_static is now a row of the EN-low deck.
-     - STATE_RV15
+     - calibration (CI): code error 0 at the five corners; cal_half_lsb 0.498 to 0.509 LSB; swing rows met. On the swing bench at tt with 20 samples, the 1 um strips in place of either new resistor give the same worst samples within 0.7 mV (scratch copies var_resgen and var_clkgen). Met.
    * - RV16
      - minor
      - Q3 drives a gate on one side only, so Q3P carries 27.77 fF against 20.18 fF on Q3N and crosses VMID 6.8 to 9.1 ps late at tt.
@@ -229,24 +229,24 @@ The plan's section "Enable and no input" was reviewed against the circuits befor
      - serious
      - A pull-down on VMID would short VDD through the VMID leg's load, up to 4.7 mA at ff, 1.98 V. Pulling the IREF pin to VDD would drive the bench's 1 Mohm.
      - No VMID pull-down: with VBN at VSS the leg carries nothing and VMID rests at VDD. A transmission gate cuts the gate bus from the IREF pin, the reference's series device turns off with ENB, and only the bus is pulled up.
-     - STATE_EN1
+     - standby_current (CI): 0.001 to 0.023 uA at the five corners and 2.12 uA at ff, 1.98 V, 85 C. With the reference left running the IREF pin sits 5 to 8 mV below VSS and VDD delivers 0.009 to 0.019 uA, after a pin clamp was added (make standby_iref, build/ds/iref_on2; 19.5 uA from VDD before it, iref_on). Met.
    * - EN2
      - serious
      - With every tail off the converter's node X is set by leakage, so OUT (retime's converter) would rest high or near mid-rail.
      - Each cml2cmos gets EN, a 0.5 um pfet that parks X at VDD and a 0.5 um nfet that holds DC at VSS. The second was added when the first alone left the 2 x mirror drawing 2.6 uA a converter through X at ff, 1.98 V, 85 C.
-     - STATE_EN2
+     - idle_out (CI): B0 and OUT at most 6e-7 VDD with EN low. standby_current as in EN1. ripple at ss_hot 13.39 ps against 12.93 ps before the park devices (CI). Met.
    * - EN3
      - serious
      - The bias needs of the order of 0.2 us to turn on, and a SAR started with EN would decide its first bits on a bias that is still off and hold that code.
      - enable_time is measured on a short chain. The SAR synchronizes EN, waits 20 CAL_CLK cycles (400 ns) with EN high before its first trial, starts again if EN falls before DONE, and ignores EN after DONE. The calibration bench raises EN and releases RST_N together.
-     - STATE_EN3
+     - enable_time (CI): 138.5 ns at tt, 152.6 ns at ss_cold, VBN within 1% at 156 and 162 ns. calibration_time (CI) 665.4 ns with EN and RST_N raised together, code error 0 at every corner. sar_bench (CI): 0 failures in 334 searches with the bias modelled as off for 400 ns after EN rises and EN dropped after every edge of the wait and the search. sar_reset: 0 unknown outputs over 163 releases. Met.
    * - EN4
      - moderate
      - With EN low both sides of every CML pair rest at VDD, so counting sign changes of Q2 judges solver noise.
      - One EN-low deck (benches/standby.sp) with a 50 mV threshold on Q2 and CMOS levels on B0 and OUT, beside the standby current.
-     - STATE_EN4
+     - idle_static, idle_out and standby_current share benches/standby.sp (CI, five corners, 0.97 CPU-minutes a run). Met.
    * - EN5
      - moderate
      - enable_time on the whole prescaler costs 15 to 20 CPU minutes a corner.
      - enable_time runs on bias, inbuf, core45, toggle and converter (benches/enable.sp), and the noinput bench's hold runs left with the offset.
-     - STATE_EN5
+     - enable 0.98 CPU-minutes a run (two runs), standby 0.97 (five runs and one at the crossing). .ci/run of 73ac931: 82.4 CPU-minutes in all, against 202 for dc96095, after the swing and divide benches were shortened (design notes, "CI's CPU time"). Met.

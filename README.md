@@ -15,7 +15,7 @@ Every block is a hand-written SPICE subcircuit in `cells/`, one block a file. `c
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit CIRUN with an empty HOME (`build/signoff/*/spec/values.csv` and the spread table that `.ci/run` prints). It ended SIGNOFF PASS for the three configurations in 16 minutes of wall time and CPUMIN CPU-minutes. In every whole-circuit bench the 4/5 core is its extracted layout (Magic, capacitance only), and the other blocks are their schematics, with the kit cells from their extracted netlists. The calibration bench simulates the bias block and the comparator as schematics with the SAR in Icarus, and model_fmax compares the model with the extracted core. fs_lowres_cold is the worst crossing of the specification's ranges for headroom (fast pfets, slow nfets, low passives, 1.62 V, -40 C), kept as a corner of the project's configuration. A dash means the row is not run at that corner. A mismatch row gives the worst of its 20 samples, with the sample's number and the sigma of that figure over the 20 samples.
+The figures below come from one run of `.ci/run` on a clean clone of commit 73ac931 with an empty HOME (`build/signoff/*/spec/values.csv` and the spread table that `.ci/run` prints). It ended SIGNOFF PASS for the three configurations in 16 minutes of wall time and 82.4 CPU-minutes. In every whole-circuit bench the 4/5 core is its extracted layout (Magic, capacitance only), and the other blocks are their schematics, with the kit cells from their extracted netlists. The calibration bench simulates the bias block and the comparator as schematics with the SAR in Icarus, and model_fmax compares the model with the extracted core. fs_lowres_cold is the worst crossing of the specification's ranges for headroom (fast pfets, slow nfets, low passives, 1.62 V, -40 C), kept as a corner of the project's configuration. A dash means the row is not run at that corner. A mismatch row gives the worst of its 20 samples, with the sample's number and the sigma of that figure over the 20 samples.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_lowres_cold | State |
 |---|---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit CIRU
 | drift_low_crossing | at least 360 mV | sf_highres_hot (sf, high passives, 1.62 V, trim at -40 C, read at 85 C) | 387.3 mV (19, 6.1) | met |
 | drift_high_crossing | at most 440 mV | sf_highres_hot | 430.0 mV (1, 6.2) | met |
 
-The project's own rows come after the locked ones. drift_low and drift_high trim at -40 C and read at 85 C with the code held (second review, case 1). swing_clock_low and swing_clock_high read the held swing at ss_hot with the clock amplitudes that 0.2 and 1 Vpp inputs give into the drawn core. The standby bench runs the whole prescaler with EN low for 200 ns, once with a 1.0 Vpp input and once with none, and the enable bench raises EN and IREF while 0.5 Vpp runs into the bias, input buffer, core, toggle and converter with the code held (datasheet, section "Enable and no input"). The devices that EN added moved the mismatch draws of the bias block and the comparator, so the swing rows' samples are a new set: the replica's part of the held swing's sigma reads 5.2 mV at tt against 2.8 mV before, and the comparator's own offset sigma over 20 samples of strongarm_trip is 2.7 mV (build/sa_mc). or_track keeps only 1.3 mV at tt and 1.8 mV at ss_hot from its limit, about 0.15 sigma of its spread. The SAR's slacks come from the stock flow at its slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty with a 5% derate. The six planted faults are caught: fault_replica_load by swing_high, fault_replica_load_model by model_swing, fault_strongarm_inputs by swing_low, fault_sar_polarity by sar_bench, fault_enable by standby_current, and fault_layout_cross by lvs.
+The project's own rows come after the locked ones. drift_low and drift_high trim at -40 C and read at 85 C with the code held (second review, case 1). swing_clock_low and swing_clock_high read the held swing at ss_hot with the clock amplitudes that 0.2 and 1 Vpp inputs give into the drawn core. The standby bench runs the whole prescaler with EN low for 200 ns, once with a 1.0 Vpp input and once with none, and the enable bench raises EN and IREF while 0.5 Vpp runs into the bias, input buffer, core, toggle and converter with the code held (datasheet, section "Enable and no input"). The devices that EN added moved the mismatch draws of the bias block and the comparator, so the swing rows' samples are a new set: the replica's part of the held swing's sigma reads 5.2 mV at tt against 2.8 mV before, and the comparator's own offset sigma over 20 samples of strongarm_trip is 2.7 mV (build/sa_mc). or_track keeps only 1.3 mV at tt and 1.8 mV at ss_hot from its limit, about 0.15 sigma of its spread, and at the hot crossings with high passives, which it does not run, the tracking OR masters read 323.9 to 339.2 mV (datasheet, section "Crossings"; listed in signoff/pending). The SAR's slacks come from the stock flow at its slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty with a 5% derate. The six planted faults are caught: fault_replica_load by swing_high, fault_replica_load_model by model_swing, fault_strongarm_inputs by swing_low, fault_sar_polarity by sar_bench, fault_enable by standby_current, and fault_layout_cross by lvs.
 
 The drawn core passes DRC, LVS and extraction in `signoff/core45.toml`, and its row core_divide reads 4e-05, 7.75e-05, 6.5e-05 and 5e-06 input periods at tt, ss_cold, ss_hot and ff_cold (limit 0.25). Its area is 5886.2 um2 (core45.area_um2 from lvs, 74.8 x 78.7 um with the guard ring), with 670.1 fF of wiring. Each latch's loads are drawn A B B A with an end dummy a side, and `scripts/pair_caps.py` prints every differential pair's two net capacitances from the extraction (design notes, "4/5 core layout").
 
@@ -117,7 +117,7 @@ These runs are outside CI, and their results are recorded in `doc/datasheet.rst`
 | core45_divide | the drawn core alone from a 2.5 GHz clock at the input buffer's level, toggle as load (signoff/core45.toml) | 0.30 extracted |
 | noinput_chip | the whole prescaler with EN high, its inputs terminated and no signal, 90 ns (`make freerun`, no row) | 5.8 to 9.9 |
 | sensitivity_core | bias trimmed as the chip trims, inbuf, core45, toggle and converter, for scripts/sensitivity_sweep.py (no row) | 0.21 to 1.39 by frequency; the whole sweep 37 |
-| startup_calibration | the whole prescaler from reset and EN through calibration into division, 870 ns (no row) | STARTUP_CPU |
+| startup_calibration | the whole prescaler from reset and EN through calibration into division, 870 ns (no row) | 13 to 18 of wall time |
 | retime_tt | retime's setup and hold margins on B0 | 0.4 |
 | cml_latch_tt, cml_latch_hold, cml_latch_or_steer, inbuf_ac | one block each (`make sim`) | 0.02 each |
 | core45_tt | input buffer and 4/5 core on a bench VBN | 0.1 |
@@ -125,7 +125,7 @@ These runs are outside CI, and their results are recorded in `doc/datasheet.rst`
 | conv_tt | toggle, converter and counter from a CML driver | 0.95 |
 | cml2cmos_ripple | the converter, clean and rippled | 0.15 |
 
-The CPU minutes of the benches that CI runs are the wall times of the single-threaded ngspice runs in the run folders of the `.ci/run` of CIRUN (8 runs at once on 8 cores); for model and sar_flow they are the wall times of the whole command. The benches outside CI come from `signoff sim` runs with their scratch folders under build/ds, and the block benches from earlier `signoff sim` runs. That `.ci/run` took 16 minutes of wall time and CPUMIN CPU-minutes (user and system of everything it started, which `.ci/run` prints at its end against the 160-minute budget), of which the planted faults of signoff/prescaler.toml took 3.0 minutes of wall time. `signoff run` runs only the benches that a row uses; the other block benches run with `make sim BENCH=... CORNER=...`.
+The CPU minutes of the benches that CI runs are the wall times of the single-threaded ngspice runs in the run folders of the `.ci/run` of 73ac931 (8 runs at once on 8 cores); for model and sar_flow they are the wall times of the whole command. The benches outside CI come from `signoff sim` runs with their scratch folders under build/ds, and the block benches from earlier `signoff sim` runs. That `.ci/run` took 16 minutes of wall time and 82.4 CPU-minutes (user and system of everything it started, which `.ci/run` prints at its end against the 160-minute budget), of which the planted faults of signoff/prescaler.toml took 3.0 minutes of wall time. `signoff run` runs only the benches that a row uses; the other block benches run with `make sim BENCH=... CORNER=...`.
 
 ## Files
 
