@@ -91,6 +91,6 @@ freerun:
 standby_iref:
 	$(SIGNOFF) sim $(CONFIG) standby --corner tt,ff_cold --at iref_on=1 -j 2 --out build/standby_iref
 
-# Run the whole prescaler from reset through calibration into division, 20 to 40 CPU minutes
+# Run the whole prescaler from reset and EN through calibration into division, 13 to 18 CPU minutes
 startup_calibration:
 	$(SIGNOFF) sim $(CONFIG) startup_calibration --corner $(CORNER) --out build/startup_calibration/$(CORNER)
