@@ -125,7 +125,10 @@ enable_time, EN rising to exact B0      tt and                138.5     152.6   
 periods                                 ss_cold
 4/5 core maximum toggle frequency                   3.91      4.85      6.49      GHz      extracted
 4/5 core maximum toggle frequency                   3.56      4.50      6.06      GHz      model
-Model fmax error against transistors                6.62      7.25      8.98      %        model
+Model fmax error against the drawn                  6.62      7.25      8.98      %        model
+core, extracted
+Model fmax error against the            ss_hot      40.7                          %        model,
+schematic core (unmet, limit 10%)                                                          schematic
 ======================================  ==========  ========  ========  ========  =======  ===========
 
 The specification's limits are 127.5 to 128.5 and 128.5 to 129.5 input periods for
@@ -134,8 +137,13 @@ the ratios, 360 to 440 mV for the held swing, 1000 ns and 1 LSB for calibration,
 The project adds 2 to 29 for the trim code, 0.15 V for the tail headroom, 0.4 to
 0.6 LSB for the CAL shift, 340 mV for the tracking OR masters, 50 mV, 0.1 VDD and
 10 uA with EN low, 500 ns for enable_time and 9.88 mA for the supply current with EN
-high. Every row is met, the stretch rows included. The tracking OR masters keep
-1.3 mV from their limit at tt, about 0.15 sigma of their spread over the samples.
+high. Every row is met, the stretch rows included, except the specification's
+model_fmax. The CI row compares the model with the drawn core, extracted, and
+is within 10% there. The specification names the schematic core, and against it
+the model is not within 10%: the schematic core still divides at 6 GHz at ss_hot
+(section "Input buffer and 4/5 core"), where the model's limit is 3.56 GHz, at
+least 40.7% below. The tracking OR masters keep 1.3 mV from their limit at tt,
+about 0.15 sigma of their spread over the samples.
 
 Area
 ----
@@ -279,14 +287,16 @@ Calibration
 
 1. Apply VDD, IREF and VREF, and run CAL_CLK at 50 MHz.
 2. Hold RST_N low, then raise EN and release RST_N, together or in either order, at
-   any phase of CAL_CLK. CODE starts at 10000.
+   any phase of CAL_CLK. CODE starts at 10000. EN must be high by the release for
+   DONE to come within the specification's 1 us of it.
 3. The SAR counts 20 CAL_CLK edges with EN high (400 ns), which covers the bias's
    turn-on at every corner with more than twice its measured time.
 4. CAL then rises, on the 23rd edge after the release when EN was already high. The
    SAR tries each bit from the MSB, two edges a bit, and keeps a bit when CMP is
    high.
 5. CAL falls on the last decision and DONE rises one edge later, 34 edges after the
-   release (665 ns in the calibration bench).
+   release, or after EN's rise if EN rises later (665 ns in the calibration bench,
+   which raises EN and releases RST_N together).
 6. The code then holds until the next reset, whatever EN does. The comparator is
    not clocked once CAL is low, although CAL_CLK may keep running.
 
@@ -841,8 +851,11 @@ Open items
 ----------
 
 signoff/pending lists what is not built or not met. Every row of the specification
-and of the project is met. Open are the model's review cases (its fit point chosen
-on the model_fmax row, and a model that does not divide on its own defaults and has
-no EN), the 256/258 mode, and a dummy gate that would balance Q3's load. The model's
-supply sensitivity is about half the transistors' (5.55 ps against 12.88 ps at
-ss_hot, on the circuit of ee62832), so use the transistor figure above for ripple.
+and of the project is met except model_fmax, which holds against the drawn core but
+not against the schematic core that the specification names (the model's 3.56 GHz at
+ss_hot against the schematic core dividing at 6 GHz). Open are the model's review
+cases (its fit point chosen on the model_fmax row, and a model that does not divide
+on its own defaults and has no EN), the 256/258 mode, and a dummy gate that would
+balance Q3's load. The model's supply sensitivity is about half the transistors'
+(5.55 ps against 12.88 ps at ss_hot, on the circuit of ee62832), so use the
+transistor figure above for ripple.

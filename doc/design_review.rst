@@ -194,7 +194,7 @@ The cases below come from a review of the margins landing (commit dc96095). Figu
      - serious
      - model_fmax passes because the model bench fits the clock lag at 0.75 of the OR latch's rate, a point chosen on the row.
      - Fit points fixed before any comparison, and the OR master's incomplete steering in the model (the model's next work).
-     - Open. model_fmax is met as a fit (CI: 8.98% at ss_hot, 6.62 to 8.98% at the five corners).
+     - Open. model_fmax is met against the drawn core as a fit (CI: 8.98% at ss_hot, 6.62 to 8.98% at the five corners).
    * - RV14
      - serious
      - The model does not divide on its own defaults, because its time constants follow the bench's tick.
@@ -210,6 +210,11 @@ The cases below come from a review of the margins landing (commit dc96095). Figu
      - Q3 drives a gate on one side only, so Q3P carries 27.77 fF against 20.18 fF on Q3N and crosses VMID 6.8 to 9.1 ps late at tt.
      - A dummy gate on Q3N, routed as Q3P's mirror, with the next layout work.
      - Open. The cycle of 5 comes about 6 ps later, harmless at 2.5 GHz. divide_3g_128 and _129 are met at ss_cold and ss_hot (CI).
+   * - RV17
+     - serious
+     - The documents called model_fmax met, against the drawn core; the specification names the schematic core.
+     - Documents and signoff/pending call it unmet.
+     - Open. The schematic core divides at 6 GHz at ss_hot, where the model's limit is 3.56 GHz.
 
 Review of the enable plan
 -------------------------

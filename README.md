@@ -15,7 +15,7 @@ Every block is a hand-written SPICE subcircuit in `cells/`, one block a file. `c
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 73ac931 with an empty HOME (`build/signoff/*/spec/values.csv` and the spread table that `.ci/run` prints). It ended SIGNOFF PASS for the three configurations in 16 minutes of wall time and 82.4 CPU-minutes. In every whole-circuit bench the 4/5 core is its extracted layout (Magic, capacitance only), and the other blocks are their schematics, with the kit cells from their extracted netlists. The calibration bench simulates the bias block and the comparator as schematics with the SAR in Icarus, and model_fmax compares the model with the extracted core. fs_lowres_cold is the worst crossing of the specification's ranges for headroom (fast pfets, slow nfets, low passives, 1.62 V, -40 C), kept as a corner of the project's configuration. A dash means the row is not run at that corner. A mismatch row gives the worst of its 20 samples, with the sample's number and the sigma of that figure over the 20 samples.
+The figures below come from one run of `.ci/run` on a clean clone of commit 73ac931 with an empty HOME (`build/signoff/*/spec/values.csv` and the spread table that `.ci/run` prints). It ended SIGNOFF PASS for the three configurations in 16 minutes of wall time and 82.4 CPU-minutes. In every whole-circuit bench the 4/5 core is its extracted layout (Magic, capacitance only), and the other blocks are their schematics, with the kit cells from their extracted netlists. The calibration bench simulates the bias block and the comparator as schematics with the SAR in Icarus, and model_fmax compares the model with the extracted core. The specification's model_fmax row names the schematic core, and against it the model is not within 10%, so that row is unmet: the schematic core still divides at 6 GHz at ss_hot (datasheet, section "Input buffer and 4/5 core"), where the model's limit is 3.56 GHz, at least 40.7% below (listed in signoff/pending). fs_lowres_cold is the worst crossing of the specification's ranges for headroom (fast pfets, slow nfets, low passives, 1.62 V, -40 C), kept as a corner of the project's configuration. A dash means the row is not run at that corner. A mismatch row gives the worst of its 20 samples, with the sample's number and the sigma of that figure over the 20 samples.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | fs_lowres_cold | State |
 |---|---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 73ac
 | calibration_code | at most 1 LSB | 0 | 0 | 0 | 0 | 0 | met |
 | ripple | at most 15 ps | - | - | 13.39 | - | - | met |
 | supply_current | at most 12 mA | 9.79 | - | - | - | - | met |
-| model_fmax (model against the extracted core) | at most 10% | 7.25 | 6.71 | 8.98 | 6.62 | 8.77 | met |
+| model_fmax (model against the extracted core; the specification names the schematic core) | at most 10% | 7.25 | 6.71 | 8.98 | 6.62 | 8.77 | met against the extracted core only; unmet against the schematic core (see below) |
 | sar_bench, sar_reset (failures, unknown outputs) | 0 | 0, 0 | - | - | - | - | met |
 | sar_route (violations) | 0 | 0 | - | - | - | - | met |
 | sar_setup_slow, sar_hold_slow | at least 0 ns | 10.721, 0.785 | - | - | - | - | met |
