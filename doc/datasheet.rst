@@ -138,11 +138,10 @@ The project adds 2 to 29 for the trim code, 0.15 V for the tail headroom, 0.4 to
 0.6 LSB for the CAL shift, 340 mV for the tracking OR masters, 50 mV, 0.1 VDD and
 10 uA with EN low, 500 ns for enable_time and 9.88 mA for the supply current with EN
 high. Every row is met, the stretch rows included, except the specification's
-model_fmax. The CI row compares the model with the drawn core, extracted, and
-is within 10% there. The specification names the schematic core, and against it
-the model is not within 10%: the schematic core still divides at 6 GHz at ss_hot
-(section "Input buffer and 4/5 core"), where the model's limit is 3.56 GHz, at
-least 40.7% below. The tracking OR masters keep 1.3 mV from their limit at tt,
+model_fmax: the model is within 10% of the drawn core, extracted, but not of the
+schematic core that the specification names, which still divides at 6 GHz at
+ss_hot (section "Input buffer and 4/5 core"), where the model's limit is 3.56 GHz,
+at least 40.7% below. The tracking OR masters keep 1.3 mV from their limit at tt,
 about 0.15 sigma of their spread over the samples.
 
 Area

@@ -30,7 +30,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 73ac
 | calibration_code | at most 1 LSB | 0 | 0 | 0 | 0 | 0 | met |
 | ripple | at most 15 ps | - | - | 13.39 | - | - | met |
 | supply_current | at most 12 mA | 9.79 | - | - | - | - | met |
-| model_fmax (model against the extracted core; the specification names the schematic core) | at most 10% | 7.25 | 6.71 | 8.98 | 6.62 | 8.77 | met against the extracted core only; unmet against the schematic core (see below) |
+| model_fmax (model against the extracted core) | at most 10% | 7.25 | 6.71 | 8.98 | 6.62 | 8.77 | unmet: met against the extracted core only (see above) |
 | sar_bench, sar_reset (failures, unknown outputs) | 0 | 0, 0 | - | - | - | - | met |
 | sar_route (violations) | 0 | 0 | - | - | - | - | met |
 | sar_setup_slow, sar_hold_slow | at least 0 ns | 10.721, 0.785 | - | - | - | - | met |
